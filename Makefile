@@ -1,0 +1,32 @@
+PYTHON ?= python3
+BUILD := build
+SOURCES := $(shell find batten_tiles -name '*.py') pyproject.toml
+
+.PHONY: all install test lock clean
+
+all: $(BUILD)/cells.txt
+
+# the package runs from this folder, so only its requirements are installed
+REQUIREMENTS = $(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
+	print(' '.join(repr(r) for r in p['dependencies'] + p['optional-dependencies']['test']))"
+
+$(BUILD)/.installed: pyproject.toml
+	eval $(PYTHON) -m pip install --quiet $$($(REQUIREMENTS))
+	@mkdir -p $(BUILD) && touch $@
+
+$(BUILD)/cells.txt: $(BUILD)/.installed $(SOURCES)
+	$(PYTHON) -m batten_tiles.build $(BUILD)
+
+test: all
+	$(PYTHON) -m pytest -q
+	signoff run signoff/tap_mdac.toml
+	@echo "open items, signoff/pending:"
+	@cat signoff/pending
+
+# copies the locked limits; the project's pending list is its own narrowed copy
+lock:
+	@test -n "$(LOCK)" || { echo "make lock LOCK=path/to/lock" >&2; exit 1; }
+	rsync -rl --exclude pending $(LOCK)/ .
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,24 @@
+"""Writes the GDS and SPICE view of every catalogued cell: python -m batten_tiles.build [FOLDER]."""
+
+import sys
+from pathlib import Path
+
+from batten_tiles.catalogue import components
+
+
+def build(folder):
+    folder = Path(folder)
+    names = []
+    for component in components():
+        component.write_gds(folder / "gds" / f"{component.name}.gds")
+        component.write_spice(folder / "spice" / f"{component.name}.spice")
+        names.append(component.name)
+        print(f"{component.name:44s} {component.area_um2():10.2f} um2")
+    if len(set(names)) != len(names):
+        raise SystemExit("two catalogued cells share a name")
+    (folder / "cells.txt").write_text("\n".join(names) + "\n")
+    return names
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build")

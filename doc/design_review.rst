@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation, with a few short
+ngspice runs to show a failing case. A second review of the plan, by reading alone, added cases C1
+to C4. Each finding below holds a failing case of the plan as it stood, the change made, and the test
+or run that covers it. A cover that belongs to a block not built yet is marked open, and the item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - A plain VGS reference moves a 2.75 V reset threshold to between 2.34 V and 3.07 V over
+       corners and temperature. With the ramp ending at 3.3 V and the threshold rows stretch, a tile
+       held in reset at its 3.0 V minimum supply passed.
+     - high
+     - The ramp ends at 3.0 V and ramp.clears requires release before 3.0 V at every corner. The
+       reference cancels VTH to first order within a spread of +-3%.
+     - Open: the ramp bench at fs, -40 C and sf, 125 C, and the planted threshold at 3.05 V, come
+       with the power-on reset (pending ``tile_por:*``, ``fault:por_high_threshold``).
+   * - R2
+     - A latch whose reset was held off still powered up cleared at seven corners, because its drain
+       capacitance makes Q lag, so the clears row could not fail at power-up.
+     - high
+     - Power-up is judged on rst itself, asserted within 10% of VDD from 1.0 V until release. Latches
+       are judged after dips from a set state, and the register bit is clocked.
+     - Open: planted faults rst tied to vss and early release (pending ``fault:por_rst_tied``,
+       ``fault:por_early_release``).
+   * - R3
+     - With a locked row ``tap_mdac:*``, a row met at one step and missed later could be listed again
+       as pending while CI stayed green.
+     - medium
+     - The locked pending list names each open item. No configuration-wide wildcard stands for a built
+       block, and a met row leaves the locked list.
+     - ``signoff run`` compares the project's pending list with the locked one in its lock check, and
+       fails on a row under which nothing fails. ``tap_mdac:spec:run`` was dropped from the project's
+       copy because nothing fails under it.
+   * - R4
+     - Cutting bit 6 to 15 units leaves an odd group in the 4 x 8 second-segment array, which has no
+       centre site, so the planted MSB fault could not be built.
+     - medium
+     - The fault straps one bit-6 unit's drain to vss in the layout and the netlist, placement
+       unchanged. The placer refuses an odd group in an array without a centre site.
+     - Open: the placer test for the odd-group error comes with the placer, and the ``msb_unit``
+       fault with the multiplier layout (pending ``fault:msb_unit``).
+   * - R5
+     - About 220 simulation runs at 10 to 43 s each gave 40 to 90 CPU minutes against a 25-minute
+       budget on 2 cores.
+     - high
+     - The codes bench is a short form rebuilt from bit currents, held to a full sweep at tt by the
+       short_form row. The budget counts runs.
+     - Open: a timed ``signoff run`` under ``taskset -c 0,1`` on the first extracted netlist of the
+       multiplier. On the primitive cells alone the whole run takes under 10 s.
+   * - R6
+     - A stacked dummy has a floating middle node, so neither device is shorted and LVS counts 96
+       extra devices.
+     - medium
+     - The middle diffusion of every stacked unit is contacted, and that of a dummy is tied to vss.
+     - Partly covered: the stacked unit cells (``nfet_w3_l8_lc1``, ``pfet_w1_l2_lc0p5_nf2``) draw
+       the contacted middle node and pass LVS. The dummy ring is checked in LVS with the placer.
+   * - R7
+     - Dividing the major-carry current difference by I/4 halves the predicted sigma, so sizing to it
+       gives a true sigma near 0.38 LSB and a yield near 74%.
+     - medium
+     - DNL(63 to 64) = (I6 - sum of I0 to I5 - I/8) / (I/8). The model check tolerance is
+       1 LSB = 2 uA.
+     - Open: the sizing test against a hand calculation, the 40-sample comparison, and the model
+       check with a 1.5 uA full-scale offset (pending ``sizing:mismatch``, ``view:veriloga``).
+   * - R8
+     - The layout step held the whole generator and several full sign-off runs.
+     - medium
+     - The build order has thirteen steps.
+     - Step sizes are read at each issue.
+   * - C1
+     - With VDD rising in 1 us, a reference that needs about 4 us to charge leaves the divider above
+       it, so rst is released early and stays low. A slow ramp passes at every corner.
+     - high
+     - The fastest and slowest VDD rise are to be stated, clears is to run at both, and the fast rise
+       must give an rst pulse long enough to clear a latch that starts at 1.
+     - Open, not built yet (pending ``tile_por:spec:clears_rise``).
+   * - C2
+     - Each millivolt of reference-pair offset moves the threshold by about 9.5 mV, so 18 mV of
+       offset on top of the corner budget puts it at 3.0 V. The power-on reset has no Monte Carlo run.
+     - high
+     - A fixed-seed Monte Carlo row for clears, and offset in the threshold budget when sizing.
+     - Open, not built yet (pending ``tile_por:spec:clears_mc``).
+   * - C3
+     - The latch and the register bit are set once, so the dip to 1.0 V is judged on bits that the dip
+       to 2.0 V already cleared. A reset released too early at 1.2 V passes.
+     - medium
+     - The latch and the bit are set to 1 again, and seen at 1, just before each dip.
+     - Open, not built yet (pending ``tile_por:spec:clears_dips``).
+   * - C4
+     - A Verilog-A model that ignores s and holds I at 8 uA matches at all 128 codes with s = 0, and
+       both planted model faults are still caught.
+     - medium
+     - The model check runs both signs, two or more weights and one point with iw1 and iw2 unequal.
+     - Open, not built yet (pending ``view:veriloga``).
