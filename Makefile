@@ -11,7 +11,7 @@ REQUIREMENTS = $(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.to
 	print(' '.join(repr(r) for r in p['dependencies'] + p['optional-dependencies']['test']))"
 
 $(BUILD)/.installed: pyproject.toml
-	eval $(PYTHON) -m pip install --quiet $$($(REQUIREMENTS))
+	eval $(PYTHON) -m pip install --quiet --root-user-action=ignore $$($(REQUIREMENTS))
 	@mkdir -p $(BUILD) && touch $@
 
 $(BUILD)/cells.txt: $(BUILD)/.installed $(SOURCES)

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, with a few short
-ngspice runs to show a failing case. A second review of the plan, by reading alone, added cases C1
-to C4. Each finding below holds a failing case of the plan as it stood, the change made, and the test
+Before any design work the plan was put through three independent passes of reading and hand
+calculation, with a few short ngspice runs to show a failing case. A second pass over the plan, by
+reading alone, added cases C1 to C4. Each finding below holds a failing case of the plan as it stood, the change made, and the test
 or run that covers it. A cover that belongs to a block not built yet is marked open, and the item
 stands in ``signoff/pending``.
 

@@ -80,37 +80,34 @@ def _enclose(ring, kind, content, width, height):
     ring.place(content, (width - (x1 - x0)) // 2 - x0, (height - (y1 - y0)) // 2 - y0, nets)
 
 
-def ptap_ring(box=(10.0, 10.0), width=0.29, content=None, name=None):
-    """A closed p+ tap loop around box, contacted to a met1 loop; port vss."""
-    smallest = IMPLANT_SPACE.value + 2 * rules.IMPLANT_ENCLOSURE.value
-    (inner_w, inner_h), thickness = _check(box, width, smallest, IMPLANT_SPACE)
-    ring = Component(name or ring_name("ptap", box, width, content), ["vss"])
+def _ring(kind, box, width, content, name):
+    port, implant, smallest, rule = {
+        "ptap": ("vss", "psdm", IMPLANT_SPACE.value + 2 * rules.IMPLANT_ENCLOSURE.value, IMPLANT_SPACE),
+        "nwell": ("vdd", "nsdm", rules.NWELL_SPACE.value + 2 * rules.NWELL_NTAP_ENCLOSURE.value, rules.NWELL_SPACE),
+    }[kind]
+    (inner_w, inner_h), thickness = _check(box, width, smallest, rule)
+    ring = Component(name or ring_name(kind, box, width, content), [port])
     if content is not None:
-        _enclose(ring, "ptap", content, inner_w, inner_h)
+        _enclose(ring, kind, content, inner_w, inner_h)
     _tap_loop(ring, inner_w, inner_h, thickness)
-    _loop(ring, "psdm", IMPLANT, IMPLANT, inner_w - IMPLANT, inner_h - IMPLANT, thickness + 2 * IMPLANT)
+    _loop(ring, implant, IMPLANT, IMPLANT, inner_w - IMPLANT, inner_h - IMPLANT, thickness + 2 * IMPLANT)
     outer = thickness + HVI
+    if kind == "nwell":
+        _loop(ring, "nwell", NWELL_NTAP, NWELL_NTAP, inner_w - NWELL_NTAP, inner_h - NWELL_NTAP,
+              thickness + 2 * NWELL_NTAP)
+        outer = thickness + NWELL_NTAP
     ring.rect("hvi", -outer, -outer, inner_w + outer, inner_h + outer)
-    ring.pin("vss", "met1", -thickness, -thickness, inner_w + thickness, 0)
+    ring.pin(port, "met1", -thickness, -thickness, inner_w + thickness, 0)
     ring.boundary()
     ring.netlist = ring.spice()
     return ring
+
+
+def ptap_ring(box=(10.0, 10.0), width=0.29, content=None, name=None):
+    """A closed p+ tap loop around box, contacted to a met1 loop; port vss."""
+    return _ring("ptap", box, width, content, name)
 
 
 def nwell_ring(box=(10.0, 10.0), width=0.29, content=None, name=None):
     """A closed n+ tap loop in a closed n-well loop around box, contacted to a met1 loop; port vdd."""
-    smallest = rules.NWELL_SPACE.value + 2 * rules.NWELL_NTAP_ENCLOSURE.value
-    (inner_w, inner_h), thickness = _check(box, width, smallest, rules.NWELL_SPACE)
-    ring = Component(name or ring_name("nwell", box, width, content), ["vdd"])
-    if content is not None:
-        _enclose(ring, "nwell", content, inner_w, inner_h)
-    _tap_loop(ring, inner_w, inner_h, thickness)
-    _loop(ring, "nsdm", IMPLANT, IMPLANT, inner_w - IMPLANT, inner_h - IMPLANT, thickness + 2 * IMPLANT)
-    _loop(ring, "nwell", NWELL_NTAP, NWELL_NTAP, inner_w - NWELL_NTAP, inner_h - NWELL_NTAP,
-          thickness + 2 * NWELL_NTAP)
-    outer = thickness + NWELL_NTAP
-    ring.rect("hvi", -outer, -outer, inner_w + outer, inner_h + outer)
-    ring.pin("vdd", "met1", -thickness, -thickness, inner_w + thickness, 0)
-    ring.boundary()
-    ring.netlist = ring.spice()
-    return ring
+    return _ring("nwell", box, width, content, name)
