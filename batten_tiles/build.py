@@ -8,14 +8,14 @@ from batten_tiles.catalogue import components
 
 def build(folder):
     folder = Path(folder)
-    names = []
-    for component in components():
-        component.write_gds(folder / "gds" / f"{component.name}.gds")
-        component.write_spice(folder / "spice" / f"{component.name}.spice")
-        names.append(component.name)
-        print(f"{component.name:44s} {component.area_um2():10.2f} um2")
+    cells = components()
+    names = [component.name for component in cells]
     if len(set(names)) != len(names):
         raise SystemExit("two catalogued cells share a name")
+    for component in cells:
+        component.write_gds(folder / "gds" / f"{component.name}.gds")
+        component.write_spice(folder / "spice" / f"{component.name}.spice")
+        print(f"{component.name:44s} {component.area_um2():10.2f} um2")
     (folder / "cells.txt").write_text("\n".join(names) + "\n")
     return names
 

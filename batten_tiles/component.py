@@ -43,7 +43,6 @@ class Component:
         self.devices = []
         self.instances = []
         self.groups = {}
-        self.netlist = ""
 
     def rect(self, layer_name, x0, y0, x1, y1):
         for value in (x0, y0, x1, y1):
@@ -111,6 +110,10 @@ class Component:
                 child.definitions(found)
         found[self.name] = self.subcircuit()
         return found
+
+    @property
+    def netlist(self):
+        return self.spice()
 
     def spice(self):
         return "\n".join(self.definitions().values())

@@ -17,15 +17,10 @@ GRID = Rule("x.1b", 0.005, "manufacturing grid")
 
 # thick-oxide devices
 GATE_LENGTH = Rule("poly.13", 0.50, "minimum thick-oxide gate length")
-DIFF_WIDTH = Rule("diff/tap.14", 0.29, "minimum thick-oxide diffusion width")
-DIFF_OVERHANG = Rule("poly.7", 0.25, "diffusion overhang of a gate")
 POLY_ENDCAP = Rule("poly.8", 0.13, "poly overhang of a gate")
-POLY_WIDTH = Rule("poly.1a", 0.15, "minimum poly width")
 POLY_SPACE = Rule("poly.2", 0.21, "poly spacing")
-POLY_DIFF_SPACE = Rule("poly.4", 0.075, "poly spacing to diffusion")
 HVI_ENCLOSURE = Rule("diff/tap.22", 0.18, "hvi enclosure of diffusion and tap")
 HVNTM_ENCLOSURE = Rule("hvntm.3", 0.185, "hvntm enclosure of n+ diffusion")
-HVNTM_WIDTH = Rule("hvntm.1", 0.70, "minimum hvntm width")
 
 # contacts
 LICON = Rule("licon.1", 0.17, "licon size")
@@ -36,24 +31,16 @@ LICON_POLY_ENCLOSURE = Rule("licon.8a", 0.08, "poly overlap of a poly contact")
 POLY_CONTACT_DIFF_SPACE = Rule("licon.9", 0.235, "poly contact spacing to p-diffusion")
 NPC_ENCLOSURE = Rule("licon.15", 0.10, "npc enclosure of a poly contact")
 LI_ENCLOSURE = Rule("li.5", 0.08, "li overlap of a contact in one direction")
-LI_WIDTH = Rule("li.1", 0.17, "minimum li width")
-LI_SPACE = Rule("li.3", 0.17, "li spacing")
-LI_AREA = Rule("li.6", 0.0561, "minimum li area")
 MCON = Rule("ct.1", 0.17, "mcon size")
 MCON_SPACE = Rule("ct.2", 0.19, "mcon spacing")
-MET1_MCON_ENCLOSURE = Rule("m1.4", 0.03, "met1 enclosure of mcon")
 MET1_MCON_END = Rule("m1.5", 0.06, "met1 enclosure of mcon on two adjacent edges")
-MET1_WIDTH = Rule("m1.1", 0.14, "minimum met1 width")
 MET1_SPACE = Rule("m1.2", 0.14, "met1 spacing")
 MET1_AREA = Rule("m1.6", 0.083, "minimum met1 area")
 VIA = Rule("via.1a", 0.15, "via size")
-VIA_SPACE = Rule("via.2", 0.17, "via spacing")
 MET1_VIA_ENCLOSURE = Rule("via.4a", 0.055, "met1 enclosure of via")
 MET1_VIA_END = Rule("via.5a", 0.085, "met1 enclosure of via on two adjacent edges")
 MET2_VIA_ENCLOSURE = Rule("m2.4", 0.055, "met2 enclosure of via")
 MET2_VIA_END = Rule("m2.5", 0.085, "met2 enclosure of via on two adjacent edges")
-MET2_SPACE = Rule("m2.2", 0.14, "met2 spacing")
-MET2_AREA = Rule("m2.6", 0.0676, "minimum met2 area")
 
 # taps and wells
 TAP_CONTACT_ENCLOSURE = Rule("licon.5c", 0.06, "tap overlap of a tap contact across a strip")
@@ -62,7 +49,6 @@ DIFF_TAP_SPACE = Rule("diff/tap.15b", 0.37, "thick-oxide diffusion spacing to a 
 IMPLANT_ENCLOSURE = Rule("nsd.5a", 0.125, "implant enclosure of diffusion and tap")
 NWELL_PDIFF_ENCLOSURE = Rule("diff/tap.17", 0.33, "n-well overlap of thick-oxide p-diffusion")
 NWELL_NTAP_ENCLOSURE = Rule("diff/tap.19", 0.33, "n-well overlap of a thick-oxide n-tap")
-NWELL_WIDTH = Rule("nwell.1", 0.84, "minimum n-well width")
 NWELL_SPACE = Rule("nwell.8", 2.0, "spacing of thick-oxide n-well to n-well")
 
 # device models of the kit, binned in w and l

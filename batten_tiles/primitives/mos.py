@@ -21,12 +21,11 @@ MCON = _g(rules.MCON)
 MCON_PITCH = MCON + _g(rules.MCON_SPACE)
 VIA = _g(rules.VIA)
 DIFF_ENC = _g(rules.LICON_DIFF_ENCLOSURE)
-GATE_SPACE = grid(0.06)
+GATE_SPACE = max(_g(rules.LICON_GATE_SPACE), DIFF_ENC)
 COLUMN = DIFF_ENC + LICON + GATE_SPACE
 LI_END = _g(rules.LI_ENCLOSURE)
-M1_SIDE = (grid(0.26) - MCON) // 2
 M1_END = _g(rules.MET1_MCON_END)
-M1_COLUMN = grid(0.26)
+M1_COLUMN = VIA + 2 * _g(rules.MET1_VIA_ENCLOSURE)
 M1_SPACE = _g(rules.MET1_SPACE)
 VIA_END = _g(rules.MET1_VIA_END)
 M2_END = _g(rules.MET2_VIA_END)
@@ -258,5 +257,4 @@ def mos(kind="nfet", w=3.0, l=8.0, nf=1, lc=None, name=None):
     unit.boundary()
 
     unit.devices = mos_devices(kind, w, l, nf, lc)
-    unit.netlist = unit.spice()
     return unit

@@ -99,7 +99,6 @@ def _ring(kind, box, width, content, name):
     ring.rect("hvi", -outer, -outer, inner_w + outer, inner_h + outer)
     ring.pin(port, "met1", -thickness, -thickness, inner_w + thickness, 0)
     ring.boundary()
-    ring.netlist = ring.spice()
     return ring
 
 
