@@ -1,6 +1,6 @@
 """Parameter sets of every primitive that is signed off as a cell of its own."""
 
-from batten_tiles.primitives import mos, nwell_ring, ptap_ring
+from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring
 
 
 def components():
@@ -22,4 +22,13 @@ def components():
         nwell_ring(box=(10.0, 10.0), width=0.29, content=fingers),
         nwell_ring(box=(13.0, 7.5), width=0.5, content=unit),
         nwell_ring(box=(6.0, 25.0), width=1.0, content=small),
+        current_mirror(reference=8, outputs={"b0": 1, "b1": 2, "b2": 4}, rows=3),
+        current_mirror(reference=2, outputs={"b3": 2, "b4": 4, "b5": 8, "b6": 16}, rows=4),
+        current_mirror(reference=2, outputs={"out": 2}, rows=2),
+        current_mirror(w=1.5, l=2.0, lc=0.5, reference=4, outputs={"a": 2, "b": 2}, rows=2),
+        diff_pair(kind="nfet", w=2.0, l=0.5, nf=2),
+        diff_pair(kind="nfet", w=1.0, l=1.0, nf=4),
+        diff_pair(kind="nfet", w=4.0, l=0.5, nf=4),
+        diff_pair(kind="pfet", w=2.0, l=1.0, nf=2),
+        diff_pair(kind="pfet", w=0.42, l=0.5, nf=2),
     ]

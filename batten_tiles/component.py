@@ -8,6 +8,9 @@ import gdstk
 from batten_tiles import layers
 from batten_tiles.rules import GRID
 
+# gds property attribute that names the group of a placed unit
+GROUP_PROPERTY = 1
+
 
 def grid(value, what="value"):
     """A length in um as an integer count of grid steps; off-grid values are refused."""
@@ -66,18 +69,36 @@ class Component:
     def device(self, name, model, nets, w, l):
         self.devices.append((name, model, tuple(nets), w, l))
 
-    def place(self, child, x, y, nets, name=None):
-        """Places child with its lower left corner at (x, y); nets maps each of its ports to a net here.
-        Its pins are labelled again in this cell under their net names, since only top-cell labels count."""
+    def reference(self, child, x, y, group=None):
+        """Draws child at (x, y) without a netlist instance; group is stored as a gds property."""
+        reference = gdstk.Reference(child.cell, (x, y))
+        if group is not None:
+            reference.set_gds_property(GROUP_PROPERTY, group)
+        self.cell.add(reference)
+        return reference
+
+    def place(self, child, x, y, nets, name=None, group=None, labels=True):
+        """Places child at (x, y); nets maps each of its ports to a net here. With labels, its pins
+        are labelled again in this cell under their net names, since only top-cell labels count."""
         missing = [port for port in child.ports if port not in nets]
         if missing:
             raise ValueError(f"{self.name}: ports of {child.name} left unconnected: {' '.join(missing)}")
-        self.cell.add(gdstk.Reference(child.cell, (x, y)))
+        self.reference(child, x, y, group)
         self.instances.append((name or f"X{len(self.instances) + 1}", child, dict(nets)))
+        if not labels:
+            return
         for port, shapes in child.pins.items():
             for layer_name, (x0, y0, x1, y1) in shapes:
                 if nets[port] in self.ports:
                     self.pin(nets[port], layer_name, x0 + x, y0 + y, x1 + x, y1 + y)
+
+    def boxes(self, layer_name):
+        """Bounding boxes of this cell's own shapes on a drawn layer, in grid steps."""
+        number_, datatype = layers.layer(layer_name)
+        for polygon in self.cell.polygons:
+            if (polygon.layer, polygon.datatype) == (number_, datatype):
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                yield round(x0), round(y0), round(x1), round(y1)
 
     def bbox(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()

@@ -3,9 +3,10 @@ Design review
 
 Before any design work the plan was put through three independent passes of reading and hand
 calculation, with a few short ngspice runs to show a failing case. A second pass over the plan, by
-reading alone, added cases C1 to C4. Each finding below holds a failing case of the plan as it stood, the change made, and the test
-or run that covers it. A cover that belongs to a block not built yet is marked open, and the item
-stands in ``signoff/pending``.
+reading alone, added cases C1 to C4, and a reading of the power-on reset section after those
+changes added D1 to D4. Each finding below holds a failing case of the plan as it stood, the change
+made, and the test or run that covers it. A cover that belongs to a block not built yet is marked
+open, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +49,9 @@ stands in ``signoff/pending``.
      - medium
      - The fault straps one bit-6 unit's drain to vss in the layout and the netlist, placement
        unchanged. The placer refuses an odd group in an array without a centre site.
-     - Open: the placer test for the odd-group error comes with the placer, and the ``msb_unit``
-       fault with the multiplier layout (pending ``fault:msb_unit``).
+     - The placer refuses the cut array with an error that names b6
+       (``tests/test_array.py``, odd-group cases). Open: the ``msb_unit`` fault comes with the
+       multiplier layout (pending ``fault:msb_unit``).
    * - R5
      - About 220 simulation runs at 10 to 43 s each gave 40 to 90 CPU minutes against a 25-minute
        budget on 2 cores.
@@ -57,14 +59,15 @@ stands in ``signoff/pending``.
      - The codes bench is a short form rebuilt from bit currents, held to a full sweep at tt by the
        short_form row. The budget counts runs.
      - Open: a timed ``signoff run`` under ``taskset -c 0,1`` on the first extracted netlist of the
-       multiplier. On the primitive cells alone the whole run takes under 10 s.
+       multiplier. On the 23 primitive cells alone the whole run took 11 s of wall time on 8 cores.
    * - R6
      - A stacked dummy has a floating middle node, so neither device is shorted and LVS counts 96
        extra devices.
      - medium
      - The middle diffusion of every stacked unit is contacted, and that of a dummy is tied to vss.
-     - Partly covered: the stacked unit cells (``nfet_w3_l8_lc1``, ``pfet_w1_l2_lc0p5_nf2``) draw
-       the contacted middle node and pass LVS. The dummy ring is checked in LVS with the placer.
+     - ``signoff run signoff/tap_mdac.toml`` on ``mirror_w3_l8_lc1_ref2_outx2_rows2``, a 2 x 2
+       core in a ring of 12 stacked dummies: netgen dropped all 24 dummy devices on both sides and
+       matched the 8 active devices. The three larger mirror cells pass LVS in the same run.
    * - R7
      - Dividing the major-carry current difference by I/4 halves the predicted sigma, so sizing to it
        gives a true sigma near 0.38 LSB and a yield near 74%.
@@ -82,24 +85,63 @@ stands in ``signoff/pending``.
      - With VDD rising in 1 us, a reference that needs about 4 us to charge leaves the divider above
        it, so rst is released early and stays low. A slow ramp passes at every corner.
      - high
-     - The fastest and slowest VDD rise are to be stated, clears is to run at both, and the fast rise
-       must give an rst pulse long enough to clear a latch that starts at 1.
-     - Open, not built yet (pending ``tile_por:spec:clears_rise``).
+     - The ramp bench takes the rise time, and clears runs at 1 us and at 1 ms. On the fast rise rst
+       must be released within 20 us after VDD reaches 3.0 V, and a latch biased to power up at 1
+       must be found cleared.
+     - Open, not built yet: the clears row at trise = 1 us at every corner and temperature (pending
+       ``tile_por:*``).
    * - C2
      - Each millivolt of reference-pair offset moves the threshold by about 9.5 mV, so 18 mV of
-       offset on top of the corner budget puts it at 3.0 V. The power-on reset has no Monte Carlo run.
+       offset on top of the corner budget puts it at 3.0 V. The power-on reset had no Monte Carlo run.
      - high
-     - A fixed-seed Monte Carlo row for clears, and offset in the threshold budget when sizing.
-     - Open, not built yet (pending ``tile_por:spec:clears_mc``).
+     - A binding clears_mismatch row over 40 fixed-seed samples at tt, and the reference and
+       comparator pairs sized as code to a 3-sigma threshold shift of 50 mV.
+     - Open, not built yet: the clears_mismatch row and the sizing test of the reference pair
+       (pending ``tile_por:*``).
    * - C3
      - The latch and the register bit are set once, so the dip to 1.0 V is judged on bits that the dip
        to 2.0 V already cleared. A reset released too early at 1.2 V passes.
      - medium
      - The latch and the bit are set to 1 again, and seen at 1, just before each dip.
-     - Open, not built yet (pending ``tile_por:spec:clears_dips``).
+     - Open, not built yet: the clears row and the planted early-release fault (pending
+       ``tile_por:*``, ``fault:por_early_release``).
    * - C4
      - A Verilog-A model that ignores s and holds I at 8 uA matches at all 128 codes with s = 0, and
        both planted model faults are still caught.
      - medium
-     - The model check runs both signs, two or more weights and one point with iw1 and iw2 unequal.
-     - Open, not built yet (pending ``view:veriloga``).
+     - The model check runs all codes at s = 0 and s = 1, a second weight of 4 uA, and one point
+       with iw1 = 8 uA and iw2 = 6 uA, with a tolerance of I/4 of the weight used.
+     - Open, not built yet: the model check with a planted model that ignores s (pending
+       ``view:veriloga``).
+   * - D1
+     - In the 1.0 V dip the reference collapses and must restart. If rst is released at 1.2 V on the
+       way back up, the latches cleared at the start of the dip still read 0, while the tile runs
+       out of reset from 1.2 V to the rising threshold.
+     - medium
+     - From its assertion in a dip until release, rst is held as at power-up. On the slow rise the
+       release on recovery is no lower than 50 mV below the power-up release of the same run, and
+       the fast run dips and recovers at the fast slope.
+     - Open, not built yet: the clears row at both rise times and the planted early-release fault
+       (pending ``tile_por:*``, ``fault:por_early_release``).
+   * - D2
+     - A sample fails clears only when its threshold moves by about 250 mV. A sizing that leaves out
+       the reference gain of about 4 gives a true sigma near 67 mV while all 40 samples still pass.
+     - high
+     - A binding threshold_spread row of the project's own: the standard deviation of ramp.vrise_v
+       over 40 samples at most 20 mV, and the sizing's predicted sigma within 30% of it.
+     - Open, not built yet: the threshold_spread row and the sizing comparison (pending
+       ``tile_por:*``).
+   * - D3
+     - A PTAT-plus-VGS reference cancels the temperature slope but not the process skew, so a 2.75 V
+       threshold spans 2.58 V to 2.91 V before mismatch, and the divider adds about 11 mV of sigma.
+     - medium
+     - The threshold budget comes from a simulation of the chosen reference at all 15 corner and
+       temperature points, the divider joins the sizing code, and the highest corner plus 3 sigma
+       stays below 2.95 V.
+     - Open, not built yet: the rise_threshold stretch row at every corner and the threshold_spread
+       row (pending ``tile_por:*``, ``stretch:por``).
+   * - D4
+     - Every item read rst and the latches that rst clears, so rst_n tied to vdd passed everywhere.
+     - medium
+     - rst_n is judged with rst in every item, and the bench's register bit is cleared by rst_n.
+     - Open, not built yet: the clears row (pending ``tile_por:*``).

@@ -86,6 +86,129 @@ enclose a component given as ``content``, centred in the box. Its body pin ``b``
      - 2.66 um (nwell.8 across the hole)
      - 0.29 um
 
+Unit-array placer
+-----------------
+
+``common_centroid(groups, rows)`` returns the group of every site of an array of ``rows`` rows,
+bottom row first, for a mapping of group name to unit count. Each site and its image through the
+centre of the array hold the same group, so the centroid of every group is exactly the centre.
+The site pairs are handed out from the centre outwards, each to the group that is furthest behind
+an even share of the pairs, so that every group spreads over the whole radius of the array. Ties are
+broken by unit count and then by name, so the order does not depend on the order in which the
+groups are given.
+
+A group with an odd unit count takes the centre site. An array has a centre site only when both
+its row and column counts are odd, so an odd group in any other array is refused with an error
+that names the group, and two or more odd groups are refused as well. An empty mapping, a count
+that is not a whole number of 1 or more, a name that is not lower-case letters, digits and ``_``,
+and a unit total that does not fill the rows are refused too.
+
+``place_units(component, unit, order, pitch)`` places the unit cell at every site of the order and
+of one ring of dummy sites around it. Each placed unit is a reference to the unit cell that carries
+its group name, or ``dummy``, as GDS property 1. The orders of the two multiplier arrays, top row
+first, are printed by ``common_centroid``:
+
+.. code-block:: text
+
+    segment 1, rows = 3          segment 2, rows = 4
+    ref  b1  ref ref  b2         b6  b6  b3  b4  b6  b6  b5  b5
+    ref  b2  b0  b2  ref         b6  b6  b5  b5  b6  b6  ref b4
+    b2   ref ref b1  ref         b4  ref b6  b6  b5  b5  b6  b6
+                                 b5  b5  b6  b6  b4  b3  b6  b6
+
+Cascoded current mirror
+-----------------------
+
+``current_mirror(w, l, lc, reference, outputs, rows)`` builds an nfet mirror from parallel
+identical stacked units (mirror device of length ``l``, cascode of length ``lc``) placed by the
+array placer. The reference group has ``reference`` units and each output group the count given in
+``outputs``. Every reference unit is diode-connected at its cascode drain, so the reference is
+cascoded exactly like the outputs and its mirror devices sit at the same drain voltage as those of
+every output.
+
+Units abut at their hvi edges, and nsdm, hvntm and psdm are drawn as one rectangle a row. Each
+active row carries one met3 track a net, ref lowest, then the outputs, and gc highest. A unit
+reaches the ref track from a contact on its mirror gate bar, the gc track from its cascode gate
+pad, and its group's track from its drain bus, each through a met2 stub and via2. A reference unit
+takes its drain to the ref track. The tracks of each net are joined by met4 trunks over the left and
+right dummy columns, and the top end of every trunk carries the pin. Row pitch grows when the tracks
+need more room than one unit height. The body strips of each row are joined on met1 into a rail,
+and the rails are strapped to a p-tap guard ring 0.5 um wide, 0.5 um from the array.
+
+A dummy has every terminal on its body strip. Its gate pad and its source, middle and drain columns
+are strapped to the strip on met1, and its cascode gate bar is joined to its mirror gate bar in
+poly. Both devices of a dummy are written into the subcircuit with every terminal on vss, and
+netgen drops them as shorted devices on both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - ref
+     - met4
+     - reference current input and mirror gate
+   * - gc
+     - met4
+     - cascode gate
+   * - one per output group
+     - met4
+     - output drain of the group
+   * - vss
+     - met1
+     - sources, body, dummies and guard ring
+
+The segment 1 mirror is simulated by ``benches/primitives/mirror.sp`` with 8 uA into ref, gc at
+1.6 V and the outputs at 1.2 V. The bench prints each output current as a ratio of its nominal
+value. On the extracted netlist at tt (``signoff sim signoff/tap_mdac.toml mirror --corner tt``)
+every output current lay within 0.01% of its nominal value, with ref at 1.024 V. In 40 mismatch samples of the same
+run (``--samples 40``) the standard deviations of the b0, b1 and b2 ratios were 1.33%, 1.04% and
+0.90%.
+
+Differential pair
+-----------------
+
+``diff_pair(kind, w, l, nf=2)`` draws two thick-oxide devices A and B with a common source on one
+diffusion strip. Each side has ``nf`` fingers of width ``w``, and the gates are placed in the order
+A B B A, repeated, so that both sides share one centroid along the strip. For that reason ``nf``
+must be even. The diffusion columns alternate between drains and shared sources (da s db s da), and
+every source column is shared by an A finger and a B finger. A dummy gate of the same length is
+placed at each end of the strip with its gate tied to the body and its outer column tied to da, so
+it is an off device with drain and source on da. The dummies are written into the subcircuit with
+these connections, and LVS matches them as devices.
+
+The source and both drains run on three met2 tracks above the strip (s nearest, then db, then da),
+and each diffusion column reaches its own track through its met1 column. The gate contacts are
+placed in two rows below the strip, ga nearer and gb further down. Each row is joined on li under
+a met1 strip that carries the pin, and it passes over the other side's poly without a contact. The
+body tap strip is below the gate rows, and the dummy gates reach it on li.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - da
+     - met2
+     - drain of A, and both terminals of the dummies
+   * - db
+     - met2
+     - drain of B
+   * - ga
+     - met1
+     - gate of A
+   * - gb
+     - met1
+     - gate of B
+   * - s
+     - met2
+     - common source
+   * - b
+     - met1
+     - body and dummy gates: the substrate for the nfet, the device's n-well for the pfet
+
 Signed-off cells
 ----------------
 
@@ -127,7 +250,28 @@ nfet of the catalogue, because the command refuses a schematic that holds no dev
      - 134.29
    * - nwell_ring_6x25_t1_nfet_w0p42_l0p5
      - 239.54
+   * - mirror_w3_l8_lc1_ref8_b0x1_b1x2_b2x4_rows3
+     - 2098.50
+   * - mirror_w3_l8_lc1_ref2_b3x2_b4x4_b5x8_b6x16_rows4
+     - 3512.90
+   * - mirror_w3_l8_lc1_ref2_outx2_rows2
+     - 1002.60
+   * - mirror_w1p5_l2_lc0p5_ref4_ax2_bx2_rows2
+     - 444.34
+   * - nfet_pair_w2_l0p5_nf2
+     - 25.00
+   * - nfet_pair_w1_l1_nf4
+     - 48.55
+   * - nfet_pair_w4_l0p5_nf4
+     - 54.27
+   * - pfet_pair_w2_l1_nf2
+     - 41.54
+   * - pfet_pair_w0p42_l0p5_nf2
+     - 17.52
 
 The stacked 3 um by 8 um unit with a 1 um cascode takes 53.09 um2 with its own tap strip and gate
-pads, against the 45 um2 unit site that the area budget assumes. In an array the units can share
-taps and gate pads.
+pads, against the 45 um2 unit site that the area budget assumes. The mirror keeps that site, because
+its units abut at their hvi edges with their own tap strips. The segment 1 mirror (35 sites) takes
+2,098.5 um2 against the 1,600 um2 of its budget line and the segment 2 mirror (60 sites) 3,512.9 um2
+against 2,700 um2. Both figures include the routing and the guard ring, which the budget counts on
+lines of their own.

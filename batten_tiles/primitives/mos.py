@@ -122,6 +122,66 @@ def mos_devices(kind="nfet", w=3.0, l=8.0, nf=1, lc=None):
     return devices
 
 
+def draw_strip(component, width, lengths):
+    """A diffusion strip of the given width with a gate of each length between contact columns.
+    Returns the left edge of every column, the span of every gate and the right edge."""
+    x = 0
+    column_x = []
+    gate_spans = []
+    for length in lengths:
+        column_x.append(x)
+        x += COLUMN
+        gate_spans.append((x, x + length))
+        x += length
+    column_x.append(x)
+    x += COLUMN
+    component.rect("diff", 0, 0, x, width)
+    return column_x, gate_spans, x
+
+
+def column_contacts(component, column_x, width):
+    """licon, li and mcon of every column. Returns the column centres and the met1 span."""
+    contacts = max(1, (width - 2 * DIFF_ENC - LICON) // LICON_PITCH + 1)
+    span = (contacts - 1) * LICON_PITCH + LICON
+    first = (width - span) // 2
+    li_bottom, li_top = first - LI_END, first + span + LI_END
+    mcons = max(1, (li_top - li_bottom - MCON) // MCON_PITCH + 1)
+    mcon_span = (mcons - 1) * MCON_PITCH + MCON
+    mcon_first = li_bottom + (li_top - li_bottom - mcon_span) // 2
+    centres = []
+    for x0 in column_x:
+        cx = x0 + DIFF_ENC
+        centres.append(cx + LICON // 2)
+        for row in range(contacts):
+            y = first + row * LICON_PITCH
+            component.rect("licon", cx, y, cx + LICON, y + LICON)
+        component.rect("li", cx, li_bottom, cx + LICON, li_top)
+        for row in range(mcons):
+            y = mcon_first + row * MCON_PITCH
+            component.rect("mcon", cx, y, cx + MCON, y + MCON)
+    return centres, mcon_first - M1_END, mcon_first + mcon_span + M1_END
+
+
+def body_tap(component, left, right, top):
+    """A contacted tap strip from left to right below top, with its met1 as pin b. Returns its bottom."""
+    bottom = top - TAP
+    component.rect("tap", left, bottom, right, top)
+    cy = bottom + (TAP - LICON) // 2
+    for cx in _row(left, right, LICON, LICON_PITCH):
+        component.rect("licon", cx, cy, cx + LICON, cy + LICON)
+    component.rect("li", left, cy, right, cy + LICON)
+    for cx in _row(left, right, MCON, MCON_PITCH):
+        component.rect("mcon", cx, cy, cx + MCON, cy + MCON)
+    component.pin("b", "met1", left, bottom, right, top)
+    return bottom
+
+
+def _row(left, right, size, pitch):
+    count = (right - left - 2 * TAP_END - size) // pitch + 1
+    first = left + (right - left - (count - 1) * pitch - size) // 2
+    return [first + index * pitch for index in range(count)]
+
+
 def mos(kind="nfet", w=3.0, l=8.0, nf=1, lc=None, name=None):
     """A thick-oxide MOS of nf fingers of width w. With lc, each finger is a device of length l
     in series with a cascode of length lc on the same diffusion, middle node contacted."""
@@ -133,43 +193,16 @@ def mos(kind="nfet", w=3.0, l=8.0, nf=1, lc=None, name=None):
     columns, gates = _columns(nf, stacked)
 
     # diffusion columns and gates, left to right
-    x = 0
-    column_x = []
+    lengths = [steps["lc"] if gate == "gc" else steps["l"] for gate in gates]
+    column_x, gate_spans, diff_right = draw_strip(unit, width, lengths)
     gate_x = {"g": [], "gc": []}
-    for index, column in enumerate(columns):
-        column_x.append(x)
-        x += COLUMN
-        if index < len(gates):
-            length = steps["lc"] if gates[index] == "gc" else steps["l"]
-            gate_x[gates[index]].append((x, x + length))
-            x += length
-    diff_right = x
-    unit.rect("diff", 0, 0, diff_right, width)
-
-    # contacts of each column
-    contacts = max(1, (width - 2 * DIFF_ENC - LICON) // LICON_PITCH + 1)
-    span = (contacts - 1) * LICON_PITCH + LICON
-    first = (width - span) // 2
-    li_bottom, li_top = first - LI_END, first + span + LI_END
-    mcons = max(1, (li_top - li_bottom - MCON) // MCON_PITCH + 1)
-    mcon_span = (mcons - 1) * MCON_PITCH + MCON
-    mcon_first = li_bottom + (li_top - li_bottom - mcon_span) // 2
-    m1_bottom, m1_top = mcon_first - M1_END, mcon_first + mcon_span + M1_END
+    for gate, span in zip(gates, gate_spans):
+        gate_x[gate].append(span)
+    centres, m1_bottom, m1_top = column_contacts(unit, column_x, width)
     shortest = math.ceil(rules.MET1_AREA.value / (microns(M1_COLUMN) * rules.GRID.value) - 1e-9)
     if m1_top - m1_bottom < shortest:
         grow = -(-(shortest - (m1_top - m1_bottom)) // 2)
         m1_bottom, m1_top = m1_bottom - grow, m1_top + grow
-    centres = []
-    for x0 in column_x:
-        cx = x0 + DIFF_ENC
-        centres.append(cx + LICON // 2)
-        for row in range(contacts):
-            y = first + row * LICON_PITCH
-            unit.rect("licon", cx, y, cx + LICON, y + LICON)
-        unit.rect("li", cx, li_bottom, cx + LICON, li_top)
-        for row in range(mcons):
-            y = mcon_first + row * MCON_PITCH
-            unit.rect("mcon", cx, y, cx + MCON, y + MCON)
 
     # gate bars: upper for g (single) or gc (stacked), lower for g (stacked)
     gap = CONTACT_DIFF - POLY_ENC
@@ -223,22 +256,8 @@ def mos(kind="nfet", w=3.0, l=8.0, nf=1, lc=None, name=None):
     tap_top = min(via_y["s"] - VIA_END - M1_SPACE, -DIFF_TAP, -ENDCAP - M1_SPACE)
     if stacked:
         tap_top = min(tap_top, lower[0] + POLY_ENC - max(M1_END + M1_SPACE, CONTACT_DIFF))
-    tap_bottom = tap_top - TAP
     tap_left, tap_right = pad_left, diff_right
-    unit.rect("tap", tap_left, tap_bottom, tap_right, tap_top)
-    taps = (tap_right - tap_left - 2 * TAP_END - LICON) // LICON_PITCH + 1
-    tap_first = tap_left + (tap_right - tap_left - (taps - 1) * LICON_PITCH - LICON) // 2
-    cy = tap_bottom + (TAP - LICON) // 2
-    for index in range(taps):
-        cx = tap_first + index * LICON_PITCH
-        unit.rect("licon", cx, cy, cx + LICON, cy + LICON)
-    unit.rect("li", tap_left, cy, tap_right, cy + LICON)
-    tap_mcons = (tap_right - tap_left - 2 * TAP_END - MCON) // MCON_PITCH + 1
-    mcon_first = tap_left + (tap_right - tap_left - (tap_mcons - 1) * MCON_PITCH - MCON) // 2
-    for index in range(tap_mcons):
-        cx = mcon_first + index * MCON_PITCH
-        unit.rect("mcon", cx, cy, cx + MCON, cy + MCON)
-    unit.pin("b", "met1", tap_left, tap_bottom, tap_right, tap_top)
+    tap_bottom = body_tap(unit, tap_left, tap_right, tap_top)
 
     # implants, thick-oxide markers and well
     if kind == "nfet":

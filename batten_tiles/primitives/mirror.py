@@ -1,0 +1,197 @@
+"""Cascoded current mirror on the unit-array placer."""
+
+from batten_tiles import rules
+from batten_tiles.component import Component, grid, name_part
+from batten_tiles.primitives.array import DUMMY, common_centroid, place_units
+from batten_tiles.primitives.mos import MCON, VIA, mos, mos_devices
+from batten_tiles.primitives.rings import ptap_ring
+
+RING_WIDTH = 0.5
+RING_CLEARANCE = 0.5
+RESERVED = ("ref", "gc", "vss")
+
+VIA2 = grid(rules.VIA2.value, rules.VIA2.name)
+VIA3 = grid(rules.VIA3.value, rules.VIA3.name)
+
+# one width for met3 tracks, met4 trunks and met2 stubs, which holds every via2 and via3 enclosure
+TRACK = VIA3 + 2 * grid(rules.MET3_VIA3_END.value, rules.MET3_VIA3_END.name)
+TRACK_SPACE = grid(rules.MET3_SPACE.value, rules.MET3_SPACE.name)
+TRACK_PITCH = TRACK + TRACK_SPACE
+PAD = VIA + 2 * grid(rules.MET1_VIA_END.value, rules.MET1_VIA_END.name)
+PIN_LENGTH = grid(1.0, "pin length")
+
+
+def mirror_name(w, l, lc, reference, outputs, rows):
+    parts = [f"ref{reference}"] + [f"{name}x{count}" for name, count in outputs.items()]
+    return f"mirror_w{name_part(w)}_l{name_part(l)}_lc{name_part(lc)}_{'_'.join(parts)}_rows{rows}"
+
+
+def _check(reference, outputs, lc):
+    if lc is None:
+        raise ValueError("a cascoded mirror needs the stacked unit: give lc")
+    if not isinstance(outputs, dict) or not outputs:
+        raise ValueError(f"outputs = {outputs!r} must be a non-empty mapping of group name to unit count")
+    for name in outputs:
+        if name in RESERVED:
+            raise ValueError(f"output group name {name!r} is taken by a port ({', '.join(RESERVED)})")
+    return {"ref": reference} | dict(outputs)
+
+
+def _centre(box):
+    x0, y0, x1, y1 = box
+    return (x0 + x1) // 2, (y0 + y1) // 2
+
+
+def _box(x, y, width, height=None):
+    height = width if height is None else height
+    return x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height
+
+
+def _unit_geometry(unit):
+    """Where the array reaches the unit: the last gate contact on the mirror gate bar, the cascode
+    gate pad, the last drain via and the source column above the body strip."""
+    (_, g_pad), = unit.pins["g"]
+    (_, gc_pad), = unit.pins["gc"]
+    (_, drain), = unit.pins["d"]
+    (_, body), = unit.pins["b"]
+    bar = [box for box in unit.boxes("licon") if g_pad[1] <= box[1] and box[3] <= g_pad[3]]
+    gate = max(bar)
+    sources = [box for box in unit.boxes("met1") if box[1] > body[3] and box[1] < g_pad[3]
+               and box[0] > g_pad[2]]
+    return {
+        "g": _centre(gate),
+        "gc": _centre(gc_pad),
+        "d": drain[2] - grid(rules.MET2_VIA_END.value) - VIA // 2,
+        "d_top": drain[3],
+        "sources": sources,
+        "body": body,
+    }
+
+
+def _stack(component, x, y, with_mcon):
+    """li or met1 at (x, y) up to a met2 landing pad."""
+    if with_mcon:
+        component.rect("mcon", *_box(x, y, MCON))
+    component.rect("met1", *_box(x, y, PAD))
+    component.rect("via", *_box(x, y, VIA))
+    component.rect("met2", *_box(x, y, PAD))
+
+
+def _stub(component, x, y_from, y_to):
+    """met2 from a landing pad at y_from to a via2 on the met3 track at y_to."""
+    low, high = min(y_from, y_to), max(y_from, y_to)
+    component.rect("met2", x - TRACK // 2, low - TRACK // 2, x - TRACK // 2 + TRACK, high + TRACK // 2)
+    component.rect("via2", *_box(x, y_to, VIA2))
+
+
+def _dummy_ties(component, x, y, unit, geometry):
+    """Every terminal of a dummy on its body strip: gate pad, source, middle and drain columns
+    strapped down on met1, and the cascode gate bar joined to the mirror gate bar in poly."""
+    _, _, _, body_top = geometry["body"]
+    (_, g_pad), = unit.pins["g"]
+    (_, gc_pad), = unit.pins["gc"]
+    component.rect("met1", x + g_pad[0], y + body_top, x + g_pad[2], y + g_pad[1])
+    for x0, y0, x1, _ in _columns(unit, geometry):
+        component.rect("met1", x + x0, y + body_top, x + x1, y + y0)
+    poly_left = min(box[0] for box in unit.boxes("poly"))
+    component.rect("poly", x + poly_left, y + g_pad[1], x + g_pad[0] + (g_pad[2] - g_pad[0]) // 2,
+                   y + gc_pad[3])
+
+
+def _columns(unit, geometry):
+    """met1 columns of every diffusion column, source, middle and drain alike."""
+    (_, g_pad), = unit.pins["g"]
+    body_top = geometry["body"][3]
+    return [box for box in unit.boxes("met1")
+            if box[0] > g_pad[2] and box[1] > body_top and box[3] - box[1] > 2 * PAD]
+
+
+def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name=None):
+    """A cascoded nfet mirror of parallel identical units in one common-centroid array. The
+    reference group is cascoded like the outputs and diode-connected at its cascode drain, so its
+    mirror devices sit at the same drain voltage as those of every output. Ports: ref (input and
+    mirror gate), gc (cascode gate), one per output group, vss (sources, body and dummies)."""
+    outputs = {"out": 8} if outputs is None else outputs
+    groups = _check(reference, outputs, lc)
+    unit = mos(kind="nfet", w=w, l=l, lc=lc)
+    order = common_centroid(groups, rows)
+    nets = ["ref", "gc"] + list(outputs)
+    array = Component(name or mirror_name(w, l, lc, reference, outputs, rows), nets + ["vss"])
+    geometry = _unit_geometry(unit)
+
+    # site pitch: units abut at their hvi edge, and rows grow where the tracks need room
+    ux0, uy0, ux1, uy1 = unit.bbox()
+    g_x, g_y = geometry["g"]
+    gc_x, gc_y = geometry["gc"]
+    pitch_x = ux1 - ux0
+    pitch_y = max(uy1 - uy0, len(nets) * TRACK_PITCH)
+    sites = place_units(array, unit, order, (pitch_x, pitch_y), (-ux0, -uy0))
+
+    # one met3 track a net in every active row, g lowest and gc highest, inside the row
+    span = (len(nets) - 1) * TRACK_PITCH
+    first = max(uy0 + TRACK_SPACE // 2 + TRACK // 2, min((g_y + gc_y - span) // 2,
+                uy0 + pitch_y - TRACK_SPACE // 2 - TRACK // 2 - span))
+    offsets = {net: first + index * TRACK_PITCH for index, net in enumerate(["ref"] + list(outputs) + ["gc"])}
+
+    # implants and body rails a row, over units and dummies alike
+    columns = len(order[0]) + 2
+    rows_ringed = len(order) + 2
+    left, right = 0, columns * pitch_x
+    implants = {name: list(unit.boxes(name)) for name in ("nsdm", "hvntm", "psdm")}
+    _, body_bottom, _, body_top = geometry["body"]
+    for row in range(rows_ringed):
+        y = row * pitch_y - uy0
+        for layer_name, boxes in implants.items():
+            for x0, y0, x1, y1 in boxes:
+                array.rect(layer_name, left + x0 - ux0, y + y0, right + x1 - ux1, y + y1)
+        array.rect("met1", left, y + body_bottom, right, y + body_top)
+
+    # ties and taps of every unit
+    for (row, column), (x, y, group) in sites.items():
+        for x0, y0, x1, _ in geometry["sources"]:
+            array.rect("met1", x + x0, y + body_top, x + x1, y + y0)
+        if group == DUMMY:
+            _dummy_ties(array, x, y, unit, geometry)
+            for index, (_, model, _, width, length) in enumerate(mos_devices("nfet", w, l, 1, lc)):
+                array.device(f"XD{row}_{column}_{index + 1}", model, ("vss",) * 4, width, length)
+            continue
+        array.instances.append((f"XU{row}_{column}", unit,
+                                {"d": group, "gc": "gc", "g": "ref", "s": "vss", "b": "vss"}))
+        _stack(array, x + g_x, y + g_y, with_mcon=True)
+        _stub(array, x + g_x, y + g_y, y + offsets["ref"])
+        _stack(array, x + gc_x, y + gc_y, with_mcon=False)
+        _stub(array, x + gc_x, y + gc_y, y + offsets["gc"])
+        _stub(array, x + geometry["d"], y + geometry["d_top"] - TRACK // 2, y + offsets[group])
+
+    # tracks across the array, trunks on met4 over both dummy columns, pins at the top
+    top = rows_ringed * pitch_y
+    trunk_first = grid(0.5, "trunk") + TRACK // 2
+    if 2 * (trunk_first + len(nets) * TRACK_PITCH) > right:
+        raise ValueError(f"{len(nets)} nets need more trunks than fit beside {columns} columns of {unit.name}")
+    for index, net in enumerate(nets):
+        for row in range(1, rows_ringed - 1):
+            y = row * pitch_y - uy0 + offsets[net]
+            array.rect("met3", left + trunk_first - TRACK, y - TRACK // 2, right - trunk_first + TRACK,
+                       y - TRACK // 2 + TRACK)
+        for trunk_x in (left + trunk_first + index * TRACK_PITCH, right - trunk_first - index * TRACK_PITCH):
+            bottom = pitch_y - uy0 + offsets[net] - TRACK // 2
+            array.rect("met4", trunk_x - TRACK // 2, bottom, trunk_x - TRACK // 2 + TRACK, top)
+            for row in range(1, rows_ringed - 1):
+                array.rect("via3", *_box(trunk_x, row * pitch_y - uy0 + offsets[net], VIA3))
+            array.pin(net, "met4", trunk_x - TRACK // 2, top - PIN_LENGTH, trunk_x - TRACK // 2 + TRACK, top)
+
+    # p-tap guard ring, body rails strapped to it
+    clearance = grid(RING_CLEARANCE, "ring clearance")
+    thickness = grid(RING_WIDTH, "ring width")
+    ring = ptap_ring(box=((right - left + 2 * clearance) * rules.GRID.value, (top + 2 * clearance) * rules.GRID.value),
+                     width=RING_WIDTH, name=f"{array.name}_ring")
+    array.reference(ring, left - clearance, -clearance)
+    for row in range(rows_ringed):
+        y = row * pitch_y - uy0
+        array.rect("met1", left - clearance, y + body_bottom, left, y + body_top)
+        array.rect("met1", right, y + body_bottom, right + clearance, y + body_top)
+    array.pin("vss", "met1", left - clearance - thickness, -clearance - thickness, right + clearance + thickness,
+              -clearance)
+    array.boundary()
+    array.order = order
+    return array

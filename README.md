@@ -34,6 +34,7 @@ The limits files in `signoff/` are copies of the locked specification, refreshed
 | Path | Holds |
 |---|---|
 | batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells |
+| benches/ | ngspice decks, run by `signoff` |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | block descriptions and the design review table |
 | tests/ | pytest tests; tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
