@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 SOURCES := $(shell find batten_tiles -name '*.py') pyproject.toml
 
-.PHONY: all install test lock clean
+.PHONY: all install check test lock clean
 
 all: $(BUILD)/cells.txt
 
@@ -17,7 +17,11 @@ $(BUILD)/.installed: pyproject.toml
 $(BUILD)/cells.txt: $(BUILD)/.installed $(SOURCES)
 	$(PYTHON) -m batten_tiles.build $(BUILD)
 
-test: all
+# common centroids and closed guard rings of every built cell
+check: all
+	$(PYTHON) -m batten_tiles.check --declared $(BUILD)/declared.txt $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt)
+
+test: check
 	$(PYTHON) -m pytest -q
 	signoff run signoff/tap_mdac.toml
 	@echo "open items, signoff/pending:"

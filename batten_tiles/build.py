@@ -16,6 +16,8 @@ def build(folder):
         component.write_gds(folder / "gds" / f"{component.name}.gds")
         component.write_spice(folder / "spice" / f"{component.name}.spice")
         print(f"{component.name:44s} {component.area_um2():10.2f} um2")
+    declared = [f"{component.name} {' '.join(map(str, component.declared()))}" for component in cells]
+    (folder / "declared.txt").write_text("\n".join(declared) + "\n")
     (folder / "cells.txt").write_text("\n".join(names) + "\n")
     return names
 

@@ -8,8 +8,9 @@ import gdstk
 from batten_tiles import layers
 from batten_tiles.rules import GRID
 
-# gds property attribute that names the group of a placed unit
+# gds property attributes: the group of a placed unit, the kind of a guard ring's shapes
 GROUP_PROPERTY = 1
+RING_PROPERTY = 2
 
 
 def grid(value, what="value"):
@@ -46,6 +47,9 @@ class Component:
         self.devices = []
         self.instances = []
         self.groups = {}
+        self.children = []
+        self.arrays = 0
+        self.rings = 0
 
     def rect(self, layer_name, x0, y0, x1, y1):
         for value in (x0, y0, x1, y1):
@@ -54,7 +58,9 @@ class Component:
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"{self.name}: empty rectangle on {layer_name}: {(x0, y0, x1, y1)}")
         number_, datatype = layers.layer(layer_name)
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number_, datatype=datatype))
+        rectangle = gdstk.rectangle((x0, y0), (x1, y1), layer=number_, datatype=datatype)
+        self.cell.add(rectangle)
+        return rectangle
 
     def pin(self, name, layer_name, x0, y0, x1, y1):
         if name not in self.ports:
@@ -75,6 +81,7 @@ class Component:
         if group is not None:
             reference.set_gds_property(GROUP_PROPERTY, group)
         self.cell.add(reference)
+        self.children.append(child)
         return reference
 
     def place(self, child, x, y, nets, name=None, group=None, labels=True):
@@ -99,6 +106,14 @@ class Component:
             if (polygon.layer, polygon.datatype) == (number_, datatype):
                 (x0, y0), (x1, y1) = polygon.bounding_box()
                 yield round(x0), round(y0), round(x1), round(y1)
+
+    def declared(self):
+        """(arrays, rings) drawn in this cell and below it, for the layout check."""
+        arrays, rings = self.arrays, self.rings
+        for child in self.children:
+            child_arrays, child_rings = child.declared()
+            arrays, rings = arrays + child_arrays, rings + child_rings
+        return arrays, rings
 
     def bbox(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()

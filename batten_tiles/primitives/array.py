@@ -74,6 +74,7 @@ def place_units(component, unit, order, pitch, origin=(0, 0)):
     bottom, (x, y) the unit's origin."""
     pitch_x, pitch_y = pitch
     x0, y0 = origin
+    component.arrays += 1
     sites = {}
     for row, names in enumerate(with_dummies(order)):
         for column, group in enumerate(names):

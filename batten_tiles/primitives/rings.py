@@ -1,7 +1,7 @@
 """Guard rings: p+ tap on the substrate, and n+ tap in an n-well loop."""
 
 from batten_tiles import rules
-from batten_tiles.component import Component, grid, name_part
+from batten_tiles.component import RING_PROPERTY, Component, grid, name_part
 from batten_tiles.primitives.mos import HVI, IMPLANT, LICON, LICON_PITCH, MCON, MCON_PITCH, NWELL_NTAP
 
 TAP_MIN = rules.LICON.value + 2 * rules.TAP_CONTACT_ENCLOSURE.value
@@ -33,12 +33,18 @@ def _check(box, width, smallest, rule):
     return inner, thickness
 
 
-def _loop(unit, layer, x0, y0, x1, y1, thickness):
-    """A closed loop of the given thickness whose inner edge is the box (x0, y0, x1, y1)."""
-    unit.rect(layer, x0 - thickness, y0 - thickness, x1 + thickness, y0)
-    unit.rect(layer, x0 - thickness, y1, x1 + thickness, y1 + thickness)
-    unit.rect(layer, x0 - thickness, y0, x0, y1)
-    unit.rect(layer, x1, y0, x1 + thickness, y1)
+def _loop(unit, layer, x0, y0, x1, y1, thickness, kind=None):
+    """A closed loop of the given thickness whose inner edge is the box (x0, y0, x1, y1). With kind,
+    its shapes carry the ring property that the layout check reads."""
+    sides = [
+        unit.rect(layer, x0 - thickness, y0 - thickness, x1 + thickness, y0),
+        unit.rect(layer, x0 - thickness, y1, x1 + thickness, y1 + thickness),
+        unit.rect(layer, x0 - thickness, y0, x0, y1),
+        unit.rect(layer, x1, y0, x1 + thickness, y1),
+    ]
+    if kind is not None:
+        for side in sides:
+            side.set_gds_property(RING_PROPERTY, kind)
 
 
 def _row(start, stop, size, pitch):
@@ -61,12 +67,12 @@ def _cuts(unit, layer, width, height, thickness, size, pitch):
         unit.rect(layer, width + offset, y, width + offset + size, y + size)
 
 
-def _tap_loop(unit, width, height, thickness):
-    _loop(unit, "tap", 0, 0, width, height, thickness)
+def _tap_loop(unit, kind, width, height, thickness):
+    _loop(unit, "tap", 0, 0, width, height, thickness, kind)
     _cuts(unit, "licon", width, height, thickness, LICON, LICON_PITCH)
     _loop(unit, "li", 0, 0, width, height, thickness)
     _cuts(unit, "mcon", width, height, thickness, MCON, MCON_PITCH)
-    _loop(unit, "met1", 0, 0, width, height, thickness)
+    _loop(unit, "met1", 0, 0, width, height, thickness, kind)
 
 
 def _enclose(ring, kind, content, width, height):
@@ -89,12 +95,13 @@ def _ring(kind, box, width, content, name):
     ring = Component(name or ring_name(kind, box, width, content), [port])
     if content is not None:
         _enclose(ring, kind, content, inner_w, inner_h)
-    _tap_loop(ring, inner_w, inner_h, thickness)
+    _tap_loop(ring, kind, inner_w, inner_h, thickness)
+    ring.rings = 1
     _loop(ring, implant, IMPLANT, IMPLANT, inner_w - IMPLANT, inner_h - IMPLANT, thickness + 2 * IMPLANT)
     outer = thickness + HVI
     if kind == "nwell":
         _loop(ring, "nwell", NWELL_NTAP, NWELL_NTAP, inner_w - NWELL_NTAP, inner_h - NWELL_NTAP,
-              thickness + 2 * NWELL_NTAP)
+              thickness + 2 * NWELL_NTAP, kind)
         outer = thickness + NWELL_NTAP
     ring.rect("hvi", -outer, -outer, inner_w + outer, inner_h + outer)
     ring.pin(port, "met1", -thickness, -thickness, inner_w + thickness, 0)

@@ -9,7 +9,7 @@ never from its drawing, so LVS compares two independent descriptions.
 ## Commands
 
     make          # installs the Python requirements and builds every layout and netlist into build/
-    make test     # the above, then pytest, signoff on each configuration, and the open items
+    make test     # the above, then the layout check, pytest, signoff on each configuration, and the open items
 
 `.ci/run` checks the tools below and runs `make test`.
 
