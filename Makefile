@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 SOURCES := $(shell find batten_tiles -name '*.py') pyproject.toml
 
-.PHONY: all install check test lock clean
+.PHONY: all install check test mismatch sizing lock clean
 
 all: $(BUILD)/cells.txt
 
@@ -27,10 +27,18 @@ test: check
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
 
-# copies the locked limits; the project's pending list is its own narrowed copy
+# pair mismatch of the thick-oxide devices, run outside CI; rewrites batten_tiles/mdac/mismatch.toml
+mismatch: $(BUILD)/.installed
+	$(PYTHON) -m batten_tiles.mdac.mismatch $(BUILD)/mismatch
+
+# the multiplier's unit, switches and logic from that fit; rewrites batten_tiles/mdac/sizes.toml
+sizing: $(BUILD)/.installed
+	$(PYTHON) -m batten_tiles.mdac.sizing
+
+# copies the locked limits into signoff/; the project's pending list is its own narrowed copy
 lock:
-	@test -n "$(LOCK)" || { echo "make lock LOCK=path/to/lock" >&2; exit 1; }
-	rsync -rl --exclude pending $(LOCK)/ .
+	@test -d "$(LOCK)/signoff" || { echo "make lock LOCK=<lock folder holding signoff/>" >&2; exit 1; }
+	rsync -rl --exclude pending $(LOCK)/signoff/ signoff/
 
 clean:
 	rm -rf $(BUILD)

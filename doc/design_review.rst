@@ -74,8 +74,10 @@ open, and the item stands in ``signoff/pending``.
      - medium
      - DNL(63 to 64) = (I6 - sum of I0 to I5 - I/8) / (I/8). The model check tolerance is
        1 LSB = 2 uA.
-     - Open: the sizing test against a hand calculation, the 40-sample comparison, and the model
-       check with a 1.5 uA full-scale offset (pending ``sizing:mismatch``, ``view:veriloga``).
+     - The sizing test holds the predicted sigma of DNL(63 to 64) to a hand calculation and to a
+       numpy draw (``tests/test_sizing.py``). Open: the 40-sample comparison on the schematic
+       (pending ``tap_mdac:spec:yield*``) and the model check with a 1.5 uA full-scale offset
+       (pending ``view:veriloga``).
    * - R8
      - The layout step held the whole generator and several full sign-off runs.
      - medium

@@ -11,7 +11,10 @@ never from its drawing, so LVS compares two independent descriptions.
     make          # installs the Python requirements and builds every layout and netlist into build/
     make test     # the above, then the layout check, pytest, signoff on each configuration, and the open items
 
-`.ci/run` checks the tools below and runs `make test`.
+`.ci/run` checks the tools below and runs `make test`. Two targets run outside CI: `make mismatch`
+fits the mismatch model from a Monte Carlo run of device pairs (about two minutes on six cores), and
+`make sizing` sizes the multiplier from that fit. Each rewrites a committed file under
+`batten_tiles/mdac/` that names its generator.
 
 ## Tools
 
@@ -27,13 +30,14 @@ off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pendin
 prints at the end. No release is cut while that list holds a row.
 
 The limits files in `signoff/` are copies of the locked specification, refreshed with
-`make lock LOCK=<folder of the locked files>`; the pending list is the project's own narrowed copy.
+`make lock LOCK=<folder of the locked files, which holds signoff/>`; the pending list is the project's own narrowed copy.
 
 ## Layout
 
 | Path | Holds |
 |---|---|
-| batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells |
+| batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check |
+| batten_tiles/mdac/ | the multiplier's mismatch fit and sizing |
 | benches/ | ngspice decks, run by `signoff` |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | block descriptions and the design review table |
