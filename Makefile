@@ -1,8 +1,8 @@
 PYTHON ?= python3
 BUILD := build
-SOURCES := $(shell find batten_tiles -name '*.py') pyproject.toml
+SOURCES := $(shell find batten_tiles -name '*.py' -o -name '*.toml') pyproject.toml
 
-.PHONY: all install check test mismatch sizing lock clean
+.PHONY: all install check test mismatch sizing mc500 lock clean
 
 all: $(BUILD)/cells.txt
 
@@ -24,6 +24,7 @@ check: all
 test: check
 	$(PYTHON) -m pytest -q
 	signoff run signoff/tap_mdac.toml
+	$(PYTHON) -m batten_tiles.mdac.montecarlo $(BUILD)/signoff/tap_mdac/spec/codes --samples 40
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
 
@@ -34,6 +35,11 @@ mismatch: $(BUILD)/.installed
 # the multiplier's unit, switches and logic from that fit; rewrites batten_tiles/mdac/sizes.toml
 sizing: $(BUILD)/.installed
 	$(PYTHON) -m batten_tiles.mdac.sizing
+
+# the sizing held to 500 Monte Carlo samples of the schematic, run outside CI
+mc500: all
+	signoff sim signoff/tap_mdac.toml codes --corner tt --schematic --samples 500
+	$(PYTHON) -m batten_tiles.mdac.montecarlo $(BUILD)/signoff/tap_mdac.sim.codes/spec/codes --samples 500
 
 # copies the locked limits into signoff/; the project's pending list is its own narrowed copy
 lock:

@@ -1,9 +1,11 @@
-"""Writes the GDS and SPICE view of every catalogued cell: python -m batten_tiles.build [FOLDER]."""
+"""Writes the GDS and SPICE view of every catalogued cell, and the multiplier's schematic:
+python -m batten_tiles.build [FOLDER]."""
 
 import sys
 from pathlib import Path
 
 from batten_tiles.catalogue import components
+from batten_tiles.mdac import schematic
 
 
 def build(folder):
@@ -18,6 +20,7 @@ def build(folder):
         print(f"{component.name:44s} {component.area_um2():10.2f} um2")
     declared = [f"{component.name} {' '.join(map(str, component.declared()))}" for component in cells]
     (folder / "declared.txt").write_text("\n".join(declared) + "\n")
+    schematic.write(folder / "spice" / f"{schematic.NAME}.spice")
     (folder / "cells.txt").write_text("\n".join(names) + "\n")
     return names
 

@@ -58,8 +58,10 @@ open, and the item stands in ``signoff/pending``.
      - high
      - The codes bench is a short form rebuilt from bit currents, held to a full sweep at tt by the
        short_form row. The budget counts runs.
-     - Open: a timed ``signoff run`` under ``taskset -c 0,1`` on the first extracted netlist of the
-       multiplier. On the 23 primitive cells alone the whole run took 11 s of wall time on 8 cores.
+     - Partly covered. On the schematic, one codes run took 6.4 CPU s and the sweep 32 CPU s under
+       ``taskset -c 0,1`` (2026-12-20), against 4 s and 60 s in the budget; model loading alone
+       takes 4.6 s of a codes run. The whole ``signoff run`` on 8 cores spent 75 s on the spec rows.
+       Open: the timed run on the first extracted netlist of the multiplier.
    * - R6
      - A stacked dummy has a floating middle node, so neither device is shorted and LVS counts 96
        extra devices.
@@ -75,9 +77,10 @@ open, and the item stands in ``signoff/pending``.
      - DNL(63 to 64) = (I6 - sum of I0 to I5 - I/8) / (I/8). The model check tolerance is
        1 LSB = 2 uA.
      - The sizing test holds the predicted sigma of DNL(63 to 64) to a hand calculation and to a
-       numpy draw (``tests/test_sizing.py``). Open: the 40-sample comparison on the schematic
-       (pending ``tap_mdac:spec:yield*``) and the model check with a 1.5 uA full-scale offset
-       (pending ``view:veriloga``).
+       numpy draw (``tests/test_sizing.py``). Every CI run holds it to the 40 mismatch samples of
+       the schematic within 30% (``batten_tiles.mdac.montecarlo`` after ``signoff run``); the run
+       of 2026-12-20 gave 0.1594 LSB against 0.1597 LSB. Open: the model check with a 1.5 uA
+       full-scale offset (pending ``view:veriloga``).
    * - R8
      - The layout step held the whole generator and several full sign-off runs.
      - medium

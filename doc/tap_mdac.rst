@@ -4,9 +4,171 @@ Tap multiplier
 The tap multiplier is a 7-bit two-segment differential MDAC. Each bit of the offset-binary input is
 corrected by an XOR with the weight sign s and steers its tail current onto ip or im. The tail
 currents are mirrored from the weight currents iw1 (segment 1: I/8, I/4 and I/2) and iw2 (segment 2:
-I, 2I, 4I and 8I) by cascoded mirrors of parallel identical units, with I = 8 uA. The schematic,
-the benches and the layout are not built yet, and their rows stand in ``signoff/pending``. This page
-holds the mismatch model and the sizing that the schematic will use.
+I, 2I, 4I and 8I) by cascoded mirrors of parallel identical units, with I = 8 uA. With
+b_i = x_i XOR s, a bit with b_i = 0 is steered to ip, so x = 0 with s = 0 gives the positive full
+scale of +127/8 I. The schematic is written by ``batten_tiles.mdac.schematic`` from the sizes below.
+The layout is not drawn yet, and the rows of the extracted layout stand in ``signoff/pending``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - x0 to x6
+     - input
+     - offset-binary tap input, 0 V and VDD levels
+   * - s
+     - input
+     - weight sign
+   * - iw1, iw2
+     - input
+     - weight currents I of the two segments, sourced into the pins
+   * - ip, im
+     - output
+     - differential output currents, sunk, held near 2.0 V by the tile's summing load
+   * - vdd
+     - supply
+     - 3.3 V, 3.0 V to 3.6 V
+   * - vss
+     - ground
+     - substrate and source ground
+
+Circuit
+-------
+
+Every current source is the stacked unit of the sizing (a 2 um by 8 um mirror device under a
+2 um by 0.5 um cascode on one diffusion strip), and a bit is a group of units in parallel. Each
+segment is one instance of the cascoded current mirror primitive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Units
+     - Unit current
+     - Group current
+   * - segment 1 reference (iw1)
+     - 8
+     - I/8
+     - I
+   * - bits 0, 1, 2
+     - 1, 2, 4
+     - I/8
+     - I/8, I/4, I/2
+   * - segment 2 reference (iw2)
+     - 2
+     - I/2
+     - I
+   * - bits 3, 4, 5, 6
+     - 2, 4, 8, 16
+     - I/2
+     - I, 2I, 4I, 8I
+
+The weight current of each segment enters at the cascode gate and crosses a pfet in triode to the
+mirror gate, which is the drain of the reference units. The pfet has its gate on vss and its well
+on its source, so its resistance does not depend on VDD. Its IR drop sets the mirror drains at the
+mirror gate voltage plus the drop less the cascode's VGS, and the reference is cascoded exactly like
+the outputs. The pfet is 0.84 um by 0.5 um in segment 1 and 0.42 um by 0.5 um in segment 2, where
+the unit current and the saturation voltage of the mirror device are larger. The bias draws no
+current of its own, so the block takes iw1, iw2 and the output currents and nothing else from vss.
+
+Each bit drives an interdigitated pair of nfet switches with its drains on ip and im. The sign
+logic of each bit is a static CMOS XOR and XNOR of x and s, with x inverted locally and s inverted
+once for all bits, and each feeds a driver that turns on one switch. The drivers pull up harder
+than they pull down (2.0 um by 0.5 um pfet against 0.42 um by 1.0 um nfet), so the rising gate
+leads the falling one and both switches of a pair conduct at the crossing.
+
+The saturation margins (VDS less the model's VDSAT) of a reference unit and an output unit of each
+segment, mirror device and cascode, are printed by ``benches/tap_mdac/bias.sp`` at full scale.
+
+.. list-table:: Least saturation margin at 3.0 V (``signoff sim signoff/tap_mdac.toml bias --schematic``, 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 27 C
+     - 125 C
+   * - tt
+     - 0.265 V
+     - 0.256 V
+     - 0.243 V
+   * - ss
+     - 0.276 V
+     - 0.261 V
+     - 0.245 V
+   * - ff
+     - 0.258 V
+     - 0.255 V
+     - 0.244 V
+   * - sf
+     - 0.391 V
+     - 0.321 V
+     - 0.214 V
+   * - fs
+     - 0.132 V
+     - 0.134 V
+     - 0.133 V
+
+At ss, -40 C and 3.0 V the least margin is 0.276 V, on the segment 1 reference mirror device. The
+least margin anywhere is 0.132 V, at fs and on the same device.
+
+Schematic figures
+-----------------
+
+The codes bench runs, for each sign, the operating point at code 0, each bit moved alone and both
+sides of every carry, with the outputs held at 2.0 V through 50 ohm and 0.5 pF and ideal 8 uA weight
+currents. Its post step (``batten_tiles.measure.codes``) takes each bit current from code 0 and the
+single-bit codes, rebuilds all 128 codes of both signs, and prints the figures. The sweep bench runs
+all 256 operating points at tt and holds the rebuild to them. The table gives the worst point of
+each row in ``signoff run signoff/tap_mdac.toml`` of 2026-12-20, on the schematic at the 45
+corner, temperature and supply points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst value
+     - Point
+     - Limit
+   * - codes.dnl_lsb
+     - 0.0193 LSB
+     - fs, 125 C, 3.3 V
+     - 0.5 LSB
+   * - codes.inl_lsb
+     - 0.0177 LSB
+     - fs, 125 C, 3.3 V
+     - 0.5 LSB
+   * - codes.fs_error_pct
+     - 0.176%
+     - fs, -40 C, 3.6 V
+     - 5%
+   * - codes.idd_ua
+     - 143.2 uA
+     - fs, -40 C, 3.6 V
+     - 200 uA
+   * - codes.linear_pass
+     - 1 in all 40 samples
+     - tt, mismatch
+     - mean 0.9
+   * - codes.sign_error_lsb
+     - 0.00054 LSB
+     - sf, -40 C, 3.0 V
+     - 0.5 LSB, stretch
+   * - sweep.rebuild_error_lsb
+     - 0.00093 LSB
+     - tt
+     - 0.05 LSB
+   * - sweep.dnl_full_lsb, inl_full_lsb
+     - 0.0049 LSB, 0.0049 LSB
+     - tt
+     -
+
+The supply current is iw1 and iw2 with the 127 uA of the outputs, since the logic is static and the
+bias draws nothing of its own.
 
 Mismatch model
 --------------
@@ -99,12 +261,14 @@ predicted yield within that headroom is chosen, and the sizes are written to
 Smaller units that reach 99% yield (1.5 um x 8 um, 35.37 um2, stack 1.03 V) lack the headroom. The
 3 um by 8 um unit of the plan predicts 0.161 LSB and 99.78% at 53.09 um2 with a 1 um cascode.
 
-The steering switch of bit i is 0.42 x 2^i um wide and 0.5 um long, from 0.42 um for bit 0 to
-26.88 um for bit 6. Every switch then carries its bit's current at one current density, so every
-on-switch drops the same voltage and every cascode drain sits at the same voltage in both the
-triode and the saturated state. The XOR gates are drawn at 0.42 um (nfet) and 0.84 um (pfet) by
-0.5 um, since each drives one driver. The drivers are 1.0 um (nfet) and 2.0 um (pfet) by 0.5 um,
-sized for the gate of the bit 6 switch, about 40 fF, within about 1 ns.
+Each side of the steering pair of bit i is 0.84 x 2^i um wide and 0.5 um long, from two 0.42 um
+fingers for bit 0 to sixteen 3.36 um fingers for bit 6. The interdigitated pair needs two fingers a
+side, and a finger is at least 0.42 um. Every switch then carries its bit's current at one current
+density, so every on-switch drops the same voltage and every cascode drain sits at the same voltage.
+The XOR and XNOR gates and the input inverters are drawn at 0.42 um (nfet) and 0.84 um (pfet) by
+0.5 um, since each drives one driver. The driver pfet is 2.0 um by 0.5 um, sized to pull up the gate
+of a bit 6 switch, about 80 fF, within about 1 ns. The driver nfet is 0.42 um by 1.0 um, weaker than
+the pull-up, for make before break.
 
 Comparison with Monte Carlo
 ---------------------------
@@ -131,5 +295,28 @@ of 1.327% x sqrt(1/n + 1/8).
      - 0.81%
      - 0.90%
 
-The standard error of a sigma from 40 samples is about 11%, so the three agree. The comparison of
-the predicted major-carry sigma with 40 samples of the multiplier schematic comes with the schematic.
+The standard error of a sigma from 40 samples is about 11%, so the three agree.
+
+The predicted sigma of DNL(63 to 64) is held to the 40 mismatch samples of the codes bench in every
+CI run. ``python -m batten_tiles.mdac.montecarlo`` reads the carry_dnl_lsb figure of each sample run
+of ``signoff run`` and fails when the sample sigma lies more than 30% from the prediction.
+``make mc500`` repeats the comparison with 500 samples of ``signoff sim`` outside CI.
+
+.. list-table:: Major carry on the schematic, runs of 2026-12-20
+   :header-rows: 1
+
+   * - Samples
+     - Predicted sigma
+     - Sample sigma
+     - Ratio
+   * - 40
+     - 0.1597 LSB
+     - 0.1594 LSB
+     - 0.998
+   * - 500 (``make mc500``)
+     - 0.1597 LSB
+     - 0.1565 LSB
+     - 0.980
+
+All 500 samples met both linearity limits, with a worst \|DNL\| of 0.435 LSB and a worst \|INL\| of
+0.271 LSB, where the sizing predicts 99.8% for the pair of limits.

@@ -154,4 +154,6 @@ def test_committed_sizes_name_the_chosen_unit():
     unit = sizes["unit"]
     assert unit["predicted_yield"] >= sizing.TARGET_YIELD
     assert unit["stack_v"] <= sizing.COMPLIANCE_V - sizing.SWITCH_DROP_V
-    assert [sizes["switch"][f"w{bit}"] for bit in range(7)] == [round(0.42 * 2 ** bit, 3) for bit in range(7)]
+    sides = [sizes["switch"][f"bit{bit}"]["w"] * sizes["switch"][f"bit{bit}"]["nf"] for bit in range(7)]
+    assert sides == pytest.approx([0.84 * 2 ** bit for bit in range(7)])
+    assert all(sizes["switch"][f"bit{bit}"]["nf"] % 2 == 0 for bit in range(7))

@@ -226,20 +226,26 @@ def choose(found, target=TARGET_YIELD):
     return min(passing, key=lambda candidate: (candidate.area_um2, candidate.w, candidate.l, candidate.lc))
 
 
-def switches(unit_w):
-    """Steering switch width of every bit, at 0.5 um length. Each switch carries its bit's current at
-    one current density, so every on-switch drops the same voltage and every cascode drain sits at
-    one voltage; the narrowest, bit 0, is the kit's narrowest device."""
-    narrowest = 0.42
-    return {bit: round(narrowest * 2 ** bit, 3) for bit in range(7)}
+def switches():
+    """Steering switches of every bit at 0.5 um length, as (finger width, fingers a side). Each
+    switch carries its bit's current at one current density, so every on-switch drops the same
+    voltage and every cascode drain sits at one voltage. A side of bit i is 0.84 x 2^i um wide,
+    because the interdigitated pair needs two fingers a side and a finger is at least 0.42 um."""
+    found = {}
+    for bit in range(7):
+        total = 0.84 * 2 ** bit
+        finger = min(0.42 * 2 ** bit, 3.36)
+        found[bit] = (round(finger, 3), round(total / finger))
+    return found
 
 
-# logic: one size for every bit, set by the largest switch gate to drive within about 1 ns
+# logic: one size for every bit. The drivers pull up harder than they pull down, so the gate that
+# rises leads the one that falls and both switches of a pair conduct at the crossing
 LOGIC = {
-    "xor_nfet": (0.42, 0.5, "static XOR and its complement, smallest drawable devices, load is one driver"),
+    "xor_nfet": (0.42, 0.5, "static XOR and XNOR and the input inverters, smallest drawable devices"),
     "xor_pfet": (0.84, 0.5, "twice the nfet width for a balanced edge"),
-    "driver_nfet": (1.0, 0.5, "drives the bit 6 switch gate, 26.88 um x 0.5 um, about 40 fF, in about 1 ns"),
-    "driver_pfet": (2.0, 0.5, "twice the nfet width for a balanced edge"),
+    "driver_nfet": (0.42, 1.0, "weaker than the pull-up, for make before break"),
+    "driver_pfet": (2.0, 0.5, "pulls up the bit 6 switch gate, 53.76 um x 0.5 um, about 80 fF, in about 1 ns"),
 }
 
 
@@ -252,7 +258,7 @@ def sizes_text(chosen, switch_widths, imbalance):
              f"major_carry_sigma_lsb = {chosen.major_sigma_lsb:.4f}", f"predicted_yield = {chosen.yield_:.4f}",
              f"stack_v = {chosen.stack_v:.3f}",
              "", "[switch]", "l = 0.5"]
-    lines += [f"w{bit} = {width}" for bit, width in switch_widths.items()]
+    lines += [f"bit{bit} = {{w = {width}, nf = {fingers}}}" for bit, (width, fingers) in switch_widths.items()]
     lines += ["", "[logic]"]
     lines += [f'{name} = {{w = {w}, l = {l}}}' for name, (w, l, _) in LOGIC.items()]
     lines += ["", "[imbalance]", f"iw2_over_iw1 = {1 + imbalance}",
@@ -284,7 +290,7 @@ def main(argv=None):
           f"{chosen.area_um2:.2f} um2; major carry sigma {chosen.major_sigma_lsb:.3f} LSB; "
           f"predicted yield {chosen.yield_:.2%} ({DRAWS} draws)")
     print(f"iw2 1% above iw1: largest |DNL| {dnl:.3f} LSB, |INL| {inl:.3f} LSB")
-    Path(arguments.output).write_text(sizes_text(chosen, switches(chosen.w), imbalance))
+    Path(arguments.output).write_text(sizes_text(chosen, switches(), imbalance))
     return 0
 
 
