@@ -170,6 +170,91 @@ corner, temperature and supply points.
 The supply current is iw1 and iw2 with the 127 uA of the outputs, since the logic is static and the
 bias draws nothing of its own.
 
+Dynamic figures
+---------------
+
+The step bench drives the inputs from sources with 100 ps edges and reads Y across the 50 ohm loads.
+It steps the code from 63 to 64 at 10 ns and back at 40 ns, then toggles s at code 63 at 70 ns,
+which moves every bit to the other output while Y changes by one LSB. Its post step
+(``batten_tiles.measure.step``) takes each input edge at its 50% point and measures until Y stays
+within 0.5 LSB (1 uA) of its final value, the mean over the last 2 ns of the event's window. A
+window ends 50 ps before the next edge's 50% point, where the next input starts to move, so that
+its feedthrough does not enter the final value. The compliance bench holds the full-scale code and
+lowers both outputs together from 2.0 V in 50 mV steps, and vout_min_v is the lowest voltage down to
+which Y stays within 0.5 LSB of its value at 2.0 V. The impulse8 bench places eight multipliers of
+equal weight on shared outputs. Every tap idles at code 64, and tap k is at code 0 in clock period
+k + 1 at 200 MHz. The output at the end of each period is compared with the operating point of the
+same input, the 10 MHz reference.
+
+.. list-table:: Worst values on the schematic, ``signoff run signoff/tap_mdac.toml`` of 2026-12-20
+   :header-rows: 1
+
+   * - Figure
+     - Worst value
+     - Point
+     - Limit
+   * - step.settle_ns
+     - 2.96 ns (64 to 63)
+     - sf, 125 C, 3.3 V
+     - 20 ns
+   * - step.sign_settle_ns
+     - 2.95 ns
+     - sf, 125 C, 3.3 V
+     -
+   * - compliance.vout_min_v
+     - 0.85 V
+     - tt, 125 C, 3.0 V (and six more points at 125 C)
+     - 1.0 V, stretch
+   * - impulse8.error_lsb
+     - 0.018 LSB
+     - tt
+     - 0.5 LSB, stretch
+
+Cost
+----
+
+The CPU time of one run of each bench at tt, 27 C and 3.3 V was measured on 2026-12-20 on the
+schematic, with ``taskset -c 0,1`` and the sign-off command's own ngspice settings (one thread).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in ``signoff run``
+     - CPU s each
+     - Budget CPU s each
+     - CPU min
+   * - codes
+     - 85 (45 points, 40 samples)
+     - 4.1
+     - 4
+     - 5.8
+   * - sweep
+     - 1
+     - 22.5
+     - 60
+     - 0.4
+   * - step
+     - 45
+     - 20.5
+     - 25
+     - 15.4
+   * - compliance
+     - 45
+     - 2.2
+     - 5
+     - 1.7
+   * - impulse8
+     - 1
+     - 244
+     - 300
+     - 4.1
+
+The benches above add up to 27.4 CPU min against the 34 CPU min that the plan budgets for the same
+runs. The whole ``signoff run`` took 10 min 9 s of wall time and 46 CPU min on 8 cores, where the
+sign-off command's own work and the layout checks of the 23 primitive cells come on top of the bench
+runs. The time of the whole CI run on two cores is given in the design review table (R5).
+
 Mismatch model
 --------------
 

@@ -47,7 +47,7 @@ class Point:
 
 # reading
 
-def _number(token, where):
+def parse_number(token, where):
     try:
         value = float(token)
     except ValueError:
@@ -62,7 +62,7 @@ def _number(token, where):
 
 
 def _whole(token, name, where):
-    value = _number(token, where)
+    value = parse_number(token, where)
     if not value.is_integer():
         raise MeasureError(f"{where}: {name} {token!r} is not a whole number")
     return int(value)
@@ -78,7 +78,7 @@ def parse_line(line, where):
         raise MeasureError(f"{where}: sign {sign} is neither 0 nor 1")
     if not 0 <= code < CODES:
         raise MeasureError(f"{where}: code {code} is outside 0..{CODES - 1}")
-    i_ip, i_im, i_vss = (_number(token, where) for token in fields[2:])
+    i_ip, i_im, i_vss = (parse_number(token, where) for token in fields[2:])
 
     # a reversed vss probe would read negative and pass any supply limit
     if i_vss < 0:
@@ -219,7 +219,7 @@ def largest_supply_ua(points):
 
 # figures
 
-def _finite(figures):
+def finite_figures(figures):
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} came out as {value!r}")
@@ -236,7 +236,7 @@ def codes_figures(points):
     inl_lsb = worst_inl(rebuilt)
 
     # full scale from the measured code 0, which keeps any output offset that the rebuild drops
-    return _finite({
+    return finite_figures({
         "dnl_lsb": dnl_lsb,
         "inl_lsb": inl_lsb,
         "fs_error_pct": full_scale_error_pct(points[(0, ZERO)].output, points[(1, ZERO)].output),
@@ -252,7 +252,7 @@ def sweep_figures(points):
     """Figures of the full sweep, and how far the short-form rebuild from its own points departs from it."""
     swept = [outputs(points, sign, range(CODES)) for sign in (0, 1)]
     rebuilt = [short_form(points, sign) for sign in (0, 1)]
-    return _finite({
+    return finite_figures({
         "dnl_full_lsb": worst_dnl(swept),
         "inl_full_lsb": worst_inl(swept),
         "rebuild_error_lsb": largest(np.concatenate([rebuilt[s] - swept[s] for s in (0, 1)])) / LSB,
