@@ -262,19 +262,25 @@ def sweep_figures(points):
 MODES = {"codes": codes_figures, "sweep": sweep_figures}
 
 
+def report(name, compute):
+    """Prints the figures that compute returns as 'name = value' lines, or, on a MeasureError, the
+    error on stderr and no figure at all. Returns the exit code."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m batten_tiles.measure.codes")
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("file")
     arguments = parser.parse_args(argv)
-    try:
-        figures = MODES[arguments.mode](read_points(arguments.file))
-    except MeasureError as error:
-        print(f"{arguments.mode}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return report(arguments.mode, lambda: MODES[arguments.mode](read_points(arguments.file)))
 
 
 if __name__ == "__main__":

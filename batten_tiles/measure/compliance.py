@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from batten_tiles.measure.codes import FULL_SCALE, LSB, MeasureError, finite_figures
+from batten_tiles.measure.codes import FULL_SCALE, LSB, MeasureError, finite_figures, report
 from batten_tiles.measure.step import read_rows
 
 BAND = LSB / 2
@@ -60,14 +60,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m batten_tiles.measure.compliance")
     parser.add_argument("file")
     arguments = parser.parse_args(argv)
-    try:
-        figures = compliance_figures(*read_sweep(arguments.file))
-    except MeasureError as error:
-        print(f"compliance: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return report("compliance", lambda: compliance_figures(*read_sweep(arguments.file)))
 
 
 if __name__ == "__main__":

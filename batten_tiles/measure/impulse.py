@@ -4,7 +4,7 @@ python3 -m batten_tiles.measure.impulse FILE"""
 import argparse
 import sys
 
-from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, parse_number
+from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, parse_number, report
 
 PERIODS = range(1, 9)
 KINDS = ("reference", "sample")
@@ -43,13 +43,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m batten_tiles.measure.impulse")
     parser.add_argument("file")
     arguments = parser.parse_args(argv)
-    try:
-        figure = error_lsb(read_outputs(arguments.file))
-    except MeasureError as error:
-        print(f"impulse: {error}", file=sys.stderr)
-        return 1
-    print(f"error_lsb = {figure!r}")
-    return 0
+    return report("impulse", lambda: {"error_lsb": error_lsb(read_outputs(arguments.file))})
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, finite_figures, parse_number
+from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, finite_figures, parse_number, report
 
 BAND = LSB / 2
 FINAL_SPAN = 2e-9
@@ -169,14 +169,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m batten_tiles.measure.step")
     parser.add_argument("file")
     arguments = parser.parse_args(argv)
-    try:
-        figures = step_figures(*read_waveform(arguments.file))
-    except MeasureError as error:
-        print(f"step: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return report("step", lambda: step_figures(*read_waveform(arguments.file)))
 
 
 if __name__ == "__main__":
