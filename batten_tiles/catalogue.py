@@ -1,5 +1,7 @@
-"""Parameter sets of every primitive that is signed off as a cell of its own."""
+"""Every cell signed off on its own: parameter sets of the primitives and the multiplier's arrays."""
 
+from batten_tiles.mdac.layout import segment
+from batten_tiles.mdac.schematic import load_sizes
 from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring
 
 
@@ -31,4 +33,6 @@ def components():
         diff_pair(kind="nfet", w=4.0, l=0.5, nf=4),
         diff_pair(kind="pfet", w=2.0, l=1.0, nf=2),
         diff_pair(kind="pfet", w=0.42, l=0.5, nf=2),
+        segment(1, load_sizes()["unit"]),
+        segment(2, load_sizes()["unit"]),
     ]

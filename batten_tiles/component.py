@@ -23,6 +23,12 @@ def grid(value, what="value"):
     return steps
 
 
+def centred(x, y, width, height=None):
+    """The box of the given size, in grid steps, centred on (x, y)."""
+    height = width if height is None else height
+    return x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height
+
+
 def microns(steps):
     """Grid steps back to um, for netlists and messages."""
     return round(steps * GRID.value, 6)

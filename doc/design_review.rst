@@ -58,10 +58,12 @@ open, and the item stands in ``signoff/pending``.
      - high
      - The codes bench is a short form rebuilt from bit currents, held to a full sweep at tt by the
        short_form row. The budget counts runs.
-     - Partly covered. On the schematic, one codes run took 6.4 CPU s and the sweep 32 CPU s under
-       ``taskset -c 0,1`` (2026-12-20), against 4 s and 60 s in the budget; model loading alone
-       takes 4.6 s of a codes run. The whole ``signoff run`` on 8 cores spent 75 s on the spec rows.
-       Open: the timed run on the first extracted netlist of the multiplier.
+     - Partly covered. On the schematic, with the sign-off command's ngspice settings under
+       ``taskset -c 0,1``, one run took 4.1 CPU s (codes), 22.5 s (sweep), 20.5 s (step), 2.2 s
+       (compliance) and 244 s (impulse8), 27.4 CPU min for the runs of a ``signoff run`` against
+       34 CPU min in the budget. The whole ``.ci/run`` on a fresh clone under ``taskset -c 0,1``
+       took 18 min 0 s (2026-12-20). Open: the timed run on the first extracted netlist of the
+       multiplier.
    * - R6
      - A stacked dummy has a floating middle node, so neither device is shorted and LVS counts 96
        extra devices.

@@ -116,6 +116,78 @@ segment, mirror device and cascode, are printed by ``benches/tap_mdac/bias.sp`` 
 At ss, -40 C and 3.0 V the least margin is 0.276 V, on the segment 1 reference mirror device. The
 least margin anywhere is 0.132 V, at fs and on the same device.
 
+Arrays
+------
+
+Each segment is one cell, ``tap_mdac_segment1`` and ``tap_mdac_segment2``, written by
+``batten_tiles.mdac.layout`` from the same parameters as the schematic, which instantiates the same
+cells. A cell holds the segment's mirror array in its p-tap guard ring and the bias pfet above the
+ring. The ref and gc trunks of the array rise over the ring on met4 to the pfet's drain and source,
+and the pfet's gate is strapped to the ring on met1. The ports are iw, the bit drains (met4 trunk
+tops) and vss (the ring).
+
+The floor plans are the placer's common-centroid orders, top row first, inside one ring of dummy
+units.
+
+.. code-block:: text
+
+    segment 1, 3 x 5 units            segment 2, 4 x 8 units
+    ref  b1  ref  ref  b2             b6  b6  b3  b4  b6  b6  b5  b5
+    ref  b2  b0   b2   ref            b6  b6  b5  b5  b6  b6  ref b4
+    b2   ref ref  b1   ref            b4  ref b6  b6  b5  b5  b6  b6
+                                      b5  b5  b6  b6  b4  b3  b6  b6
+
+A site is the unit cell, 10.15 um by 3.985 um. Segment 2 has six tracks a row (ref, four bits and gc)
+at a 0.68 um pitch, so its rows grow to 4.08 um.
+
+.. list-table:: Areas from the drawn cells (``python -m batten_tiles.build``)
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Array in its ring (um2)
+     - With the bias pfet (um2)
+     - Budget of the array (um2)
+   * - tap_mdac_segment1
+     - 5 x 7
+     - 1,635.9
+     - 1,923.0
+     - 1,600
+   * - tap_mdac_segment2
+     - 6 x 10
+     - 2,787.6
+     - 3,150.1
+     - 2,700
+
+The budget lines of the plan count the arrays with their dummy ring but without the guard ring, the
+bias or their spacing, which have budget lines of their own. Both cells pass drc, lvs and pex in
+``signoff run signoff/tap_mdac.toml``, and the layout check finds every group of each array on one
+centroid and each ring closed.
+
+Both cells are extracted with wire resistance. The segment benches hold every bit drain at 1.965 V,
+where the schematic holds them at full scale at tt, 27 C and 3.3 V, and print each bit current as a
+ratio of its nominal value. The project's own rows segment1_ratios and segment2_ratios hold the
+largest error within 0.5% at tt.
+
+.. list-table:: Ratios on the extracted arrays at tt (``signoff sim signoff/tap_mdac.toml segmentN --corner tt``, 2026-12-20)
+   :header-rows: 1
+
+   * - Segment
+     - Bit currents against their ratios
+     - Largest error
+   * - 1
+     - b0 1.0015, b1 1.0015, b2 1.0016
+     - 0.156% (b2)
+   * - 2
+     - b3, b4, b5 and b6 1.0009
+     - 0.090%
+
+The error is common to the bits of a segment, so it moves the full scale and not the linearity. The
+schematic gives the same ratios within 0.002% (0.158% and 0.090% in the same bench with
+``--schematic``), so the error comes from the circuit, where the reference units' drains sit at
+the mirror gate and the bits' at 1.965 V, and the wire resistance of the 64 uA bit adds no visible
+error.
+
 Schematic figures
 -----------------
 

@@ -32,10 +32,15 @@ def test_every_element_is_a_kit_device_or_a_subcircuit():
 def test_segments_steering_and_bias():
     _, lines = subcircuits(TEXT)["tap_mdac"]
     by_name = {line.split()[0]: line.split()[1:] for line in lines}
-    assert by_name["XSEG1"][:-1] == ["g1", "iw1", "t0", "t1", "t2", "vss"]
-    assert by_name["XSEG2"][:-1] == ["g2", "iw2", "t3", "t4", "t5", "t6", "vss"]
-    assert by_name["XSHIFT1"][:4] == ["g1", "vss", "iw1", "iw1"]
-    assert by_name["XSHIFT2"][:4] == ["g2", "vss", "iw2", "iw2"]
+    assert by_name["XSEG1"] == ["iw1", "t0", "t1", "t2", "vss", "tap_mdac_segment1"]
+    assert by_name["XSEG2"] == ["iw2", "t3", "t4", "t5", "t6", "vss", "tap_mdac_segment2"]
+    found = subcircuits(TEXT)
+    for index in (1, 2):
+        _, lines = found[f"tap_mdac_segment{index}"]
+        shift = [line.split()[1:5] for line in lines if line.startswith("XSHIFT")]
+        assert shift == [["g", "vss", "iw", "iw"]]
+        mirror = [line.split()[1:3] for line in lines if line.startswith("XMIRROR")]
+        assert mirror == [["g", "iw"]]
     for bit in range(7):
         assert by_name[f"XPAIR{bit}"][:6] == ["ip", "im", f"gp{bit}", f"gm{bit}", f"t{bit}", "vss"]
         assert by_name[f"XBIT{bit}"][:5] == [f"x{bit}", "s", "sn", f"gp{bit}", f"gm{bit}"]

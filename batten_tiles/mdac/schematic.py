@@ -4,17 +4,12 @@ import sys
 import tomllib
 from pathlib import Path
 
-from batten_tiles.mdac.sizing import SEGMENT_1, SEGMENT_2, SIZES
-from batten_tiles.primitives import current_mirror, diff_pair, mos
+from batten_tiles.mdac.layout import SEGMENTS, segment
+from batten_tiles.mdac.sizing import SIZES
+from batten_tiles.primitives import diff_pair, mos
 
 NAME = "tap_mdac"
 PORTS = [f"x{bit}" for bit in range(7)] + ["s", "iw1", "iw2", "ip", "im", "vdd", "vss"]
-
-# cascode bias of each segment: the weight current enters at the cascode gate and crosses a pfet in
-# triode (gate on vss, well on its source) to the mirror gate, so the mirror drains sit one IR drop
-# above the gate voltage less the cascode's VGS. The widths keep every mirror and cascode device
-# 150 mV or more out of triode at all five corners, -40 C and 125 C
-SHIFT = {1: (0.84, 0.5), 2: (0.42, 0.5)}
 
 
 def load_sizes(path=SIZES):
@@ -99,15 +94,10 @@ def schematic(sizes):
     lines = []
 
     # segment mirrors, each with its cascode bias
-    for index, segment in ((1, SEGMENT_1), (2, SEGMENT_2)):
-        outputs = {f"b{bit}": count for bit, count in segment.bits.items()}
-        mirror = netlist.use(current_mirror(w=unit["w"], l=unit["l"], lc=unit["lc"], reference=segment.reference,
-                                            outputs=outputs, rows=3 if index == 1 else 4))
-        nets = " ".join(f"t{bit}" for bit in segment.bits)
-        lines.append(f"XSEG{index} g{index} iw{index} {nets} vss {mirror}")
-        w, l = SHIFT[index]
-        shift = netlist.use(mos(kind="pfet", w=w, l=l))
-        lines.append(f"XSHIFT{index} g{index} vss iw{index} iw{index} {shift}")
+    for index, specification in SEGMENTS.items():
+        cell = netlist.use(segment(index, unit))
+        nets = " ".join(f"t{bit}" for bit in specification.bits)
+        lines.append(f"XSEG{index} iw{index} {nets} vss {cell}")
 
     # sign logic and steering pairs
     slice_name = bit_slice(netlist, logic)

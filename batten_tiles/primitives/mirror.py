@@ -1,7 +1,7 @@
 """Cascoded current mirror on the unit-array placer."""
 
 from batten_tiles import rules
-from batten_tiles.component import Component, grid, name_part
+from batten_tiles.component import Component, centred, grid, name_part
 from batten_tiles.primitives.array import DUMMY, common_centroid, place_units
 from batten_tiles.primitives.mos import MCON, VIA, mos, mos_devices
 from batten_tiles.primitives.rings import ptap_ring
@@ -42,11 +42,6 @@ def _centre(box):
     return (x0 + x1) // 2, (y0 + y1) // 2
 
 
-def _box(x, y, width, height=None):
-    height = width if height is None else height
-    return x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height
-
-
 def _unit_geometry(unit):
     """Where the array reaches the unit: the last gate contact on the mirror gate bar, the cascode
     gate pad, the last drain via and the source column above the body strip."""
@@ -71,17 +66,17 @@ def _unit_geometry(unit):
 def _stack(component, x, y, with_mcon):
     """li or met1 at (x, y) up to a met2 landing pad."""
     if with_mcon:
-        component.rect("mcon", *_box(x, y, MCON))
-    component.rect("met1", *_box(x, y, PAD))
-    component.rect("via", *_box(x, y, VIA))
-    component.rect("met2", *_box(x, y, PAD))
+        component.rect("mcon", *centred(x, y, MCON))
+    component.rect("met1", *centred(x, y, PAD))
+    component.rect("via", *centred(x, y, VIA))
+    component.rect("met2", *centred(x, y, PAD))
 
 
 def _stub(component, x, y_from, y_to):
     """met2 from a landing pad at y_from to a via2 on the met3 track at y_to."""
     low, high = min(y_from, y_to), max(y_from, y_to)
     component.rect("met2", x - TRACK // 2, low - TRACK // 2, x - TRACK // 2 + TRACK, high + TRACK // 2)
-    component.rect("via2", *_box(x, y_to, VIA2))
+    component.rect("via2", *centred(x, y_to, VIA2))
 
 
 def _dummy_ties(component, x, y, unit, geometry):
@@ -177,7 +172,7 @@ def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name
             bottom = pitch_y - uy0 + offsets[net] - TRACK // 2
             array.rect("met4", trunk_x - TRACK // 2, bottom, trunk_x - TRACK // 2 + TRACK, top)
             for row in range(1, rows_ringed - 1):
-                array.rect("via3", *_box(trunk_x, row * pitch_y - uy0 + offsets[net], VIA3))
+                array.rect("via3", *centred(trunk_x, row * pitch_y - uy0 + offsets[net], VIA3))
             array.pin(net, "met4", trunk_x - TRACK // 2, top - PIN_LENGTH, trunk_x - TRACK // 2 + TRACK, top)
 
     # p-tap guard ring, body rails strapped to it

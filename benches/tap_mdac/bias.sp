@@ -20,14 +20,14 @@ vs s 0 0
 * and xu1_3 of segment 2 a unit of bit 6
 .control
 op
-let ref1_mirror_v = @m.xdut.xseg1.xu1_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg1.xu1_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let ref1_cascode_v = @m.xdut.xseg1.xu1_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg1.xu1_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let bit0_mirror_v = @m.xdut.xseg1.xu2_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg1.xu2_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let bit0_cascode_v = @m.xdut.xseg1.xu2_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg1.xu2_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let ref2_mirror_v = @m.xdut.xseg2.xu2_2.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg2.xu2_2.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let ref2_cascode_v = @m.xdut.xseg2.xu2_2.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg2.xu2_2.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let bit6_mirror_v = @m.xdut.xseg2.xu1_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg2.xu1_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let bit6_cascode_v = @m.xdut.xseg2.xu1_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg2.xu1_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let ref1_mirror_v = @m.xdut.xseg1.xmirror.xu1_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg1.xmirror.xu1_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let ref1_cascode_v = @m.xdut.xseg1.xmirror.xu1_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg1.xmirror.xu1_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let bit0_mirror_v = @m.xdut.xseg1.xmirror.xu2_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg1.xmirror.xu2_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let bit0_cascode_v = @m.xdut.xseg1.xmirror.xu2_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg1.xmirror.xu2_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let ref2_mirror_v = @m.xdut.xseg2.xmirror.xu2_2.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg2.xmirror.xu2_2.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let ref2_cascode_v = @m.xdut.xseg2.xmirror.xu2_2.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg2.xmirror.xu2_2.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let bit6_mirror_v = @m.xdut.xseg2.xmirror.xu1_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg2.xmirror.xu1_3.xm1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let bit6_cascode_v = @m.xdut.xseg2.xmirror.xu1_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xseg2.xmirror.xu1_3.xc1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 print ref1_mirror_v ref1_cascode_v bit0_mirror_v bit0_cascode_v ref2_mirror_v ref2_cascode_v bit6_mirror_v bit6_cascode_v
 .endc
 .end
