@@ -36,9 +36,9 @@ mismatch: $(BUILD)/.installed
 sizing: $(BUILD)/.installed
 	$(PYTHON) -m batten_tiles.mdac.sizing
 
-# the sizing held to 500 Monte Carlo samples of the schematic, run outside CI
+# the sizing held to 500 Monte Carlo samples of the extracted multiplier, run outside CI
 mc500: all
-	signoff sim signoff/tap_mdac.toml codes --corner tt --schematic --samples 500
+	signoff sim signoff/tap_mdac.toml codes --corner tt --samples 500
 	$(PYTHON) -m batten_tiles.mdac.montecarlo $(BUILD)/signoff/tap_mdac.sim.codes/spec/codes --samples 500
 
 # copies the locked limits into signoff/; the project's pending list is its own narrowed copy

@@ -1,26 +1,28 @@
-"""Writes the GDS and SPICE view of every catalogued cell, and the multiplier's schematic:
+"""Writes the GDS and SPICE view of every catalogued cell and of the multiplier:
 python -m batten_tiles.build [FOLDER]."""
 
 import sys
 from pathlib import Path
 
 from batten_tiles.catalogue import components
-from batten_tiles.mdac import schematic
+from batten_tiles.mdac.layout import tap_mdac_cell
+from batten_tiles.mdac.schematic import load_sizes, write
 
 
 def build(folder):
     folder = Path(folder)
-    cells = components()
+    cells = components() + [tap_mdac_cell(load_sizes())]
     names = [component.name for component in cells]
     if len(set(names)) != len(names):
         raise SystemExit("two catalogued cells share a name")
+    for component in cells[:-1]:
+        component.write_spice(folder / "spice" / f"{component.name}.spice")
+    write(folder / "spice" / f"{cells[-1].name}.spice")
     for component in cells:
         component.write_gds(folder / "gds" / f"{component.name}.gds")
-        component.write_spice(folder / "spice" / f"{component.name}.spice")
-        print(f"{component.name:44s} {component.area_um2():10.2f} um2")
+        print(f"{component.name:48s} {component.area_um2():10.2f} um2")
     declared = [f"{component.name} {' '.join(map(str, component.declared()))}" for component in cells]
     (folder / "declared.txt").write_text("\n".join(declared) + "\n")
-    schematic.write(folder / "spice" / f"{schematic.NAME}.spice")
     (folder / "cells.txt").write_text("\n".join(names) + "\n")
     return names
 

@@ -1,6 +1,7 @@
 """Every cell signed off on its own: parameter sets of the primitives and the multiplier's arrays."""
 
 from batten_tiles.mdac.layout import segment
+from batten_tiles.mdac.logic import bit_slice_cell, sign_cell
 from batten_tiles.mdac.schematic import load_sizes
 from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring
 
@@ -35,4 +36,6 @@ def components():
         diff_pair(kind="pfet", w=0.42, l=0.5, nf=2),
         segment(1, load_sizes()["unit"]),
         segment(2, load_sizes()["unit"]),
+        bit_slice_cell(load_sizes()["logic"]),
+        sign_cell(load_sizes()["logic"]),
     ]

@@ -49,9 +49,10 @@ open, and the item stands in ``signoff/pending``.
      - medium
      - The fault straps one bit-6 unit's drain to vss in the layout and the netlist, placement
        unchanged. The placer refuses an odd group in an array without a centre site.
-     - The placer refuses the cut array with an error that names b6
-       (``tests/test_array.py``, odd-group cases). Open: the ``msb_unit`` fault comes with the
-       multiplier layout (pending ``fault:msb_unit``).
+     - The placer refuses the cut array with an error that names b6 (``tests/test_array.py``,
+       odd-group cases). The ``msb_unit`` fault (``tests/faults/msb_unit.patch``) straps one bit-6
+       unit's drain to vss in the layout and the netlist, its build exits 0, LVS still matches, and
+       ``signoff run`` of 2026-12-20 caught it on spec:dnl at 4.10 to 4.12 LSB at all 45 points.
    * - R5
      - About 220 simulation runs at 10 to 43 s each gave 40 to 90 CPU minutes against a 25-minute
        budget on 2 cores.
@@ -71,7 +72,8 @@ open, and the item stands in ``signoff/pending``.
      - The middle diffusion of every stacked unit is contacted, and that of a dummy is tied to vss.
      - ``signoff run signoff/tap_mdac.toml`` on ``mirror_w3_l8_lc1_ref2_outx2_rows2``, a 2 x 2
        core in a ring of 12 stacked dummies: netgen dropped all 24 dummy devices on both sides and
-       matched the 8 active devices. The three larger mirror cells pass LVS in the same run.
+       matched the 8 active devices. The mirror cells, both segment cells and ``tap_mdac`` itself,
+       with 48 dummy units in its two arrays, pass LVS in the same run.
    * - R7
      - Dividing the major-carry current difference by I/4 halves the predicted sigma, so sizing to it
        gives a true sigma near 0.38 LSB and a yield near 74%.

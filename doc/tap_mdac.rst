@@ -6,8 +6,8 @@ corrected by an XOR with the weight sign s and steers its tail current onto ip o
 currents are mirrored from the weight currents iw1 (segment 1: I/8, I/4 and I/2) and iw2 (segment 2:
 I, 2I, 4I and 8I) by cascoded mirrors of parallel identical units, with I = 8 uA. With
 b_i = x_i XOR s, a bit with b_i = 0 is steered to ip, so x = 0 with s = 0 gives the positive full
-scale of +127/8 I. The schematic is written by ``batten_tiles.mdac.schematic`` from the sizes below.
-The layout is not drawn yet, and the rows of the extracted layout stand in ``signoff/pending``.
+scale of +127/8 I. The block is drawn whole from the sizes below, and its subcircuit is the schematic. Every row of the
+specification is met on the extracted layout at all 45 corner, temperature and supply points.
 
 Ports
 -----
@@ -116,6 +116,64 @@ segment, mirror device and cascode, are printed by ``benches/tap_mdac/bias.sp`` 
 At ss, -40 C and 3.0 V the least margin is 0.276 V, on the segment 1 reference mirror device. The
 least margin anywhere is 0.132 V, at fs and on the same device.
 
+Layout
+------
+
+The block is laid out whole by ``batten_tiles.mdac.layout`` as ``tap_mdac``, and its subcircuit
+is the schematic, so LVS holds the drawing to the netlist that the benches simulate. From the
+bottom up the cell holds:
+
+* both segment cells side by side, segment 1 on the left;
+* a channel on met3 with the vss rail, one track for each bit current and the vdd rail;
+* the sign inverter and the seven bit slices of the sign logic, abutted in one row;
+* met2 buses for s and sn, and the met2 jogs from each bit's drivers to its steering pair's gates;
+* the seven steering pairs, each centred over its bit slice, and bit 6 after the others;
+* the ip and im rails on met3.
+
+Each bit current leaves its array on the right-hand met4 trunk, runs along its channel track and
+climbs on met4 over the logic to its pair's source bus. Each pair's drain buses reach ip on met3
+and im on met4. The logic row and the pairs' body taps meet vdd and vss at the right end of their
+rows, and each segment's guard ring is strapped to the vss rail in two places.
+
+.. list-table:: Rails, from the drawn cell
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - y (um)
+     - Width (um)
+   * - vss
+     - met3
+     - 31.33 to 32.33
+     - 1.0
+   * - vdd
+     - met3
+     - 37.39 to 38.39
+     - 1.0
+   * - ip
+     - met3
+     - 56.885 to 57.885
+     - 1.0
+   * - im
+     - met3
+     - 58.285 to 59.285
+     - 1.0
+
+The rails run the full width of the cell, 179.27 um, a multiple of the 0.005 um grid, so that cells
+placed side by side meet rail to rail. A row of abutted cells has not been run through DRC yet. The inputs x0 to x6 are met3 pins on the
+top edge of the bit slices, s is the s bus on met2 at the left edge, and iw1 and iw2 are the met4
+trunk tops of the segments' cascode gates.
+
+.. list-table:: Area
+   :header-rows: 1
+
+   * - Part
+     - um2
+     - Budget (um2)
+   * - tap_mdac, 179.27 um by 59.285 um
+     - 10,628
+     - 12,000 in the plan, 20,000 in the specification
+
 Arrays
 ------
 
@@ -188,62 +246,14 @@ schematic gives the same ratios within 0.002% (0.158% and 0.090% in the same ben
 the mirror gate and the bits' at 1.965 V, and the wire resistance of the 64 uA bit adds no visible
 error.
 
-Schematic figures
------------------
+Figures
+-------
 
 The codes bench runs, for each sign, the operating point at code 0, each bit moved alone and both
 sides of every carry, with the outputs held at 2.0 V through 50 ohm and 0.5 pF and ideal 8 uA weight
 currents. Its post step (``batten_tiles.measure.codes``) takes each bit current from code 0 and the
 single-bit codes, rebuilds all 128 codes of both signs, and prints the figures. The sweep bench runs
-all 256 operating points at tt and holds the rebuild to them. The table gives the worst point of
-each row in ``signoff run signoff/tap_mdac.toml`` of 2026-12-20, on the schematic at the 45
-corner, temperature and supply points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Worst value
-     - Point
-     - Limit
-   * - codes.dnl_lsb
-     - 0.0193 LSB
-     - fs, 125 C, 3.3 V
-     - 0.5 LSB
-   * - codes.inl_lsb
-     - 0.0177 LSB
-     - fs, 125 C, 3.3 V
-     - 0.5 LSB
-   * - codes.fs_error_pct
-     - 0.176%
-     - fs, -40 C, 3.6 V
-     - 5%
-   * - codes.idd_ua
-     - 143.2 uA
-     - fs, -40 C, 3.6 V
-     - 200 uA
-   * - codes.linear_pass
-     - 1 in all 40 samples
-     - tt, mismatch
-     - mean 0.9
-   * - codes.sign_error_lsb
-     - 0.00054 LSB
-     - sf, -40 C, 3.0 V
-     - 0.5 LSB, stretch
-   * - sweep.rebuild_error_lsb
-     - 0.00093 LSB
-     - tt
-     - 0.05 LSB
-   * - sweep.dnl_full_lsb, inl_full_lsb
-     - 0.0049 LSB, 0.0049 LSB
-     - tt
-     -
-
-The supply current is iw1 and iw2 with the 127 uA of the outputs, since the logic is static and the
-bias draws nothing of its own.
-
-Dynamic figures
----------------
+all 256 operating points at tt and holds the rebuild to them.
 
 The step bench drives the inputs from sources with 100 ps edges and reads Y across the 50 ohm loads.
 It steps the code from 63 to 64 at 10 ns and back at 40 ns, then toggles s at code 63 at 70 ns,
@@ -258,29 +268,89 @@ equal weight on shared outputs. Every tap idles at code 64, and tap k is at code
 k + 1 at 200 MHz. The output at the end of each period is compared with the operating point of the
 same input, the 10 MHz reference.
 
-.. list-table:: Worst values on the schematic, ``signoff run signoff/tap_mdac.toml`` of 2026-12-20
+The table gives the worst point of each figure over the 45 corner, temperature and supply points
+(tt only for the sweep and impulse8, 40 mismatch samples at tt for the yield) in two runs of
+``signoff run signoff/tap_mdac.toml`` on 2026-12-20, one on the schematic before the block was drawn
+and one on the extracted layout.
+
+.. list-table::
    :header-rows: 1
 
    * - Figure
-     - Worst value
-     - Point
+     - Schematic
+     - Extracted layout
+     - Worst point, extracted
      - Limit
+   * - codes.dnl_lsb
+     - 0.0193 LSB
+     - 0.0193 LSB
+     - fs, 125 C, 3.6 V
+     - 0.5 LSB
+   * - codes.inl_lsb
+     - 0.0177 LSB
+     - 0.0181 LSB
+     - fs, 125 C, 3.6 V
+     - 0.5 LSB
+   * - codes.linear_pass
+     - 1 in all 40 samples
+     - 1 in all 40 samples
+     - tt, mismatch
+     - mean 0.9
+   * - codes.fs_error_pct
+     - 0.176%
+     - 0.176%
+     - fs, -40 C, 3.6 V
+     - 5%
+   * - codes.idd_ua
+     - 143.2 uA
+     - 143.2 uA
+     - fs, -40 C, 3.6 V
+     - 200 uA
    * - step.settle_ns
-     - 2.96 ns (64 to 63)
-     - sf, 125 C, 3.3 V
+     - 2.96 ns
+     - 7.87 ns
+     - ss, 125 C, 3.0 V
      - 20 ns
    * - step.sign_settle_ns
      - 2.95 ns
-     - sf, 125 C, 3.3 V
+     - 9.74 ns
+     - ss, 125 C, 3.0 V
      -
+   * - tap_mdac.area_um2
+     - not drawn
+     - 10,628 um2
+     -
+     - 20,000 um2
+   * - sweep.rebuild_error_lsb
+     - 0.00093 LSB
+     - 0.00093 LSB
+     - tt
+     - 0.05 LSB
+   * - sweep.dnl_full_lsb, inl_full_lsb
+     - 0.0049 LSB, 0.0049 LSB
+     - 0.0049 LSB, 0.0049 LSB
+     - tt
+     -
+   * - codes.sign_error_lsb
+     - 0.00054 LSB
+     - 0.00054 LSB
+     - sf, -40 C, 3.0 V
+     - 0.5 LSB, stretch
    * - compliance.vout_min_v
      - 0.85 V
-     - tt, 125 C, 3.0 V (and six more points at 125 C)
+     - 0.85 V
+     - tt, 125 C, 3.0 V, and six more points at 125 C
      - 1.0 V, stretch
    * - impulse8.error_lsb
      - 0.018 LSB
+     - 0.084 LSB
      - tt
      - 0.5 LSB, stretch
+
+The supply current is iw1 and iw2 with the 127 uA of the outputs, since the logic is static and the
+bias draws nothing of its own. The extracted layout carries 1.41 pF of wiring capacitance
+(tap_mdac.wiring_fF of the same run), and its worst settling time is 7.9 ns against 3.0 ns on the
+schematic, while the static figures move by less than 0.001 LSB and 0.001%.
 
 Cost
 ----

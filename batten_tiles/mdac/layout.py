@@ -1,8 +1,9 @@
 """Layout of the tap multiplier's cells, drawn from the same parameters as its schematic."""
 
 from batten_tiles.component import Component, centred, grid
+from batten_tiles.mdac.logic import bit_slice_cell, sign_cell
 from batten_tiles.mdac.sizing import SEGMENT_1, SEGMENT_2
-from batten_tiles.primitives import current_mirror, mos
+from batten_tiles.primitives import current_mirror, diff_pair, mos
 from batten_tiles.primitives.mirror import PAD, RING_CLEARANCE, RING_WIDTH, TRACK, VIA2, VIA3
 from batten_tiles.primitives.mos import M1_SPACE, VIA
 
@@ -83,3 +84,220 @@ def segment(index, unit):
     cell.rect("met1", strap - PAD, y + gate[1], x + gate[0], y + gate[3])
     cell.boundary()
     return cell
+
+
+# top level: rail and track widths, and the gaps between the rows
+RAIL = grid(1.0, "rail width")
+ROW_GAP = grid(1.0, "row gap")
+SEGMENT_GAP = grid(2.0, "segment gap")
+SIGN_GAP = grid(2.5, "sign gap")
+PITCH = TRACK + grid(0.3, "m3.2")
+NAME = "tap_mdac"
+PORTS = [f"x{bit}" for bit in range(7)] + ["s", "iw1", "iw2", "ip", "im", "vdd", "vss"]
+
+
+def _stack(cell, x, y, bottom, top):
+    """Vias and landing pads at (x, y) from one metal to a higher one."""
+    metals = ["met1", "met2", "met3", "met4"]
+    cuts = {"met1": ("via", VIA, PAD), "met2": ("via2", VIA2, TRACK), "met3": ("via3", VIA3, TRACK)}
+    for lower, upper in zip(metals[metals.index(bottom):metals.index(top)], metals[metals.index(bottom) + 1:]):
+        cut, size, pad = cuts[lower]
+        cell.rect(cut, *centred(x, y, size))
+        cell.rect(lower, *centred(x, y, pad))
+        cell.rect(upper, *centred(x, y, pad if upper != "met3" else 2 * TRACK, TRACK))
+
+
+def _pad(cell, x, y):
+    """A via1 landing on met1 at (x, y), the met1 pad grown to hold it."""
+    cell.rect("via", *centred(x, y, VIA))
+    cell.rect("met1", *centred(x, y, PAD))
+    cell.rect("met2", *centred(x, y, PAD))
+
+
+def tap_mdac_cell(sizes):
+    """The whole multiplier: both segments at the bottom, the rail channel with the bit tracks, the
+    sign logic, the steering pairs and the output rails. Its subcircuit is the block's schematic."""
+    unit, switch, logic = sizes["unit"], sizes["switch"], sizes["logic"]
+    cell = Component(NAME, PORTS)
+    space3 = grid(0.3, "m3.2")
+    half = TRACK // 2
+
+    # segments side by side
+    segments = {index: segment(index, unit) for index in SEGMENTS}
+    x = 0
+    trunks = {}
+    rings = {}
+    for index, seg in segments.items():
+        x0, y0, x1, y1 = seg.bbox()
+        dx, dy = x - x0, -y0
+        nets = {"iw": f"iw{index}", "vss": "vss"} | {f"b{bit}": f"t{bit}" for bit in SEGMENTS[index].bits}
+        cell.place(seg, dx, dy, nets, name=f"XSEG{index}")
+        for bit in SEGMENTS[index].bits:
+            bx0, _, bx1, by1 = max(box for layer, box in seg.pins[f"b{bit}"] if layer == "met4")
+            trunks[bit] = ((bx0 + bx1) // 2 + dx, by1 + dy)
+        ref_x, core_top = _trunk(mirror_of(seg), "ref")
+        inner = core_top + grid(RING_CLEARANCE, "ring clearance") + dy
+        rings[index] = (x + (x1 - x0) // 2, x1 + dx - grid(6.0, "ring stack"), inner,
+                        inner + grid(RING_WIDTH, "ring width"))
+        x += x1 - x0 + SEGMENT_GAP
+    width = x - SEGMENT_GAP
+    seg_top = max(seg.bbox()[3] - seg.bbox()[1] for seg in segments.values())
+
+    # rail channel: vss, the seven bit tracks, vdd
+    vss_rail = seg_top + ROW_GAP
+    track_y = {bit: vss_rail + RAIL + space3 + half + bit * PITCH for bit in range(7)}
+    vdd_rail = track_y[6] + half + space3
+    channel_top = vdd_rail + RAIL
+    cell.pin("vss", "met3", 0, vss_rail, width, vss_rail + RAIL)
+    cell.pin("vdd", "met3", 0, vdd_rail, width, vdd_rail + RAIL)
+
+    # rings to the vss rail, two stacks a segment
+    for index, (first, second, inner, outer) in rings.items():
+        for stack_x in (first, second):
+            cell.rect("met1", stack_x - PAD // 2, inner, stack_x + PAD // 2, vss_rail + RAIL // 2 + PAD // 2)
+            _stack(cell, stack_x, vss_rail + RAIL // 2, "met1", "met3")
+
+    # logic row: the sign inverter, then the seven bits
+    logic_y = channel_top + ROW_GAP
+    sign = sign_cell(logic)
+    cell.place(sign, 0, logic_y, {"s": "s", "sn": "sn", "vdd": "vdd", "vss": "vss"}, name="XSIGN", labels=False)
+    bit_cell = bit_slice_cell(logic)
+    bit_width = bit_cell.bbox()[2]
+    bit_x = {bit: sign.bbox()[2] + SIGN_GAP + bit * bit_width for bit in range(7)}
+    for bit in range(7):
+        nets = {"x": f"x{bit}", "s": "s", "sn": "sn", "gp": f"gp{bit}", "gm": f"gm{bit}", "vdd": "vdd", "vss": "vss"}
+        cell.place(bit_cell, bit_x[bit], logic_y, nets, name=f"XBIT{bit}", labels=False)
+        (_, x_pin), = bit_cell.pins["x"]
+        cell.pin(f"x{bit}", "met3", *_moved(x_pin, bit_x[bit], logic_y))
+    logic_top = logic_y + bit_cell.bbox()[3]
+    logic_right = bit_x[6] + bit_width
+
+    # sign cell rails joined to the bits' across the gap
+    (_, sign_vdd), = sign.pins["vdd"]
+    (_, sign_vss), = sign.pins["vss"]
+    (_, bit_vss), = bit_cell.pins["vss"]
+    gap_x = sign.bbox()[2] + SIGN_GAP // 2
+    cell.rect("met1", sign_vdd[2], logic_y + sign_vdd[1], bit_x[0], logic_y + sign_vdd[3])
+    cell.rect("met1", sign_vss[2], logic_y + sign_vss[1], gap_x + PAD // 2, logic_y + sign_vss[3])
+    cell.rect("met1", gap_x - PAD // 2, logic_y + sign_vss[1], gap_x + PAD // 2, logic_y + bit_vss[3])
+    cell.rect("met1", gap_x - PAD // 2, logic_y + bit_vss[1], bit_x[0], logic_y + bit_vss[3])
+
+    # s and sn buses on met2 above the logic, then the gate jogs of each bit
+    bus_y = {"sn": logic_top + PITCH, "s": logic_top + 2 * PITCH, "gm": logic_top + 3 * PITCH,
+             "gp": logic_top + 4 * PITCH}
+    for net in ("s", "sn"):
+        pins = [_moved(box, 0, logic_y) for _, box in sign.pins[net]]
+        pins += [_moved(box, bit_x[bit], logic_y) for bit in range(7) for _, box in bit_cell.pins[net]]
+        for x0, _, x1, y1 in pins:
+            centre = (x0 + x1) // 2
+            cell.rect("met3", x0, y1 - TRACK, x1, bus_y[net] + half)
+            cell.rect("via2", *centred(centre, bus_y[net], VIA2))
+            cell.rect("met3", *centred(centre, bus_y[net], TRACK))
+        left = min(box[0] for box in pins) - half
+        right = max(box[2] for box in pins) + half
+        cell.rect("met2", left, bus_y[net] - half, right, bus_y[net] + half)
+    cell.pin("s", "met2", 0, bus_y["s"] - half, TRACK, bus_y["s"] + half)
+
+    # steering pairs: centred on their bits, the widest one after the others
+    pairs = {bit: diff_pair(kind="nfet", w=switch[f"bit{bit}"]["w"], l=switch["l"], nf=switch[f"bit{bit}"]["nf"])
+             for bit in range(7)}
+    lowest = min(pair.bbox()[1] for pair in pairs.values())
+    pair_y = bus_y["gp"] + half + grid(0.5, "pair clearance") - lowest
+    pair_x = {}
+    for bit, pair in pairs.items():
+        x0, _, x1, _ = pair.bbox()
+        pair_x[bit] = bit_x[bit] + bit_width // 2 - (x0 + x1) // 2
+    x0, _, x1, _ = pairs[5].bbox()
+    pair_x[6] = max(pair_x[6], pair_x[5] + x1 + grid(1.0, "pair gap") - pairs[6].bbox()[0])
+    for bit, pair in pairs.items():
+        nets = {"da": "ip", "db": "im", "ga": f"gp{bit}", "gb": f"gm{bit}", "s": f"t{bit}", "b": "vss"}
+        cell.place(pair, pair_x[bit], pair_y, nets, name=f"XPAIR{bit}", labels=False)
+    pairs_right = max(pair_x[bit] + pair.bbox()[2] for bit, pair in pairs.items())
+
+    # gates: met3 up from the bit's pin, met2 across and up to a via on the pair's gate strip
+    for bit, pair in pairs.items():
+        (_, ga), = pair.pins["ga"]
+        (_, gb), = pair.pins["gb"]
+        (_, body), = pair.pins["b"]
+        px = pair_x[bit]
+        targets = {
+            "gp": (px + ga[0] + PAD // 2, pair_y + ga[3] - PAD // 2),
+            "gm": (px + gb[2] - PAD // 2, pair_y + body[3] + grid(0.14, "m1.2") + PAD // 2),
+        }
+        for net, (target_x, target_y) in targets.items():
+            (_, pin), = bit_cell.pins[net]
+            x0, _, x1, y1 = _moved(pin, bit_x[bit], logic_y)
+            centre = (x0 + x1) // 2
+            cell.rect("met3", x0, y1 - TRACK, x1, bus_y[net] + half)
+            cell.rect("via2", *centred(centre, bus_y[net], VIA2))
+            cell.rect("met3", *centred(centre, bus_y[net], TRACK))
+            cell.rect("met2", min(centre, target_x) - half, bus_y[net] - half, max(centre, target_x) + half,
+                      bus_y[net] + half)
+            cell.rect("met2", target_x - PAD // 2, bus_y[net] - half, target_x + PAD // 2, target_y)
+            _pad(cell, target_x, target_y)
+
+    # bit tracks: from the array's trunk, over the logic on met4, down onto the pair's source bus
+    for bit, pair in pairs.items():
+        (_, source), = pair.pins["s"]
+        (_, db), = pair.pins["db"]
+        trunk_x, trunk_top = trunks[bit]
+        up_x = pair_x[bit] + source[0] + half
+        source_y = pair_y + (source[1] + source[3]) // 2
+        cell.rect("met4", trunk_x - half, trunk_top - TRACK, trunk_x + half, track_y[bit] + half)
+        cell.rect("via3", *centred(trunk_x, track_y[bit], VIA3))
+        cell.rect("met3", min(trunk_x, up_x) - half, track_y[bit] - half, max(trunk_x, up_x) + half,
+                  track_y[bit] + half)
+        cell.rect("via3", *centred(up_x, track_y[bit], VIA3))
+        cell.rect("met4", up_x - half, track_y[bit] - half, up_x + half, source_y + half)
+        cell.rect("via3", *centred(up_x, source_y, VIA3))
+        cell.rect("met3", *centred(up_x, source_y, TRACK, 2 * TRACK))
+        cell.rect("via2", *centred(up_x, source_y, VIA2))
+
+    # output rails over the pairs: da up on met3 to ip, db up on met4 over ip to im
+    pairs_top = pair_y + max(pair.bbox()[3] for pair in pairs.values())
+    ip_rail = pairs_top + ROW_GAP
+    im_rail = ip_rail + RAIL + grid(0.4, "m3.3cd")
+    cell.pin("ip", "met3", 0, ip_rail, width, ip_rail + RAIL)
+    cell.pin("im", "met3", 0, im_rail, width, im_rail + RAIL)
+    for bit, pair in pairs.items():
+        (_, da), = pair.pins["da"]
+        (_, db), = pair.pins["db"]
+        px = pair_x[bit]
+        db_x = px + (db[0] + db[2]) // 2
+        db_y = pair_y + (db[1] + db[3]) // 2
+        cell.rect("via2", *centred(db_x, db_y, VIA2))
+        cell.rect("met3", *centred(db_x, db_y, TRACK, 2 * TRACK))
+        cell.rect("via3", *centred(db_x, db_y, VIA3))
+        cell.rect("met4", db_x - half, db_y - half, db_x + half, im_rail + RAIL // 2 + half)
+        cell.rect("via3", *centred(db_x, im_rail + RAIL // 2, VIA3))
+        da_x = px + da[2] - half
+        da_y = pair_y + (da[1] + da[3]) // 2
+        cell.rect("via2", *centred(da_x, da_y, VIA2))
+        cell.rect("met3", da_x - half, da_y - half, da_x + half, ip_rail + RAIL // 2)
+
+    # power at the right end of the logic and pair rows
+    (_, bit_vdd), = bit_cell.pins["vdd"]
+    power_x = max(logic_right, pairs_right) + grid(1.0, "power clearance")
+    vdd_x, vss_x = power_x, power_x + grid(1.0, "power pitch")
+    cell.rect("met1", logic_right, logic_y + bit_vdd[1], vdd_x + PAD // 2, logic_y + bit_vdd[3])
+    cell.rect("met1", vdd_x - PAD // 2, vdd_rail + RAIL // 2 - PAD // 2, vdd_x + PAD // 2, logic_y + bit_vdd[3])
+    _stack(cell, vdd_x, vdd_rail + RAIL // 2, "met1", "met3")
+    (_, pair_body), = pairs[6].pins["b"]
+    body_y = pair_y + pair_body[1], pair_y + pair_body[3]
+    first_pair = pair_x[0] + pairs[0].pins["b"][0][1][0]
+    cell.rect("met1", first_pair, body_y[0], vss_x + PAD // 2, body_y[1])
+    cell.rect("met1", logic_right, logic_y + bit_vss[1], vss_x + PAD // 2, logic_y + bit_vss[3])
+    cell.rect("met1", vss_x - PAD // 2, vss_rail + RAIL // 2 - PAD // 2, vss_x + PAD // 2, body_y[1])
+    _stack(cell, vss_x, vss_rail + RAIL // 2, "met1", "met3")
+    cell.boundary()
+    return cell
+
+
+def mirror_of(seg):
+    (mirror,) = [child for name, child, _ in seg.instances if name == "XMIRROR"]
+    return mirror
+
+
+def _moved(box, x, y):
+    x0, y0, x1, y1 = box
+    return x0 + x, y0 + y, x1 + x, y1 + y

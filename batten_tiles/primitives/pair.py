@@ -7,7 +7,10 @@ from batten_tiles.primitives.mos import (
     MCON, MODELS, NPC, NWELL_NTAP, NWELL_PDIFF, POLY_ENC, TAP, VIA, VIA_END, _check, body_tap,
     column_contacts, draw_strip)
 
-TRACK_PITCH = M2_BUS + grid(rules.MET2_SPACE.value, rules.MET2_SPACE.name)
+# buses tall enough for a via2 with 0.085 um of met2 above and below (via2.5), so that the level above
+# can land on them even where a bus is no wider than one via
+BUS = max(M2_BUS, grid(rules.VIA2.value, rules.VIA2.name) + 2 * grid(0.085, "via2.5"))
+TRACK_PITCH = BUS + grid(rules.MET2_SPACE.value, rules.MET2_SPACE.name)
 
 # met2 tracks above the strip, nearest first
 TRACKS = ("s", "db", "da")
@@ -64,7 +67,7 @@ def diff_pair(kind="nfet", w=2.0, l=0.5, nf=2, name=None):
         pair.rect("via", vx, via_y[column], vx + VIA, via_y[column] + VIA)
         left, right = track_ends.get(column, (vx, vx + VIA))
         track_ends[column] = (min(left, vx), max(right, vx + VIA))
-    margin = (M2_BUS - VIA) // 2
+    margin = (BUS - VIA) // 2
     for net in TRACKS:
         left, right = track_ends[net]
         pair.pin(net, "met2", left - M2_END, via_y[net] - margin, right + M2_END, via_y[net] + VIA + margin)

@@ -1,0 +1,332 @@
+"""Layout of one bit of the tap multiplier's sign logic, drawn from the same sizes as its schematic."""
+
+from batten_tiles import rules
+from batten_tiles.component import Component, centred, grid
+from batten_tiles.primitives import mos
+from batten_tiles.primitives.mirror import PAD, TRACK, VIA2
+from batten_tiles.primitives.mos import M1_COLUMN, M1_SPACE, VIA, VIA_END
+
+NAME = "tap_mdac_bit"
+PORTS = ["x", "s", "sn", "gp", "gm", "vdd", "vss"]
+RAILS = {"nfet": "vss", "pfet": "vdd"}
+
+# columns left to right, each an nfet above a pfet: (name, size, drain, gate, source). A drain meets
+# the source of its right neighbour on the same net by a met1 strap, so each series node stays in its
+# row. The tall driver pfets stand at the ends, and most tracks dip between them over the short pfets
+COLUMNS = [
+    (("XND1", "driver_nfet", "gp", "b", "vss"), ("XPD1", "driver_pfet", "gp", "b", "vdd")),
+    (("XN1B", "xor_nfet", "n1a", "s", "vss"), ("XP1A", "xor_pfet", "p1", "x", "vdd")),
+    (("XN1A", "xor_nfet", "b", "x", "n1a"), ("XP1C", "xor_pfet", "b", "xn", "p1")),
+    (("XN1D", "xor_nfet", "n1c", "sn", "vss"), ("XP1B", "xor_pfet", "p1", "s", "vdd")),
+    (("XN1C", "xor_nfet", "b", "xn", "n1c"), ("XP1D", "xor_pfet", "b", "sn", "p1")),
+    (("XNX", "xor_nfet", "xn", "x", "vss"), ("XPX", "xor_pfet", "xn", "x", "vdd")),
+    (("XN2B", "xor_nfet", "n2a", "sn", "vss"), ("XP2A", "xor_pfet", "p2", "x", "vdd")),
+    (("XN2A", "xor_nfet", "bn", "x", "n2a"), ("XP2C", "xor_pfet", "bn", "xn", "p2")),
+    (("XN2D", "xor_nfet", "n2c", "s", "vss"), ("XP2B", "xor_pfet", "p2", "sn", "vdd")),
+    (("XN2C", "xor_nfet", "bn", "xn", "n2c"), ("XP2D", "xor_pfet", "bn", "s", "p2")),
+    (("XND2", "driver_nfet", "gm", "bn", "vss"), ("XPD2", "driver_pfet", "gm", "bn", "vdd")),
+]
+
+# the nfet whose gate or drain carries each signal pin, at the top edge
+PINS = {"x": "XNX", "s": "XN2D", "sn": "XN1D", "gp": "XND1", "gm": "XND2"}
+
+# the sign inverter, one for all bits
+SIGN_NAME = "tap_mdac_sign"
+SIGN_PORTS = ["s", "sn", "vdd", "vss"]
+SIGN_COLUMNS = [(("XSN", "xor_nfet", "sn", "s", "vss"), ("XSP", "xor_pfet", "sn", "s", "vdd"))]
+SIGN_PINS = {"s": "XSN", "sn": "XSN"}
+
+ENCLOSURE = (M1_COLUMN - VIA) // 2
+M2_SPACE = grid(rules.MET2_SPACE.value, rules.MET2_SPACE.name)
+M3_SPACE = grid(rules.MET3_SPACE.value, rules.MET3_SPACE.name)
+TRACK_PITCH = M1_COLUMN + M1_SPACE
+PIN_LENGTH = grid(0.8, "pin length")
+
+
+def _pin(unit, port):
+    (_, box), = unit.pins[port]
+    return box
+
+
+def _column(unit, port):
+    """The met1 column under a unit's source or drain pin."""
+    x0, _, x1, _ = _pin(unit, port)
+    others = (_pin(unit, "g"), _pin(unit, "b"))
+    (box,) = [box for box in unit.boxes("met1") if box[0] < (x0 + x1) // 2 < box[2] and box not in others]
+    return box
+
+
+def _reach(unit):
+    """Left and right edge of a unit's met1, its body strip aside."""
+    boxes = [box for box in unit.boxes("met1") if box != _pin(unit, "b")]
+    return min(box[0] for box in boxes), max(box[2] for box in boxes)
+
+
+def _band(unit):
+    """Bottom of the met1 that carries a pfet's gate pad to the right, clear of its source column."""
+    return max(_pin(unit, "g")[1], _column(unit, "s")[3] + M1_SPACE)
+
+
+class Site:
+    """A unit in its column, with the left edge of the via where the channel picks up each terminal."""
+
+    def __init__(self, unit, kind, x, device):
+        self.unit, self.kind, self.x, self.y = unit, kind, x, 0
+        self.name, _, self.drain, self.gate, self.source = device
+        self.nets = {"d": self.drain, "g": self.gate, "s": self.source, "b": RAILS[kind]}
+        gate, drain = _pin(unit, "g"), _pin(unit, "d")
+        if kind == "nfet":
+            gate_via = gate[2] - ENCLOSURE - VIA
+        else:
+            gate_via = (gate[2] + drain[0]) // 2 - VIA // 2
+        self.via = {"g": x + gate_via, "d": x + (drain[0] + drain[2]) // 2 - VIA // 2}
+
+    def box(self, box):
+        x0, y0, x1, y1 = box
+        return self.x + x0, self.y + y0, self.x + x1, self.y + y1
+
+    def wire(self, port):
+        """x span of the met2 wire from a terminal into the channel. An nfet gate wire is narrower than
+        its vias' landings, to pass the source pin."""
+        x0, x1 = self.via[port] - ENCLOSURE, self.via[port] + VIA + ENCLOSURE
+        if self.kind == "nfet" and port == "g":
+            x1 = self.x + _pin(self.unit, "s")[0] - M2_SPACE
+        return x0, x1
+
+    def end(self, port):
+        """Where the wire meets the unit: below an nfet, above a pfet."""
+        if port == "g":
+            return self.y + (_pin(self.unit, "g")[1] if self.kind == "nfet" else _band(self.unit))
+        drain = _pin(self.unit, "d")
+        return self.y + (drain[3] if self.kind == "nfet" else drain[1])
+
+
+def _joined(row):
+    """Indices of the units whose drain is strapped to the source of the unit on their right."""
+    joined = set()
+    for index, site in enumerate(row):
+        if site.source == site.nets["b"]:
+            continue
+        if index == 0 or row[index - 1].drain != site.source:
+            raise ValueError(f"{site.name}: source {site.source} has no drain of its net on its left")
+        joined.add(index - 1)
+    return joined
+
+
+def _terminals(rows):
+    """(net, site, port) of every terminal that the channel joins: each gate, and each drain whose
+    net goes further than the strap to its neighbour."""
+    uses = {}
+    for row in rows:
+        for site in row:
+            for port in ("d", "g", "s"):
+                uses[site.nets[port]] = uses.get(site.nets[port], 0) + 1
+    found = []
+    for row in rows:
+        joined = _joined(row)
+        for index, site in enumerate(row):
+            found.append((site.gate, site, "g"))
+            if site.drain in RAILS.values():
+                continue
+            if index not in joined or uses[site.drain] > 2:
+                found.append((site.drain, site, "d"))
+    return found
+
+
+def _tracks(spans, floors):
+    """Packs met1 spans {net: (x0, x1)} into tracks, highest floor {net: y} first: a net joins the
+    first track with room for it that is no lower than its floor. Returns the bottom of each net's
+    track, the tracks stacked from their floors one pitch apart."""
+    tracks = []
+    for net in sorted(spans, key=lambda net: (-floors[net], spans[net])):
+        x0, x1 = spans[net]
+        for floor, members in tracks:
+            clear = all(x1 + M1_SPACE <= spans[other][0] or spans[other][1] + M1_SPACE <= x0 for other in members)
+            if floor >= floors[net] and clear:
+                members.append(net)
+                break
+        else:
+            tracks.append((floors[net], [net]))
+    found, y = {}, None
+    for floor, members in sorted(tracks, key=lambda track: track[0]):
+        y = floor if y is None else max(floor, y + TRACK_PITCH)
+        found.update({net: y for net in members})
+    return found
+
+
+def _straps(cell, row):
+    for index, site in enumerate(row):
+        source = _column(site.unit, "s")
+        if site.source == site.nets["b"]:
+            body = _pin(site.unit, "b")
+            cell.rect("met1", *site.box((source[0], body[3], source[2], source[1])))
+            continue
+        left = row[index - 1]
+        drain = _column(left.unit, "d")
+        y0 = max(drain[1], source[1])
+        cell.rect("met1", left.x + drain[0], site.y + y0, site.x + source[2], site.y + y0 + M1_COLUMN)
+
+
+def _gate_vias(cell, row):
+    """nfet: a via on the gate pad, grown upwards to hold it. pfet: the pad carried right on met1 to a
+    via between the nfet gate wire above and the drain pin."""
+    for site in row:
+        gate = _pin(site.unit, "g")
+        via_x = site.via["g"] - site.x
+        if site.kind == "nfet":
+            cell.rect("met1", *site.box((gate[0], gate[1], gate[2], gate[1] + PAD)))
+            cell.rect("met2", *site.box((via_x - ENCLOSURE, gate[1], gate[2], gate[1] + PAD)))
+            bottom = gate[1]
+        else:
+            bottom = _band(site.unit)
+            cell.rect("met1", *site.box((gate[0], bottom, via_x + VIA + ENCLOSURE, bottom + PAD)))
+        cell.rect("via", *site.box((via_x, bottom + VIA_END, via_x + VIA, bottom + VIA_END + VIA)))
+
+
+def _crossings(terminals):
+    """An nfet wire and a pfet wire at the same x must be one wire of one net."""
+    sides = {}
+    for net, site, port in terminals:
+        sides.setdefault((site.via[port], site.kind), set()).add(net)
+    for (via_x, kind), nets in sides.items():
+        others = sides.get((via_x, "pfet"), nets)
+        if kind == "nfet" and nets != others:
+            raise ValueError(f"nfet and pfet wires of {' and '.join(sorted(nets | others))} meet at x = {via_x}")
+
+
+def _plan(nrow, prow):
+    """The channel's terminals, the met1 span of each net and the bottom of its track. A track is as
+    low as the met1 of the pfets under it allows."""
+    terminals = _terminals([nrow, prow])
+    _crossings(terminals)
+    spans = {}
+    for net, site, port in terminals:
+        x0, x1 = spans.get(net, (site.via[port], site.via[port]))
+        spans[net] = min(x0, site.via[port]), max(x1, site.via[port])
+    spans = {net: (x0 - VIA_END, x1 + VIA + VIA_END) for net, (x0, x1) in spans.items()}
+    tops = []
+    for site in prow:
+        left, right = _reach(site.unit)
+        top = max(max(box[3] for box in site.unit.boxes("met1")), _band(site.unit) + PAD)
+        tops.append((site.x + left - M1_SPACE, site.x + right + M1_SPACE, site.y + top + M1_SPACE))
+    floors = {net: max(top for left, right, top in tops if left < x1 and x0 < right)
+              for net, (x0, x1) in spans.items()}
+    return terminals, spans, _tracks(spans, floors)
+
+
+def _route(cell, terminals, spans, track_y):
+    for net, (x0, x1) in spans.items():
+        cell.rect("met1", x0, track_y[net], x1, track_y[net] + M1_COLUMN)
+    drawn = set()
+    for net, site, port in terminals:
+        via_x, via_y = site.via[port], track_y[net] + ENCLOSURE
+        if (via_x, via_y) not in drawn:
+            drawn.add((via_x, via_y))
+            cell.rect("via", via_x, via_y, via_x + VIA, via_y + VIA)
+            cell.rect("met2", via_x - ENCLOSURE, via_y - VIA_END, via_x + VIA + ENCLOSURE, via_y + VIA + VIA_END)
+        x0, x1 = site.wire(port)
+        if site.kind == "nfet":
+            cell.rect("met2", x0, via_y - VIA_END, x1, site.end(port))
+        else:
+            cell.rect("met2", x0, site.end(port), x1, via_y + VIA + VIA_END)
+
+
+def _pins(cell, nrow, pins):
+    """A via2 pad on the gate via's landing or on the drain pin of each pin's nfet, widened away from
+    the neighbour's met2 on the other side, and met3 from the pad to the top edge. Returns the top."""
+    by_name = {site.name: site for site in nrow}
+    pads = {}
+    for port, name in pins.items():
+        site = by_name[name]
+        if site.gate == port:
+            x0, y0 = site.via["g"] - ENCLOSURE, site.end("g")
+            pads[port] = (x0, y0, x0 + TRACK, y0 + TRACK)
+        else:
+            x0, y0, x1, y1 = site.box(_pin(site.unit, "d"))
+            pads[port] = (x1 - TRACK, (y0 + y1 - TRACK) // 2, x1, (y0 + y1 + TRACK) // 2)
+    edges = sorted((x0, x1, port) for port, (x0, _, x1, _) in pads.items())
+    for (_, right, port), (left, _, other) in zip(edges, edges[1:]):
+        if left - right < M3_SPACE:
+            raise ValueError(f"pins {port} and {other} are closer than {rules.MET3_SPACE}")
+    top = max([box[3] for box in pads.values()] + [site.y + site.unit.bbox()[3] for site in nrow])
+    for port, (x0, y0, x1, y1) in pads.items():
+        cell.rect("met2", x0, y0, x1, y1)
+        cell.rect("via2", *centred((x0 + x1) // 2, (y0 + y1) // 2, VIA2))
+        cell.pin(port, "met3", x0, top - PIN_LENGTH, x1, top)
+    return top
+
+
+def _fill(cell, row, layer, x0, x1, keep=lambda site, box: True):
+    """One shape on a layer along the row, as high as the lowest of the units' shapes there."""
+    boxes = [site.box(box) for site in row for box in site.unit.boxes(layer) if keep(site, box)]
+    if boxes:
+        cell.rect(layer, x0, max(box[1] for box in boxes), x1, min(box[3] for box in boxes))
+
+
+def _at_body(site, box):
+    body = _pin(site.unit, "b")
+    return body[1] <= (box[1] + box[3]) // 2 <= body[3]
+
+
+def bit_slice_cell(logic):
+    """One bit of the sign logic: input inverter, b = x XOR s and bn = x XNOR s, and the drivers
+    gp = not b and gm = not bn. Ports x s sn gp gm vdd vss."""
+    return logic_cell(NAME, PORTS, COLUMNS, PINS, logic)
+
+
+def sign_cell(logic):
+    """The inverter that makes sn from s for every bit. Ports s sn vdd vss."""
+    return logic_cell(SIGN_NAME, SIGN_PORTS, SIGN_COLUMNS, SIGN_PINS, logic)
+
+
+def logic_cell(name, ports, columns, pins, logic):
+    """Columns of an nfet above a pfet over a met1 channel, the signal pins on met3 at the top edge,
+    vss and vdd on met1 along the nfet and the pfet body strips."""
+    cell = Component(name, ports)
+    units = {}
+
+    def unit(kind, size):
+        w, l = logic[size]["w"], logic[size]["l"]
+        return units.setdefault((kind, w, l), mos(kind=kind, w=w, l=l))
+
+    # column pitch: met1 of one unit to that of the next, in both rows
+    stacks = [(unit("nfet", n[1]), unit("pfet", p[1])) for n, p in columns]
+    origins = [-min(member.bbox()[0] for member in stacks[0])]
+    for here, there in zip(stacks, stacks[1:]):
+        origins.append(origins[-1] + max(_reach(a)[1] + M1_SPACE - _reach(b)[0] for a, b in zip(here, there)))
+    nrow = [Site(nfet, "nfet", x, n) for x, (nfet, _), (n, _) in zip(origins, stacks, columns)]
+    prow = [Site(pfet, "pfet", x, p) for x, (_, pfet), (_, p) in zip(origins, stacks, columns)]
+    width = max(site.x + site.unit.bbox()[2] for site in nrow + prow)
+
+    # pfets on the bottom edge, the channel, and the nfets on its highest track
+    p_y = -min(site.unit.bbox()[1] for site in prow)
+    for site in prow:
+        site.y = p_y
+    terminals, spans, track_y = _plan(nrow, prow)
+    n_y = max(track_y.values()) + TRACK_PITCH - min(_pin(site.unit, "b")[1] for site in nrow)
+    for row, y in ((prow, p_y), (nrow, n_y)):
+        for site in row:
+            site.y = y
+            cell.place(site.unit, site.x, y, site.nets, name=site.name, labels=False)
+        _straps(cell, row)
+        _gate_vias(cell, row)
+    _route(cell, terminals, spans, track_y)
+    top = _pins(cell, nrow, pins)
+
+    # rails on the body strips, and taps and implants joined along each row
+    for row, rail in ((nrow, "vss"), (prow, "vdd")):
+        first, last = row[0].box(_pin(row[0].unit, "b")), row[-1].box(_pin(row[-1].unit, "b"))
+        cell.pin(rail, "met1", 0, first[1], width, first[3])
+        _fill(cell, row, "tap", first[0], last[2])
+        _fill(cell, row, "li", first[0], last[2], _at_body)
+        for layer in ("nsdm", "psdm"):
+            _fill(cell, row, layer, 0, width, _at_body)
+            _fill(cell, row, layer, 0, width, lambda site, box: not _at_body(site, box))
+    _fill(cell, nrow, "hvntm", 0, width)
+
+    # one n-well over the pfet row, and the thick-oxide marker over all
+    wells = [site.box(box) for site in prow for box in site.unit.boxes("nwell")]
+    cell.rect("nwell", 0, min(box[1] for box in wells), width, max(box[3] for box in wells))
+    cell.rect("hvi", 0, 0, width, top)
+    cell.boundary()
+    return cell

@@ -15,7 +15,7 @@ never from its drawing, so LVS compares two independent descriptions.
 fits the mismatch model from a Monte Carlo run of device pairs (about two minutes on six cores), and
 `make sizing` sizes the multiplier from that fit. Each rewrites a committed file under
 `batten_tiles/mdac/` that names its generator. `make mc500` holds the sizing to 500 Monte Carlo
-samples of the multiplier's schematic.
+samples of the extracted multiplier.
 
 ## Tools
 
