@@ -59,12 +59,12 @@ open, and the item stands in ``signoff/pending``.
      - high
      - The codes bench is a short form rebuilt from bit currents, held to a full sweep at tt by the
        short_form row. The budget counts runs.
-     - Partly covered. On the schematic, with the sign-off command's ngspice settings under
-       ``taskset -c 0,1``, one run took 4.1 CPU s (codes), 22.5 s (sweep), 20.5 s (step), 2.2 s
-       (compliance) and 244 s (impulse8), 27.4 CPU min for the runs of a ``signoff run`` against
-       34 CPU min in the budget. The whole ``.ci/run`` on a fresh clone under ``taskset -c 0,1``
-       took 18 min 0 s (2026-12-20). Open: the timed run on the first extracted netlist of the
-       multiplier.
+     - ``taskset`` runs of 2026-12-20 on two cores. On the extracted multiplier one run took
+       4.2 CPU s (codes), 33.1 s (sweep), 32.4 s (step), 3.1 s (compliance) and 438 s (impulse8),
+       43.7 CPU min for the bench runs of a ``signoff run`` against 38 CPU min in the budget, the
+       step bench and impulse8 being over theirs. The whole ``.ci/run`` on a fresh clone under
+       ``taskset -c 2,3`` took 36 min 26 s, and ``signoff run`` alone under ``taskset -c 0,1``
+       took 35 min 2 s, within the 60 minutes of the specification, so the benches keep their forms.
    * - R6
      - A stacked dummy has a floating middle node, so neither device is shorted and LVS counts 96
        extra devices.

@@ -179,7 +179,9 @@ it is an off device with drain and source on da. The dummies are written into th
 these connections, and LVS matches them as devices.
 
 The source and both drains run on three met2 tracks above the strip (s nearest, then db, then da),
-and each diffusion column reaches its own track through its met1 column. The gate contacts are
+and each diffusion column reaches its own track through its met1 column. A track is 0.37 um tall,
+so that a via2 lands on it with 0.085 um of met2 above and below, even where a track is no wider
+than one via. The gate contacts are
 placed in two rows below the strip, ga nearer and gb further down. Each row is joined on li under
 a met1 strip that carries the pin, and it passes over the other side's poly without a contact. The
 body tap strip is below the gate rows, and the dummy gates reach it on li.
@@ -213,8 +215,9 @@ Signed-off cells
 ----------------
 
 The cells below are the catalogue in ``batten_tiles.catalogue``, listed in
-``signoff/tap_mdac.toml``. Each passed drc, lvs and pex in ``signoff run signoff/tap_mdac.toml`` on
-2026-12-20, and its area is the figure CELL.area_um2 of that run. Each ring is signed off around an
+``signoff/tap_mdac.toml``, with the multiplier's own cells at the end. Each passed drc, lvs and pex
+in ``signoff run signoff/tap_mdac.toml`` on 2026-12-20, and its area is the figure CELL.area_um2 of
+that run. Each ring is signed off around an
 nfet of the catalogue, because the command refuses a schematic that holds no device.
 
 .. list-table::
@@ -259,15 +262,23 @@ nfet of the catalogue, because the command refuses a schematic that holds no dev
    * - mirror_w1p5_l2_lc0p5_ref4_ax2_bx2_rows2
      - 444.34
    * - nfet_pair_w2_l0p5_nf2
-     - 25.00
+     - 26.32
    * - nfet_pair_w1_l1_nf4
-     - 48.55
+     - 51.87
    * - nfet_pair_w4_l0p5_nf4
-     - 54.27
+     - 56.37
    * - pfet_pair_w2_l1_nf2
-     - 41.54
+     - 43.67
    * - pfet_pair_w0p42_l0p5_nf2
-     - 17.52
+     - 18.92
+   * - tap_mdac_segment1
+     - 1923.00
+   * - tap_mdac_segment2
+     - 3150.10
+   * - tap_mdac_bit
+     - 134.47
+   * - tap_mdac_sign
+     - 10.78
 
 The stacked 3 um by 8 um unit with a 1 um cascode takes 53.09 um2 with its own tap strip and gate
 pads, against the 45 um2 unit site that the area budget assumes. The mirror keeps that site, because

@@ -130,6 +130,12 @@ bottom up the cell holds:
 * the seven steering pairs, each centred over its bit slice, and bit 6 after the others;
 * the ip and im rails on met3.
 
+A bit slice (``tap_mdac_bit``, 19.21 um by 7.0 um, written by ``batten_tiles.mdac.logic``) holds its
+22 devices in eleven columns of an nfet above a pfet, drivers at the two ends, over a met1 channel.
+One n-well covers the pfet row, vdd and vss run on met1 along the body strips, and x, s, sn, gp and
+gm are met3 pins on the top edge. The sign inverter (``tap_mdac_sign``) is one column of the same
+form, 2.5 um to the left of the first bit, with its rails joined to the bits' on met1.
+
 Each bit current leaves its array on the right-hand met4 trunk, runs along its channel track and
 climbs on met4 over the logic to its pair's source bus. Each pair's drain buses reach ip on met3
 and im on met4. The logic row and the pairs' body taps meet vdd and vss at the right end of their
@@ -355,47 +361,53 @@ schematic, while the static figures move by less than 0.001 LSB and 0.001%.
 Cost
 ----
 
-The CPU time of one run of each bench at tt, 27 C and 3.3 V was measured on 2026-12-20 on the
-schematic, with ``taskset -c 0,1`` and the sign-off command's own ngspice settings (one thread).
+The CPU time of one run of each bench at tt, 27 C and 3.3 V was measured on 2026-12-20 with
+``taskset -c 0,1`` and the sign-off command's own ngspice settings (one thread), once on the
+schematic and once on the extracted layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in ``signoff run``
-     - CPU s each
-     - Budget CPU s each
-     - CPU min
+     - CPU s, schematic
+     - CPU s, extracted
+     - Budget CPU s
+     - CPU min, extracted
    * - codes
-     - 85 (45 points, 40 samples)
+     - 130 (45 points, 40 samples, 45 for the msb_unit fault)
      - 4.1
+     - 4.2
      - 4
-     - 5.8
+     - 9.2
    * - sweep
      - 1
      - 22.5
+     - 33.1
      - 60
-     - 0.4
+     - 0.6
    * - step
      - 45
      - 20.5
+     - 32.4
      - 25
-     - 15.4
+     - 24.3
    * - compliance
      - 45
      - 2.2
+     - 3.1
      - 5
-     - 1.7
+     - 2.3
    * - impulse8
      - 1
      - 244
+     - 438
      - 300
-     - 4.1
+     - 7.3
 
-The benches above add up to 27.4 CPU min against the 34 CPU min that the plan budgets for the same
-runs. The whole ``signoff run`` took 10 min 9 s of wall time and 46 CPU min on 8 cores, where the
-sign-off command's own work and the layout checks of the 23 primitive cells come on top of the bench
-runs. The time of the whole CI run on two cores is given in the design review table (R5).
+On the extracted layout the bench runs add up to 43.7 CPU min, against 38 CPU min that the plan
+budgets for them (42 CPU min with the layout checks). The step bench, whose 45 runs take more than
+half of it, and impulse8 are over their budgets. The measured times of whole runs on two cores are in the design review table (R5).
 
 Mismatch model
 --------------

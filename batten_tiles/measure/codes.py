@@ -87,14 +87,19 @@ def parse_line(line, where):
     return Point(sign, code, i_ip, i_im, i_vss)
 
 
-def read_points(path):
+def read_text(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read: {error}") from None
+
+
+def read_points(path):
+    path = Path(path)
+    text = read_text(path)
 
     points = {}
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]

@@ -4,7 +4,7 @@ python3 -m batten_tiles.measure.impulse FILE"""
 import argparse
 import sys
 
-from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, parse_number, report
+from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, parse_number, read_text, report
 
 PERIODS = range(1, 9)
 KINDS = ("reference", "sample")
@@ -12,10 +12,7 @@ KINDS = ("reference", "sample")
 
 def read_outputs(path):
     """{(kind, period): y} from lines 'kind period y', kind reference or sample."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror or error}") from None
+    lines = read_text(path).splitlines()
     found = {}
     for number, line in enumerate(lines, 1):
         where = f"{path}:{number}"

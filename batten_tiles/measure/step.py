@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, finite_figures, parse_number, report
+from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, finite_figures, parse_number, read_text, report
 
 BAND = LSB / 2
 FINAL_SPAN = 2e-9
@@ -25,12 +25,7 @@ def read_rows(path, columns):
     """Places (file:line) and a float array of the rows of a file whose lines each hold the columns given, after
     an optional first comment line."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read: {error}") from None
+    text = read_text(path)
 
     # both writers end every line, so a missing last line end means the file was cut while being written
     if text and not text.endswith("\n"):
