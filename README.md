@@ -9,7 +9,7 @@ never from its drawing, so LVS compares two independent descriptions.
 ## Commands
 
     make          # installs the Python requirements and builds every layout and netlist into build/
-    make test     # the above, then the layout check, pytest, signoff on each configuration, and the open items
+    make test     # the above, then the layout check, pytest, signoff, the Monte Carlo comparison and the open items
 
 `.ci/run` checks the tools below and runs `make test`. Two targets run outside CI: `make mismatch`
 fits the mismatch model from a Monte Carlo run of device pairs (about two minutes on six cores), and
@@ -38,7 +38,8 @@ The limits files in `signoff/` are copies of the locked specification, refreshed
 | Path | Holds |
 |---|---|
 | batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check |
-| batten_tiles/mdac/ | the multiplier's mismatch fit and sizing |
+| batten_tiles/mdac/ | the multiplier's mismatch fit, sizing, sign logic and layout, whose subcircuit is its schematic |
+| batten_tiles/measure/ | post scripts of the benches |
 | benches/ | ngspice decks, run by `signoff` |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | block descriptions and the design review table |
