@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from batten_tiles.measure.compliance import compliance_figures, main
+from tests.figures import fails_without_figures, run_module
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -103,10 +104,7 @@ def test_input_fault_fails_without_figures(name, tmp_path, capsys):
     path = tmp_path / f"{name}.dat"
     if text is not None:
         path.write_text(text)
-    assert main([str(path)]) != 0
-    captured = capsys.readouterr()
-    assert not [line for line in captured.out.splitlines() if "=" in line]
-    assert says in captured.err
+    fails_without_figures(main, [path], capsys, says)
 
 
 def test_step_within_1_mv_passes():
@@ -120,14 +118,7 @@ def test_step_within_1_mv_passes():
 
 def test_module_run_on_droop_case():
     path = CASES / "compliance_droop.txt"
-    result = subprocess.run([sys.executable, "-m", "batten_tiles.measure.compliance", str(path)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals and name not in figures, line
-        figures[name] = float(value)
+    figures = run_module("batten_tiles.measure.compliance", path)
     assert list(figures) == ["vout_min_v", "fs_drop_lsb", "bottom_reached"]
 
     # 127.076 - 126.306 = 0.770 uA at 0.85 V; 0.8 V is 1.464 uA down

@@ -1,5 +1,3 @@
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +6,8 @@ import pytest
 from batten_tiles.measure.codes import (SHORT_FORM, SINGLE_BITS, Point, bit_currents, codes_figures, dnl, end_point_lsb,
                                         full_scale_error_pct, inl, largest, largest_supply_ua, main, major_carry_dnl,
                                         rebuild, sign_error_lsb, sweep_figures)
+from tests.figures import fails_without_figures, run_module
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 
 UA = 1e-6
@@ -203,24 +201,13 @@ def test_input_fault_fails_without_figures(name, tmp_path, capsys):
     path = tmp_path / f"{name}.txt"
     if text is not None:
         path.write_text(text)
-    assert main([mode, str(path)]) != 0
-    captured = capsys.readouterr()
-    assert not [line for line in captured.out.splitlines() if "=" in line]
-    assert says in captured.err
+    fails_without_figures(main, [mode, path], capsys, says)
 
 
 # module run
 
 def _run(mode, path):
-    result = subprocess.run([sys.executable, "-m", "batten_tiles.measure.codes", mode, str(path)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals and name not in figures, line
-        figures[name] = float(value)
-    return figures
+    return run_module("batten_tiles.measure.codes", mode, path)
 
 
 def test_module_run_on_ideal_block(tmp_path):

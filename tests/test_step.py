@@ -7,6 +7,7 @@ import pytest
 from scipy.optimize import brentq
 
 from batten_tiles.measure.step import EDGE, edges, main, settling_time, step_figures
+from tests.figures import fails_without_figures, run_module
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -194,10 +195,7 @@ def test_input_fault_fails_without_figures(name, tmp_path, capsys):
     path = tmp_path / f"{name}.dat"
     if text is not None:
         path.write_text(text)
-    assert main([str(path)]) != 0
-    captured = capsys.readouterr()
-    assert not [line for line in captured.out.splitlines() if "=" in line]
-    assert says in captured.err
+    fails_without_figures(main, [path], capsys, says)
 
 
 # module run
@@ -205,14 +203,7 @@ def test_input_fault_fails_without_figures(name, tmp_path, capsys):
 def test_module_run(tmp_path):
     path = tmp_path / "step.dat"
     path.write_text(GOOD)
-    result = subprocess.run([sys.executable, "-m", "batten_tiles.measure.step", str(path)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals and name not in values, line
-        values[name] = float(value)
+    values = run_module("batten_tiles.measure.step", path)
     assert list(values) == ["settle_ns", "sign_settle_ns", "carry_up_ns", "carry_down_ns"]
     assert values == pytest.approx({"settle_ns": CARRY_UP_NS, "sign_settle_ns": SIGN_NS,
                                     "carry_up_ns": CARRY_UP_NS, "carry_down_ns": CARRY_DOWN_NS}, abs=TOLERANCE)
