@@ -4,8 +4,10 @@ Design review
 Before any design work the plan was put through three independent passes of reading and hand
 calculation, with a few short ngspice runs to show a failing case. A second pass over the plan, by
 reading alone, added cases C1 to C4, and a reading of the power-on reset section after those
-changes added D1 to D4. Each finding below holds a failing case of the plan as it stood, the change
-made, and the test or run that covers it. A cover that belongs to a block not built yet is marked
+changes added D1 to D4. The multiplier, once drawn and signed off, was read again as a block with
+short transients and operating points on its extracted netlist, which added E1 to E9. Each finding
+below holds a failing case of the plan or the block as it stood, the change made, and the test or run
+that covers it. A cover that belongs to a block not built yet is marked
 open, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -154,3 +156,40 @@ open, and the item stands in ``signoff/pending``.
      - medium
      - rst_n is judged with rst in every item, and the bench's register bit is cleared by rst_n.
      - Open, not built yet: the clears row (pending ``tile_por:*``).
+   * - E1
+     - Each bit's second gate waited for sn from one small inverter shared by all bits. On a falling s
+       the XOR and XNOR were both 1 until sn rose, so both switches of every pair turned off. At ss,
+       125 C, 3.0 V (extracted), from code 63, the higher gate of bits 0 to 4 fell to 0.00 V, the
+       tail nodes dropped by up to 1.13 V and Y swung about 354 uA off. The step bench drove s
+       rising only.
+     - high
+     - The drivers are a latch of two cross-coupled NAND gates, so a switch gate falls only while the
+       other gate of its pair is high, on every edge of x and s. The step bench drives both edges of
+       s at full scale and prints overlap_v.
+     - The step bench at all 45 points in ``signoff run`` (sign_settling row, and the project's own
+       make_before_break row, overlap_v at least 2.0 V). Before the change the new bench gave
+       overlap_v = -0.01 V at ss, 125 C, 3.0 V (extracted, ``signoff sim``, 2026-12-21).
+   * - E3
+     - The settling time took its final value from the mean of the transient's last 2 ns, so a slow
+       tail used part of the 0.5 LSB band before the measurement began.
+     - medium
+     - The final value of each event is the operating point of its final code, run by the step deck.
+     - ``tests/test_step.py``: a first-order step that ends 0.6 LSB short of its operating point
+       prints its window's length, 24.95 ns, past the 20 ns limit; the same step ending 0.4 LSB short
+       settles at the hand-calculated time.
+   * - E8
+     - step.sign_settle_ns was met at 9.74 ns. Listing the new sign_settling row as pending would let
+       the project drop it and list it again after a later miss while CI stayed open.
+     - medium
+     - The row is binding at once, with no pending row, and lands with the fix of E1.
+     - The sign_settling row in ``signoff run`` at all 45 points.
+   * - E9
+     - The step post step raised an error when any event failed to settle in its window, so one
+       unsettled s edge would remove settle_ns, which was met, and the run would end FAIL without
+       naming the row that missed.
+     - medium
+     - Each event is reported on its own. An unsettled event prints its window's length as a lower
+       bound and fails its own row. Missing or garbled data, a missing operating point and a window
+       no longer than the limit still fail the step.
+     - ``tests/test_step.py``: an unsettled carry leaves both sign figures standing and an unsettled
+       sign edge leaves both carry figures standing; each refused input fails with no figure.

@@ -77,10 +77,20 @@ the unit current and the saturation voltage of the mirror device are larger. The
 current of its own, so the block takes iw1, iw2 and the output currents and nothing else from vss.
 
 Each bit drives an interdigitated pair of nfet switches with its drains on ip and im. The sign
-logic of each bit is a static CMOS XOR and XNOR of x and s, with x inverted locally and s inverted
-once for all bits, and each feeds a driver that turns on one switch. The drivers pull up harder
-than they pull down (2.0 um by 0.5 um pfet against 0.42 um by 1.0 um nfet), so the rising gate
-leads the falling one and both switches of a pair conduct at the crossing.
+logic of each bit is a static CMOS XOR and XNOR of x and s (b and bn), with x inverted locally and s
+inverted once for all bits. b and bn set a latch of two cross-coupled NAND gates, gp = NAND(b, gm)
+and gm = NAND(bn, gp), whose outputs are the switch gates. A gate can fall only while the other gate
+of its pair is high, so both switches conduct at every crossing (make before break) on every edge of
+x and of s, and the tail node never loses its path.
+
+The latch is needed because the XOR and XNOR pass through a false state whenever a complement lags
+its input. On a rising edge of x or s both inputs of a gate are briefly high, b and bn are both 0,
+and the latch turns both switches on. On a falling edge both are briefly low, b and bn are both 1,
+and the latch holds its state until the complement arrives. The shared sign inverter drives 28
+gates and lags s by far more than the local x inverter lags x, so on a falling s this state lasts
+long enough to matter. With plain inverting drivers in place of the latch it turned both switches
+of every pair off, the tail nodes fell by up to 1.13 V and Y swung about 354 uA away from its final
+value at ss, 125 C and 3.0 V (design review, E1).
 
 The saturation margins (VDS less the model's VDSAT) of a reference unit and an output unit of each
 segment, mirror device and cascode, are printed by ``benches/tap_mdac/bias.sp`` at full scale.
@@ -130,8 +140,11 @@ bottom up the cell holds:
 * the seven steering pairs, each centred over its bit slice, and bit 6 after the others;
 * the ip and im rails on met3.
 
-A bit slice (``tap_mdac_bit``, 19.21 um by 7.0 um, written by ``batten_tiles.mdac.logic``) holds its
-22 devices in eleven columns of an nfet above a pfet, drivers at the two ends, over a met1 channel.
+A bit slice (``tap_mdac_bit``, 21.645 um by 8.175 um, written by ``batten_tiles.mdac.logic``) holds
+its 26 devices in thirteen columns of an nfet above a pfet, a NAND gate of the driver latch at each
+end, over a met1 channel. Neighbouring columns keep met1 clear over the full height, and li,
+diffusion and gate contacts clear of the shapes that face them, because the drain of a tall device
+comes level with the gate contact of a short one beside it.
 One n-well covers the pfet row, vdd and vss run on met1 along the body strips, and x, s, sn, gp and
 gm are met3 pins on the top edge. The sign inverter (``tap_mdac_sign``) is one column of the same
 form, 2.5 um to the left of the first bit, with its rails joined to the bits' on met1.
@@ -158,11 +171,11 @@ rows, and each segment's guard ring is strapped to the vss rail in two places.
      - 1.0
    * - ip
      - met3
-     - 56.885 to 57.885
+     - 58.06 to 59.06
      - 1.0
    * - im
      - met3
-     - 58.285 to 59.285
+     - 59.46 to 60.46
      - 1.0
 
 The rails run the full width of the cell, 179.27 um, a multiple of the 0.005 um grid, so that cells
@@ -176,8 +189,8 @@ trunk tops of the segments' cascode gates.
    * - Part
      - um2
      - Budget (um2)
-   * - tap_mdac, 179.27 um by 59.285 um
-     - 10,628
+   * - tap_mdac, 179.27 um by 60.46 um
+     - 10,839
      - 12,000 in the plan, 20,000 in the specification
 
 Arrays
@@ -262,12 +275,56 @@ single-bit codes, rebuilds all 128 codes of both signs, and prints the figures. 
 all 256 operating points at tt and holds the rebuild to them.
 
 The step bench drives the inputs from sources with 100 ps edges and reads Y across the 50 ohm loads.
-It steps the code from 63 to 64 at 10 ns and back at 40 ns, then toggles s at code 63 at 70 ns,
-which moves every bit to the other output while Y changes by one LSB. Its post step
-(``batten_tiles.measure.step``) takes each input edge at its 50% point and measures until Y stays
-within 0.5 LSB (1 uA) of its final value, the mean over the last 2 ns of the event's window. A
-window ends 50 ps before the next edge's 50% point, where the next input starts to move, so that
-its feedthrough does not enter the final value. The compliance bench holds the full-scale code and
+At code 0, s rises at 5 ns and falls at 30 ns, so every bit moves to the other output and back and Y
+swings by 254 uA each way. The code then steps to 63 at 55 ns, to 64 at 70 ns and back to 63 at
+95 ns, the major carry both ways. Before the transient the deck runs the operating point of each
+event's final code (code 0 with s = 1 and with s = 0, code 64, code 63), and that operating point is
+the event's final value, so a slow tail counts against the settling time. The post step
+(``batten_tiles.measure.step``) takes each edge at its 50% point and measures until Y stays within
+0.5 LSB (1 uA) of the final value. A window ends 50 ps before the 50% point of the next input edge,
+where the next input starts to move, or at the end of the run, so every judged window is 24.95 ns
+long. An event that has not settled when its window ends is printed with its window's length, a
+lower bound that fails its own row and no other, and a window no longer than the 20 ns limit is
+refused. settle_ns is the worse carry, sign_settle_ns the worse edge of s, and overlap_v the lowest
+value that the higher gate of any pair reaches in the run.
+
+The transient's maximum time step is 80 ps. It was found by halving at the worst point of the
+settling rows, ss, 125 C, 3.0 V, and then holding the choice at all 45 points.
+
+.. list-table:: Step bench at ss, 125 C, 3.0 V against its maximum time step (``signoff sim signoff/tap_mdac.toml``, 2026-12-21)
+   :header-rows: 1
+
+   * - Maximum step
+     - settle_ns
+     - sign_settle_ns
+   * - 10 ps
+     - 6.926
+     - 8.685
+   * - 20 ps
+     - 6.926
+     - 8.684
+   * - 40 ps
+     - 6.925
+     - 8.681
+   * - 80 ps
+     - 6.929
+     - 8.684
+   * - 160 ps
+     - 6.934
+     - 8.686
+   * - 320 ps
+     - 6.945
+     - 8.663
+   * - 640 ps
+     - 8.190
+     - 10.897
+
+At the worst point every step up to 320 ps stays within 0.03 ns of the 10 ps run, and 640 ps does
+not. Over all 45 points, 80 ps stays within 0.024 ns of 20 ps in every settling time of the bench,
+while 160 ps moves sign_rise_ns by 0.63 ns at fs, -40 C, 3.6 V. 80 ps is therefore the coarsest step
+at which the settling times of every point hold within 0.1 ns.
+
+The compliance bench holds the full-scale code and
 lowers both outputs together from 2.0 V in 50 mV steps, and vout_min_v is the lowest voltage down to
 which Y stays within 0.5 LSB of its value at 2.0 V. The impulse8 bench places eight multipliers of
 equal weight on shared outputs. Every tap idles at code 64, and tap k is at code 0 in clock period
@@ -275,9 +332,11 @@ k + 1 at 200 MHz. The output at the end of each period is compared with the oper
 same input, the 10 MHz reference.
 
 The table gives the worst point of each figure over the 45 corner, temperature and supply points
-(tt only for the sweep and impulse8, 40 mismatch samples at tt for the yield) in two runs of
-``signoff run signoff/tap_mdac.toml`` on 2026-12-20, one on the schematic before the block was drawn
-and one on the extracted layout.
+(tt only for the sweep and impulse8, 40 mismatch samples at tt for the yield). The schematic column
+is the run of ``signoff run signoff/tap_mdac.toml`` of 2026-12-20, before the block was drawn, except
+the step figures, which come from ``signoff sim signoff/tap_mdac.toml step --schematic`` of
+2026-12-21 with the driver latch and the present step bench. The extracted column is the run of
+``signoff run signoff/tap_mdac.toml`` of 2026-12-21 on the block with the driver latch.
 
 .. list-table::
    :header-rows: 1
@@ -313,18 +372,23 @@ and one on the extracted layout.
      - fs, -40 C, 3.6 V
      - 200 uA
    * - step.settle_ns
-     - 2.96 ns
-     - 7.87 ns
+     - 3.03 ns
+     - 6.93 ns
      - ss, 125 C, 3.0 V
      - 20 ns
    * - step.sign_settle_ns
-     - 2.95 ns
-     - 9.74 ns
+     - 3.68 ns
+     - 8.69 ns
      - ss, 125 C, 3.0 V
-     -
+     - 20 ns, the project's own
+   * - step.overlap_v
+     - 2.35 V
+     - 2.45 V
+     - sf, 125 C, 3.0 V
+     - at least 2.0 V, the project's own
    * - tap_mdac.area_um2
      - not drawn
-     - 10,628 um2
+     - 10,839 um2
      -
      - 20,000 um2
    * - sweep.rebuild_error_lsb
@@ -349,21 +413,27 @@ and one on the extracted layout.
      - 1.0 V, stretch
    * - impulse8.error_lsb
      - 0.018 LSB
-     - 0.084 LSB
+     - 0.054 LSB
      - tt
      - 0.5 LSB, stretch
 
 The supply current is iw1 and iw2 with the 127 uA of the outputs, since the logic is static and the
-bias draws nothing of its own. The extracted layout carries 1.41 pF of wiring capacitance
-(tap_mdac.wiring_fF of the same run), and its worst settling time is 7.9 ns against 3.0 ns on the
-schematic, while the static figures move by less than 0.001 LSB and 0.001%.
+bias draws nothing of its own. The extracted layout carries 1.51 pF of wiring capacitance
+(tap_mdac.wiring_fF of the same run), and its worst settling time is 6.9 ns against 3.0 ns on the
+schematic, while the static figures move by less than 0.001 LSB and 0.001%. The step overlap_v of the
+extracted layout was first measured in the run of 2026-12-21, after the make_before_break row was
+added, so its value above comes from the post steps of that run's step bench. Before the driver latch,
+the same bench gave overlap_v = -0.01 V and a 0.51 uA tail at the end of the falling s window at ss,
+125 C, 3.0 V (``signoff sim``, 2026-12-21).
 
 Cost
 ----
 
 The CPU time of one run of each bench at tt, 27 C and 3.3 V was measured on 2026-12-20 with
 ``taskset -c 0,1`` and the sign-off command's own ngspice settings (one thread), once on the
-schematic and once on the extracted layout.
+schematic and once on the extracted layout. The step bench of the present form was measured on
+2026-12-21 by running the deck of each netlist again on one core (``taskset -c 7``), from the run
+folders of ``signoff sim --schematic`` and ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -388,10 +458,10 @@ schematic and once on the extracted layout.
      - 0.6
    * - step
      - 45
-     - 20.5
-     - 32.4
+     - 15.4
+     - 18.0
      - 25
-     - 24.3
+     - 13.5
    * - compliance
      - 45
      - 2.2
@@ -405,9 +475,11 @@ schematic and once on the extracted layout.
      - 300
      - 7.3
 
-On the extracted layout the bench runs add up to 43.7 CPU min, against 38 CPU min that the plan
-budgets for them (42 CPU min with the layout checks). The step bench, whose 45 runs take more than
-half of it, and impulse8 are over their budgets. The measured times of whole runs on two cores are in the design review table (R5).
+On the extracted layout the bench runs add up to 32.9 CPU min, against 38 CPU min that the plan
+budgets for them (42 CPU min with the layout checks). impulse8 is over its budget. The step bench
+was cut from 32.4 to 18.0 CPU s by its time step, although its run grew from 100 ns to 120 ns and
+its events from three to five. The measured times of whole runs on two cores are in the design
+review table (R5).
 
 Mismatch model
 --------------
@@ -505,9 +577,10 @@ fingers for bit 0 to sixteen 3.36 um fingers for bit 6. The interdigitated pair 
 side, and a finger is at least 0.42 um. Every switch then carries its bit's current at one current
 density, so every on-switch drops the same voltage and every cascode drain sits at the same voltage.
 The XOR and XNOR gates and the input inverters are drawn at 0.42 um (nfet) and 0.84 um (pfet) by
-0.5 um, since each drives one driver. The driver pfet is 2.0 um by 0.5 um, sized to pull up the gate
-of a bit 6 switch, about 80 fF, within about 1 ns. The driver nfet is 0.42 um by 1.0 um, weaker than
-the pull-up, for make before break.
+0.5 um, since each drives one gate of the latch. The NAND gates of the latch have 2.0 um by 0.5 um
+pfets, sized to pull up the gate of a bit 6 switch, about 80 fF, within about 1 ns, and 0.84 um by
+0.5 um nfets, two in series. Make before break comes from the latch, not from the ratio of these
+sizes.
 
 Comparison with Monte Carlo
 ---------------------------

@@ -10,7 +10,7 @@ LOGIC = load_sizes()["logic"]
 CELL = bit_slice_cell(LOGIC)
 
 
-# the bit as a schematic: input inverter, xor and xnor of x with s, and the two drivers
+# the bit as a schematic: input inverter, xor and xnor of x with s, and the driver latch
 SCHEMATIC = (
     ".subckt nfet_w0p42_l0p5 d g s b\n"
     "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5\n"
@@ -18,8 +18,8 @@ SCHEMATIC = (
     ".subckt pfet_w0p84_l0p5 d g s b\n"
     "XM1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5\n"
     ".ends\n"
-    ".subckt nfet_w0p42_l1 d g s b\n"
-    "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1\n"
+    ".subckt nfet_w0p84_l0p5 d g s b\n"
+    "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5\n"
     ".ends\n"
     ".subckt pfet_w2_l0p5 d g s b\n"
     "XM1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5\n"
@@ -45,11 +45,15 @@ SCHEMATIC = (
     "XP2B p2 sn vdd vdd pfet_w0p84_l0p5\n"
     "XP2C bn xn p2 vdd pfet_w0p84_l0p5\n"
     "XP2D bn s p2 vdd pfet_w0p84_l0p5\n"
-    "* drivers\n"
-    "XND1 gp b vss vss nfet_w0p42_l1\n"
-    "XPD1 gp b vdd vdd pfet_w2_l0p5\n"
-    "XND2 gm bn vss vss nfet_w0p42_l1\n"
-    "XPD2 gm bn vdd vdd pfet_w2_l0p5\n"
+    "* drivers, gp = nand(b, gm) and gm = nand(bn, gp)\n"
+    "XNP1 gp b np vss nfet_w0p84_l0p5\n"
+    "XNP2 np gm vss vss nfet_w0p84_l0p5\n"
+    "XPP1 gp b vdd vdd pfet_w2_l0p5\n"
+    "XPP2 gp gm vdd vdd pfet_w2_l0p5\n"
+    "XNM1 nm bn vss vss nfet_w0p84_l0p5\n"
+    "XNM2 gm gp nm vss nfet_w0p84_l0p5\n"
+    "XPM1 gm bn vdd vdd pfet_w2_l0p5\n"
+    "XPM2 gm gp vdd vdd pfet_w2_l0p5\n"
     ".ends\n"
 )
 
@@ -79,7 +83,7 @@ def devices(text, top="tap_mdac_bit"):
 
 def test_devices_are_those_of_the_schematic():
     layout = devices(CELL.spice())
-    assert sum(layout.values()) == 22
+    assert sum(layout.values()) == 26
     assert layout == devices(schematic_text())
 
 
@@ -116,14 +120,14 @@ def test_every_port_is_labelled_on_its_pin_in_the_top_cell(tmp_path):
 
 
 def test_size_rails_and_pins():
-    assert [microns(value) for value in CELL.bbox()] == [0, 0, 19.21, 7.0]
+    assert [microns(value) for value in CELL.bbox()] == [0, 0, 21.645, 8.175]
     where = {port: (layer, [microns(value) for value in box]) for port, ((layer, box),) in CELL.pins.items()}
     assert where == {
-        "vdd": ("met1", [0, 0.33, 19.21, 0.62]),
-        "vss": ("met1", [0, 5.115, 19.21, 5.405]),
-        "gp": ("met3", [1.96, 6.2, 2.34, 7.0]),
-        "sn": ("met3", [5.72, 6.2, 6.1, 7.0]),
-        "x": ("met3", [8.96, 6.2, 9.34, 7.0]),
-        "s": ("met3", [13.82, 6.2, 14.2, 7.0]),
-        "gm": ("met3", [18.66, 6.2, 19.04, 7.0]),
+        "vdd": ("met1", [0, 0.33, 21.645, 0.62]),
+        "vss": ("met1", [0, 5.915, 21.645, 6.205]),
+        "gp": ("met3", [3.08, 7.375, 3.46, 8.175]),
+        "sn": ("met3", [6.89, 7.375, 7.27, 8.175]),
+        "x": ("met3", [10.13, 7.375, 10.51, 8.175]),
+        "s": ("met3", [14.99, 7.375, 15.37, 8.175]),
+        "gm": ("met3", [20.95, 7.375, 21.33, 8.175]),
     }

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from batten_tiles.measure.step import EDGE, edges, main, settling_time, step_figures
+from batten_tiles.measure.step import EDGE, VECTORS, main, overlap, settling_time, step_figures
 from tests.figures import fails_without_figures, run_module
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,122 +14,212 @@ ROOT = Path(__file__).resolve().parents[1]
 UA = 1e-6
 NS = 1e-9
 HIGH = 3.3
-END = 100 * NS
-TIMES = np.linspace(0, END, 10001)
-
-# 50% points of x6 rising, x6 falling and s rising, as in the step deck
-UP, DOWN, SIGN = 10.05 * NS, 40.05 * NS, 70.05 * NS
+END = 120 * NS
+TIMES = np.linspace(0, END, 12001)
 TOLERANCE = 1e-3
+
+# 50% points of the step deck's edges: s rises and falls at code 0, x0 to x5 rise to code 63, then the
+# carry to 64 (x6 rises, x0 falls) and back (x6 falls, x0 rises)
+SIGN_RISE, SIGN_FALL, SETUP, CARRY_UP, CARRY_DOWN = (at * NS for at in (5.05, 30.05, 55.05, 70.05, 95.05))
+STARTS = (SIGN_RISE, SIGN_FALL, SETUP, CARRY_UP, CARRY_DOWN)
+
+# y from code 0 at s = 0 through each event, and the operating points that end the events
+LEVELS = (127 * UA, -127 * UA, 127 * UA, 1 * UA, -1 * UA, 1 * UA)
+FINALS = {(1, 0): -127 * UA, (0, 0): 127 * UA, (0, 64): -1 * UA, (0, 63): 1 * UA}
+
+# hand values of t = tau ln(|initial - final| / 1 uA)
+TAUS = (1 * NS, 1.5 * NS, 1 * NS, 3 * NS, 2 * NS)
+SIGN_RISE_NS = 5.5373   # 1 ns ln(254)
+SIGN_FALL_NS = 8.3060   # 1.5 ns ln(254)
+CARRY_UP_NS = 2.0794    # 3 ns ln(2)
+CARRY_DOWN_NS = 1.3863  # 2 ns ln(2)
+
+
+def ramp(t, at, low, high):
+    """A 100 ps edge from low to high with its 50% point at at."""
+    return np.interp(t, [at - EDGE / 2, at + EDGE / 2], [low, high])
 
 
 def inputs(t=TIMES):
-    half = EDGE / 2
-    x6 = np.interp(t, [0, UP - half, UP + half, DOWN - half, DOWN + half, END], [0, 0, HIGH, HIGH, 0, 0])
-    s = np.interp(t, [0, SIGN - half, SIGN + half, END], [0, 0, HIGH, HIGH])
-    return x6, s
+    s = ramp(t, SIGN_RISE, 0, HIGH) - ramp(t, SIGN_FALL, 0, HIGH)
+    x0 = ramp(t, SETUP, 0, HIGH) - ramp(t, CARRY_UP, 0, HIGH) + ramp(t, CARRY_DOWN, 0, HIGH)
+    x6 = ramp(t, CARRY_UP, 0, HIGH) - ramp(t, CARRY_DOWN, 0, HIGH)
+    return {"x0": x0, "x6": x6, "s": s}
 
 
-def response(levels, taus, t=TIMES):
-    """First-order steps from levels[0] through each later level, starting at the 50% point of each edge."""
+def response(taus=TAUS, levels=LEVELS, t=TIMES):
+    """First-order steps from levels[0] through each later level, each starting at the 50% point of its edge."""
     y = np.full_like(t, levels[0])
-    for start, before, after, tau in zip((UP, DOWN, SIGN), levels, levels[1:], taus):
+    for start, before, after, tau in zip(STARTS, levels, levels[1:], taus):
         y += (after - before) * (1 - np.exp(-np.clip(t - start, 0, None) / tau))
     return y
 
 
-def glitch(peak, start, width, t=TIMES):
-    """Triangle of the given peak from start over width."""
-    return np.interp(t, [0, start, start + width / 2, start + width, END], [0, 0, peak, 0, 0])
+def gates(t=TIMES):
+    """Every pair's gates held apart: gp high and gm low."""
+    return {f"g{side}{bit}": np.full_like(t, HIGH if side == "p" else 0.0) for side in "pm" for bit in range(7)}
 
 
-def figures(y, t=TIMES):
-    return step_figures(t, y, *inputs(t))
+def vectors(y=None, t=TIMES, **changed):
+    found = {"y": response(t=t) if y is None else y} | inputs(t) | gates(t)
+    return found | changed
 
 
-# hand values of t = tau ln(|initial - final| / 1 uA)
-LEVELS = (30 * UA, -10 * UA, 30 * UA, 10 * UA)
-TAUS = (2 * NS, 1.5 * NS, 1 * NS)
-CARRY_UP_NS = 7.3778    # 2 ns ln(40 uA / 1 uA), y falling
-CARRY_DOWN_NS = 5.5333  # 1.5 ns ln(40 uA / 1 uA), y rising
-SIGN_NS = 2.9957        # 1 ns ln(20 uA / 1 uA), y falling
+def figures(y=None, finals=FINALS, **changed):
+    return step_figures(TIMES, vectors(y, **changed), finals)
 
+
+# settling against hand values
 
 def test_first_order_steps_against_hand_values():
-    result = figures(response(LEVELS, TAUS))
+    result = figures()
+    assert result["sign_rise_ns"] == pytest.approx(SIGN_RISE_NS, abs=TOLERANCE)
+    assert result["sign_fall_ns"] == pytest.approx(SIGN_FALL_NS, abs=TOLERANCE)
     assert result["carry_up_ns"] == pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
     assert result["carry_down_ns"] == pytest.approx(CARRY_DOWN_NS, abs=TOLERANCE)
-    assert result["sign_settle_ns"] == pytest.approx(SIGN_NS, abs=TOLERANCE)
+    assert result["settle_ns"] == pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
+    assert result["sign_settle_ns"] == pytest.approx(SIGN_FALL_NS, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("taus, slower", [((1 * NS, 1 * NS, 1 * NS, 3 * NS, 2 * NS), "carry_up_ns"),
+                                          ((1 * NS, 1 * NS, 1 * NS, 2 * NS, 3 * NS), "carry_down_ns")])
+def test_worse_carry_direction_either_order(taus, slower):
+    result = figures(response(taus))
+    faster = ({"carry_up_ns", "carry_down_ns"} - {slower}).pop()
+    assert result[slower] == pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
+    assert result[faster] == pytest.approx(CARRY_DOWN_NS, abs=TOLERANCE)
     assert result["settle_ns"] == pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
 
 
-def test_edges_found_at_their_50_percent_points():
-    assert edges(TIMES, *inputs()) == pytest.approx((UP, DOWN, SIGN), abs=1e-15)
+@pytest.mark.parametrize("taus, slower", [((1.5 * NS, 1 * NS, 1 * NS, 1 * NS, 1 * NS), "sign_rise_ns"),
+                                          ((1 * NS, 1.5 * NS, 1 * NS, 1 * NS, 1 * NS), "sign_fall_ns")])
+def test_worse_sign_edge_either_order(taus, slower):
+    result = figures(response(taus))
+    faster = ({"sign_rise_ns", "sign_fall_ns"} - {slower}).pop()
+    assert result[slower] == pytest.approx(SIGN_FALL_NS, abs=TOLERANCE)
+    assert result[faster] == pytest.approx(SIGN_RISE_NS, abs=TOLERANCE)
+    assert result["sign_settle_ns"] == pytest.approx(SIGN_FALL_NS, abs=TOLERANCE)
 
 
-def test_swapped_edge_fails_the_hand_value():
-    y = response(LEVELS, TAUS)
-    carry_up_end, carry_down_end = DOWN - EDGE / 2, SIGN - EDGE / 2
-    assert settling_time(TIMES, y, UP, carry_up_end) / NS == pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
-    assert settling_time(TIMES, y, DOWN, carry_down_end) / NS == pytest.approx(CARRY_DOWN_NS, abs=TOLERANCE)
+def test_swapped_edge_or_start_fails_the_hand_value():
+    y = response()
+    assert settling_time(TIMES, y, CARRY_UP, CARRY_DOWN - EDGE / 2, FINALS[(0, 64)]) / NS == pytest.approx(
+        CARRY_UP_NS, abs=TOLERANCE)
 
-    # each carry measured from the other x6 edge, and from the start of its own edge instead of its 50% point
-    assert settling_time(TIMES, y, DOWN, carry_down_end) / NS != pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
-    assert settling_time(TIMES, y, UP, carry_up_end) / NS != pytest.approx(CARRY_DOWN_NS, abs=TOLERANCE)
-    assert settling_time(TIMES, y, UP - EDGE / 2, carry_up_end) / NS != pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
-    assert settling_time(TIMES, y, DOWN - EDGE / 2, carry_down_end) / NS != pytest.approx(CARRY_DOWN_NS,
-                                                                                          abs=TOLERANCE)
+    # measured from the start of the edge instead of its 50% point, or against the other carry's final value
+    early = settling_time(TIMES, y, CARRY_UP - EDGE / 2, CARRY_DOWN - EDGE / 2, FINALS[(0, 64)]) / NS
+    assert early != pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
+    assert settling_time(TIMES, y, CARRY_UP, CARRY_DOWN - EDGE / 2, FINALS[(0, 63)]) is None
+
+
+def test_tail_short_of_the_operating_point_is_a_lower_bound(capsys):
+    # the sign fall ends 0.6 LSB (1.2 uA) short of its operating point, so it never enters the 1 uA band, and
+    # prints its window, 55.0 - 30.05 = 24.95 ns, past the 20 ns limit; the other events keep their figures
+    finals = FINALS | {(0, 0): 128.2 * UA}
+    result = figures(finals=finals)
+    assert result["sign_fall_ns"] == pytest.approx(24.95, abs=TOLERANCE)
+    assert result["sign_settle_ns"] == pytest.approx(24.95, abs=TOLERANCE)
+    assert result["sign_settle_ns"] > 20
+    assert result["sign_rise_ns"] == pytest.approx(SIGN_RISE_NS, abs=TOLERANCE)
+    assert result["carry_up_ns"] == pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
+    assert result["carry_down_ns"] == pytest.approx(CARRY_DOWN_NS, abs=TOLERANCE)
+    assert "sign_fall does not settle within its window" in capsys.readouterr().err
+
+
+def test_tail_within_the_band_of_the_operating_point_settles():
+    # 0.4 LSB short: in the band from the time the step is 0.2 uA from its own end, 1.5 ns ln(254 / 0.2)
+    finals = FINALS | {(0, 0): 127.8 * UA}
+    assert figures(finals=finals)["sign_fall_ns"] == pytest.approx(1.5 * np.log(254 / 0.2), abs=TOLERANCE)
+
+
+def test_unsettled_carry_leaves_the_sign_figures_standing():
+    result = figures(finals=FINALS | {(0, 64): 0.3 * UA})
+    assert result["carry_up_ns"] == pytest.approx(24.95, abs=TOLERANCE)
+    assert result["settle_ns"] == pytest.approx(24.95, abs=TOLERANCE)
+    assert result["carry_down_ns"] == pytest.approx(CARRY_DOWN_NS, abs=TOLERANCE)
+    assert result["sign_rise_ns"] == pytest.approx(SIGN_RISE_NS, abs=TOLERANCE)
+    assert result["sign_fall_ns"] == pytest.approx(SIGN_FALL_NS, abs=TOLERANCE)
 
 
 @pytest.mark.parametrize("peak", [3 * UA, -3 * UA])
 def test_late_glitch_gives_the_later_time(peak):
-    # the carry up is in the band after 1 ns ln(40) = 3.69 ns; a 3 uA triangle of 2 ns starting 15 ns after the
-    # edge leaves it again, and its falling side is back within 1 uA at 15 + 1 + 2/3 = 16.6667 ns
-    y = response(LEVELS, (1 * NS, 1 * NS, 1 * NS)) + glitch(peak, UP + 15 * NS, 2 * NS)
-    result = figures(y)
-    assert result["carry_up_ns"] == pytest.approx(16.6667, abs=TOLERANCE)
-    assert result["settle_ns"] == pytest.approx(16.6667, abs=TOLERANCE)
-    assert result["carry_down_ns"] == pytest.approx(3.6889, abs=TOLERANCE)
+    # a 3 uA triangle of 2 ns starting 15 ns after a carry up of 1 ns is back within 1 uA at 15 + 1 + 2/3 ns
+    y = response((1 * NS, 1.5 * NS, 1 * NS, 1 * NS, 2 * NS)) + np.interp(TIMES, [CARRY_UP + 15 * NS, CARRY_UP + 16 * NS, CARRY_UP + 17 * NS], [0, peak, 0])
+    assert figures(y)["carry_up_ns"] == pytest.approx(16.6667, abs=TOLERANCE)
 
 
 def test_ringing_gives_the_last_time_outside_the_band():
-    # 5 uA exp(-t / 2 ns) cos(2 pi t / 1 ns) is first within 1 uA near 0.2 ns; its last peak above 1 uA is at
-    # 3 ns (5 e^-1.5 = 1.116 uA) and the next, at 3.5 ns, is 5 e^-1.75 = 0.869 uA
-    y = np.full_like(TIMES, 10 * UA)
-    after = TIMES >= UP
-    elapsed = TIMES[after] - UP
+    # 5 uA exp(-t / 2 ns) cos(2 pi t / 1 ns) about the operating point; its last peak above 1 uA is at 3 ns
+    y = np.full_like(TIMES, FINALS[(0, 64)])
+    after = TIMES >= CARRY_UP
+    elapsed = TIMES[after] - CARRY_UP
     y[after] += 5 * UA * np.exp(-elapsed / (2 * NS)) * np.cos(2 * np.pi * elapsed / NS)
     last = brentq(lambda t: 5 * np.exp(-t / 2) * np.cos(2 * np.pi * t) - 1, 3.0, 3.25)
-    assert settling_time(TIMES, y, UP, DOWN - EDGE / 2) / NS == pytest.approx(last, abs=TOLERANCE)
-
-
-@pytest.mark.parametrize("taus, slower", [((2 * NS, 1 * NS, 1 * NS), "carry_up_ns"),
-                                          ((1 * NS, 2 * NS, 1 * NS), "carry_down_ns")])
-def test_worse_carry_direction_either_order(taus, slower):
-    # 2 ns ln(40) = 7.3778 ns against 1 ns ln(40) = 3.6889 ns
-    result = figures(response(LEVELS, taus))
-    faster = ({"carry_up_ns", "carry_down_ns"} - {slower}).pop()
-    assert result[slower] == pytest.approx(7.3778, abs=TOLERANCE)
-    assert result[faster] == pytest.approx(3.6889, abs=TOLERANCE)
-    assert result["settle_ns"] == pytest.approx(7.3778, abs=TOLERANCE)
+    assert settling_time(TIMES, y, CARRY_UP, CARRY_DOWN - EDGE / 2, FINALS[(0, 64)]) / NS == pytest.approx(
+        last, abs=TOLERANCE)
 
 
 def test_next_edge_feedthrough_stays_out_of_the_window():
     # a 10 uA kick from the moment x6 starts to fall, 50 ps before its 50% point
-    y = response(LEVELS, TAUS) + glitch(10 * UA, DOWN - EDGE / 2, 0.4 * NS)
-    assert figures(y)["carry_up_ns"] == pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
+    kick = np.interp(TIMES, [CARRY_DOWN - EDGE / 2, CARRY_DOWN + 0.15 * NS, CARRY_DOWN + 0.35 * NS], [0, 10 * UA, 0])
+    assert figures(response() + kick)["carry_up_ns"] == pytest.approx(CARRY_UP_NS, abs=TOLERANCE)
 
 
-def test_flat_output_settles_at_once():
-    assert figures(np.full_like(TIMES, 1 * UA))["settle_ns"] == 0
+def test_flat_output_at_its_operating_point_settles_at_once():
+    assert settling_time(TIMES, np.full_like(TIMES, UA), CARRY_UP, CARRY_DOWN, UA) == 0
+
+
+# overlap of the switch gates
+
+def crossing(t, rise_start, fall_start, width=1 * NS):
+    """One gate rising from 0 to HIGH and the other falling from HIGH to 0, each as a ramp of the given width."""
+    rising = np.interp(t, [rise_start, rise_start + width], [0, HIGH])
+    falling = np.interp(t, [fall_start, fall_start + width], [HIGH, 0])
+    return rising, falling
+
+
+OVERLAPPING = crossing(TIMES, CARRY_UP, CARRY_UP + 0.5 * NS)  # cross at 0.75 of the swing, 2.475 V
+BREAKING = crossing(TIMES, CARRY_UP + 1.5 * NS, CARRY_UP)     # both low for 0.5 ns, 0 V
+PARTIAL = crossing(TIMES, CARRY_UP + 0.5 * NS, CARRY_UP)      # cross at 0.25 of the swing, 0.825 V
+
+
+@pytest.mark.parametrize("rising_side", ["p", "m"])
+def test_overlapping_pair_gives_its_crossing(rising_side):
+    falling_side = "m" if rising_side == "p" else "p"
+    rising, falling = OVERLAPPING
+    changed = gates() | {f"g{rising_side}3": rising, f"g{falling_side}3": falling}
+    assert overlap(changed) == pytest.approx(0.75 * HIGH, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising_side", ["p", "m"])
+@pytest.mark.parametrize("low_bit, high_bit", [(1, 5), (5, 1)])
+def test_breaking_pair_gives_the_least_in_either_order(rising_side, low_bit, high_bit):
+    falling_side = "m" if rising_side == "p" else "p"
+    changed = gates() | {f"g{rising_side}{low_bit}": PARTIAL[0], f"g{falling_side}{low_bit}": PARTIAL[1],
+                         f"g{rising_side}{high_bit}": OVERLAPPING[0], f"g{falling_side}{high_bit}": OVERLAPPING[1]}
+    assert overlap(changed) == pytest.approx(0.25 * HIGH, abs=1e-6)
+    changed |= {f"g{rising_side}{high_bit}": BREAKING[0], f"g{falling_side}{high_bit}": BREAKING[1]}
+    assert overlap(changed) == pytest.approx(0, abs=1e-9)
+
+
+def test_overlap_is_a_figure():
+    rising, falling = PARTIAL
+    assert figures(gp6=falling, gm6=rising)["overlap_v"] == pytest.approx(0.25 * HIGH, abs=1e-6)
 
 
 # input faults
 
-def wrdata(t, y, x6, s):
-    return "".join(f" {a:.8e} {b:.8e} {a:.8e} {c:.8e} {a:.8e} {d:.8e} \n" for a, b, c, d in zip(t, y, x6, s))
+def wrdata(found, t=TIMES):
+    columns = np.column_stack([column for name in VECTORS for column in (t, found[name])])
+    return "".join(" " + " ".join(f"{value:.10e}" for value in row) + " \n" for row in columns)
 
 
-GOOD = wrdata(TIMES, response(LEVELS, TAUS), *inputs())
+def op_file(finals=FINALS):
+    return "* s code y\n" + "".join(f"{sign} {code} {y:.6g}\n" for (sign, code), y in finals.items())
+
+
+GOOD = wrdata(vectors())
+GOOD_OP = op_file()
 
 
 def _line(text, index):
@@ -148,70 +238,66 @@ def _edited(text, index, field, new):
     return "".join(lines)
 
 
-def _waveform(y=None, x6=None, s=None, t=TIMES):
-    x6_default, s_default = inputs(t)
-    return wrdata(t, response(LEVELS, TAUS, t) if y is None else y,
-                  x6_default if x6 is None else x6, s_default if s is None else s)
+def _edge(at):
+    return ramp(TIMES, at, 0, HIGH)
 
 
-def _edge(at, high=HIGH):
-    return np.interp(TIMES, [0, at - EDGE / 2, at + EDGE / 2, END], [0, 0, high, high])
-
-
-RINGING = 2 * UA * np.sin(2 * np.pi * TIMES / NS) * (TIMES > SIGN)
+SHORT = np.linspace(0, 110 * NS, 11001)
 
 FAULTS = {
-    "missing_file": (None, "no such file"),
-    "empty": ("", "holds no point"),
-    "comment_only": ("* t y t x6 t s\n", "holds no point"),
-
-    # cut inside the last number, which still reads as one: 3.30000000e+0
-    "truncated_mid_number": (GOOD[:-3], "cut short"),
-    "truncated_mid_line": (GOOD[:-len(_line(GOOD, -1)) + 40], "cut short"),
-    "short_line": (_edited(GOOD, 500, 5, None), "expected 6 fields"),
-    "non_numeric": (_edited(GOOD, 700, 1, "1.0O000000e-05"), "not a number"),
-    "nan": (_edited(GOOD, 900, 1, "nan"), "not a finite"),
-    "comment_inside": (_edited(GOOD, 40, 0, "*"), "only on the first line"),
-    "time_columns": (_edited(GOOD, 300, 2, "9.99e-09"), "time columns differ"),
-    "time_backwards": (GOOD + _line(GOOD, -2), "does not increase"),
-    "carry_never_settles": (_waveform(y=response(LEVELS, TAUS) + glitch(3 * UA, 38.5 * NS, 1 * NS)),
-                            "carry up does not settle"),
-    "sign_never_settles": (_waveform(y=response(LEVELS, TAUS) + RINGING), "sign toggle does not settle"),
-    "short_window": (_waveform(t=np.linspace(0, 73 * NS, 7301)), "shorter than 4 ns"),
-    "sparse": (_waveform(t=np.linspace(0, END, 21)), "fewer than two samples"),
-    "no_x6_edge": (_waveform(x6=np.zeros_like(TIMES)), "x6 has no rising edge"),
-    "no_x6_fall": (_waveform(x6=_edge(UP)), "x6 has no falling edge"),
-    "no_sign_edge": (_waveform(s=np.zeros_like(TIMES)), "s has no rising edge"),
-    "extra_x6_edge": (_waveform(x6=inputs()[0] - _edge(20 * NS) + _edge(25 * NS)), "x6 has 2 rising edges"),
-    "x6_swapped": (_waveform(x6=HIGH - inputs()[0]), "out of order"),
-    "sign_first": (_waveform(s=_edge(5 * NS)), "out of order"),
-    "sign_falls_again": (_waveform(s=_edge(SIGN) - _edge(90 * NS)), "s falls at"),
+    "missing_file": (None, GOOD_OP, "no such file"),
+    "empty": ("", GOOD_OP, "holds no point"),
+    "comment_only": ("* t y\n", GOOD_OP, "holds no point"),
+    "truncated_mid_number": (GOOD[:-3], GOOD_OP, "cut short"),
+    "short_line": (_edited(GOOD, 500, 5, None), GOOD_OP, "expected 36 fields"),
+    "non_numeric": (_edited(GOOD, 700, 1, "1.0O000000e-05"), GOOD_OP, "not a number"),
+    "nan": (_edited(GOOD, 900, 1, "nan"), GOOD_OP, "not a finite"),
+    "comment_inside": (_edited(GOOD, 40, 0, "*"), GOOD_OP, "only on the first line"),
+    "time_columns": (_edited(GOOD, 300, 20, "9.99e-09"), GOOD_OP, "time columns differ"),
+    "time_backwards": (GOOD + _line(GOOD, -2), GOOD_OP, "does not increase"),
+    "no_sign_fall": (wrdata(vectors(s=_edge(SIGN_RISE))), GOOD_OP, "s has 0 falling edges"),
+    "extra_x6_edge": (wrdata(vectors(x6=inputs()["x6"] + _edge(40 * NS) - _edge(45 * NS))), GOOD_OP,
+                      "x6 has 2 rising edges"),
+    "carry_before_sign": (wrdata(vectors(s=_edge(100 * NS) - _edge(110 * NS))), GOOD_OP, "out of order"),
+    "short_window": (wrdata(vectors(t=SHORT), t=SHORT), GOOD_OP, "not longer than the 20 ns limit"),
+    "op_missing_file": (GOOD, None, "no such file"),
+    "op_missing_point": (GOOD, op_file({key: value for key, value in FINALS.items() if key != (0, 64)}),
+                         "carry_up: no operating point of code 64 with s = 0"),
+    "op_short_line": (GOOD, GOOD_OP + "0 63\n", "expected 3 fields"),
+    "op_twice": (GOOD, GOOD_OP + "0 63 1e-06\n", "appears twice"),
+    "op_sign": (GOOD, GOOD_OP + "2 0 1e-06\n", "name no input"),
+    "op_code": (GOOD, GOOD_OP + "0 128 1e-06\n", "name no input"),
+    "op_garbled": (GOOD, GOOD_OP.replace("-1e-06", "-1e-O6"), "not a number"),
 }
 
 
 @pytest.mark.parametrize("name", FAULTS)
 def test_input_fault_fails_without_figures(name, tmp_path, capsys):
-    text, says = FAULTS[name]
-    path = tmp_path / f"{name}.dat"
-    if text is not None:
-        path.write_text(text)
-    fails_without_figures(main, [path], capsys, says)
+    text, op_text, says = FAULTS[name]
+    paths = [tmp_path / f"{name}.dat", tmp_path / f"{name}_op.dat"]
+    for path, content in zip(paths, (text, op_text)):
+        if content is not None:
+            path.write_text(content)
+    fails_without_figures(main, paths, capsys, says)
 
 
 # module run
 
 def test_module_run(tmp_path):
-    path = tmp_path / "step.dat"
-    path.write_text(GOOD)
-    values = run_module("batten_tiles.measure.step", path)
-    assert list(values) == ["settle_ns", "sign_settle_ns", "carry_up_ns", "carry_down_ns"]
-    assert values == pytest.approx({"settle_ns": CARRY_UP_NS, "sign_settle_ns": SIGN_NS,
-                                    "carry_up_ns": CARRY_UP_NS, "carry_down_ns": CARRY_DOWN_NS}, abs=TOLERANCE)
+    (tmp_path / "step.dat").write_text(GOOD)
+    (tmp_path / "step_op.dat").write_text(GOOD_OP)
+    values = run_module("batten_tiles.measure.step", tmp_path / "step.dat", tmp_path / "step_op.dat")
+    assert list(values) == ["settle_ns", "sign_settle_ns", "sign_rise_ns", "sign_fall_ns", "carry_up_ns",
+                            "carry_down_ns", "overlap_v"]
+    assert values == pytest.approx({"settle_ns": CARRY_UP_NS, "sign_settle_ns": SIGN_FALL_NS,
+                                    "sign_rise_ns": SIGN_RISE_NS, "sign_fall_ns": SIGN_FALL_NS,
+                                    "carry_up_ns": CARRY_UP_NS, "carry_down_ns": CARRY_DOWN_NS,
+                                    "overlap_v": HIGH}, abs=TOLERANCE)
 
 
 def test_module_run_fails_on_missing_file(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "batten_tiles.measure.step", str(tmp_path / "step.dat")],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "batten_tiles.measure.step", str(tmp_path / "step.dat"),
+                             str(tmp_path / "step_op.dat")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no such file" in result.stderr

@@ -37,13 +37,13 @@ def flat_devices(text, top="tap_mdac"):
 def test_devices_of_the_whole_block():
     # units: 35 and 60 sites, dummies included, each a mirror device and a cascode; pairs: two
     # fingers a side and two dummies at 0.42, 0.84 and 1.68 um, then 3.36 um with 2, 4, 8 and 16
-    # fingers a side; logic: 9 nfets and 9 pfets a bit for the gates, 2 drivers of each kind, and
-    # the sign inverter; the two bias pfets
+    # fingers a side; logic: 9 nfets and 9 pfets a bit for the gates, the driver latch of two NAND
+    # gates (4 nfets and 4 pfets), and the sign inverter; the two bias pfets
     expected = Counter({
         (NFET, 2.0, 8.0): 95, (NFET, 2.0, 0.5): 95,
-        (NFET, 0.42, 0.5): 6 + 7 * 9 + 1, (NFET, 0.84, 0.5): 6, (NFET, 1.68, 0.5): 6,
-        (NFET, 3.36, 0.5): 6 + 10 + 18 + 34, (NFET, 0.42, 1.0): 7 * 2,
-        (PFET, 0.84, 0.5): 7 * 9 + 1 + 1, (PFET, 2.0, 0.5): 7 * 2, (PFET, 0.42, 0.5): 1,
+        (NFET, 0.42, 0.5): 6 + 7 * 9 + 1, (NFET, 0.84, 0.5): 6 + 7 * 4, (NFET, 1.68, 0.5): 6,
+        (NFET, 3.36, 0.5): 6 + 10 + 18 + 34,
+        (PFET, 0.84, 0.5): 7 * 9 + 1 + 1, (PFET, 2.0, 0.5): 7 * 4, (PFET, 0.42, 0.5): 1,
     })
     assert flat_devices(schematic(load_sizes())) == expected
 

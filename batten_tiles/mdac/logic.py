@@ -14,7 +14,8 @@ RAILS = {"nfet": "vss", "pfet": "vdd"}
 # the source of its right neighbour on the same net by a met1 strap, so each series node stays in its
 # row. The tall driver pfets stand at the ends, and most tracks dip between them over the short pfets
 COLUMNS = [
-    (("XND1", "driver_nfet", "gp", "b", "vss"), ("XPD1", "driver_pfet", "gp", "b", "vdd")),
+    (("XNP2", "driver_nfet", "np", "gm", "vss"), ("XPP2", "driver_pfet", "gp", "gm", "vdd")),
+    (("XNP1", "driver_nfet", "gp", "b", "np"), ("XPP1", "driver_pfet", "gp", "b", "vdd")),
     (("XN1B", "xor_nfet", "n1a", "s", "vss"), ("XP1A", "xor_pfet", "p1", "x", "vdd")),
     (("XN1A", "xor_nfet", "b", "x", "n1a"), ("XP1C", "xor_pfet", "b", "xn", "p1")),
     (("XN1D", "xor_nfet", "n1c", "sn", "vss"), ("XP1B", "xor_pfet", "p1", "s", "vdd")),
@@ -24,11 +25,12 @@ COLUMNS = [
     (("XN2A", "xor_nfet", "bn", "x", "n2a"), ("XP2C", "xor_pfet", "bn", "xn", "p2")),
     (("XN2D", "xor_nfet", "n2c", "s", "vss"), ("XP2B", "xor_pfet", "p2", "sn", "vdd")),
     (("XN2C", "xor_nfet", "bn", "xn", "n2c"), ("XP2D", "xor_pfet", "bn", "s", "p2")),
-    (("XND2", "driver_nfet", "gm", "bn", "vss"), ("XPD2", "driver_pfet", "gm", "bn", "vdd")),
+    (("XNM1", "driver_nfet", "nm", "bn", "vss"), ("XPM1", "driver_pfet", "gm", "bn", "vdd")),
+    (("XNM2", "driver_nfet", "gm", "gp", "nm"), ("XPM2", "driver_pfet", "gm", "gp", "vdd")),
 ]
 
 # the nfet whose gate or drain carries each signal pin, at the top edge
-PINS = {"x": "XNX", "s": "XN2D", "sn": "XN1D", "gp": "XND1", "gm": "XND2"}
+PINS = {"x": "XNX", "s": "XN2D", "sn": "XN1D", "gp": "XNP1", "gm": "XNM2"}
 
 # the sign inverter, one for all bits
 SIGN_NAME = "tap_mdac_sign"
@@ -39,6 +41,9 @@ SIGN_PINS = {"s": "XSN", "sn": "XSN"}
 ENCLOSURE = (M1_COLUMN - VIA) // 2
 M2_SPACE = grid(rules.MET2_SPACE.value, rules.MET2_SPACE.name)
 M3_SPACE = grid(rules.MET3_SPACE.value, rules.MET3_SPACE.name)
+LI_SPACE = grid(rules.LI_SPACE.value, rules.LI_SPACE.name)
+CONTACT_DIFF_SPACE = grid(rules.POLY_CONTACT_DIFF_SPACE.value, rules.POLY_CONTACT_DIFF_SPACE.name)
+FACING = (("li", "li", LI_SPACE), ("licon", "diff", CONTACT_DIFF_SPACE), ("diff", "licon", CONTACT_DIFF_SPACE))
 TRACK_PITCH = M1_COLUMN + M1_SPACE
 PIN_LENGTH = grid(0.8, "pin length")
 
@@ -60,6 +65,25 @@ def _reach(unit):
     """Left and right edge of a unit's met1, its body strip aside."""
     boxes = [box for box in unit.boxes("met1") if box != _pin(unit, "b")]
     return min(box[0] for box in boxes), max(box[2] for box in boxes)
+
+
+def _offset(left, right):
+    """Least distance from a unit's origin to that of the unit on its right: met1 clear of met1 over the
+    whole height, and each of the other shapes clear of those that face it. A tall device beside a short
+    one brings its drain's li and diffusion level with the short one's gate contact."""
+    offset = _reach(left)[1] + M1_SPACE - _reach(right)[0]
+    for left_layer, right_layer, space in FACING:
+        for a in _device_boxes(left, left_layer):
+            for b in _device_boxes(right, right_layer):
+                if a[1] < b[3] + space and b[1] < a[3] + space:
+                    offset = max(offset, a[2] + space - b[0])
+    return offset
+
+
+def _device_boxes(unit, layer):
+    """A unit's shapes on a layer, less those on its body strip, which the row joins to its neighbours'."""
+    strip = _pin(unit, "b")
+    return [box for box in unit.boxes(layer) if not strip[1] <= (box[1] + box[3]) // 2 <= strip[3]]
 
 
 def _band(unit):
@@ -257,10 +281,18 @@ def _pins(cell, nrow, pins):
 
 
 def _fill(cell, row, layer, x0, x1, keep=lambda site, box: True):
-    """One shape on a layer along the row, as high as the lowest of the units' shapes there."""
-    boxes = [site.box(box) for site in row for box in site.unit.boxes(layer) if keep(site, box)]
-    if boxes:
-        cell.rect(layer, x0, max(box[1] for box in boxes), x1, min(box[3] for box in boxes))
+    """One shape on a layer along the row, as high as the lowest of the units' shapes there, and one
+    across each gap between neighbours as high as the lower of the two, so that two tall units leave
+    no notch between them."""
+    boxes = [[site.box(box) for box in site.unit.boxes(layer) if keep(site, box)] for site in row]
+    every = [box for found in boxes for box in found]
+    if every:
+        cell.rect(layer, x0, max(box[1] for box in every), x1, min(box[3] for box in every))
+    for left, right in zip(boxes, boxes[1:]):
+        if left and right:
+            pair = left + right
+            cell.rect(layer, min(box[0] for box in pair), max(box[1] for box in pair),
+                      max(box[2] for box in pair), min(box[3] for box in pair))
 
 
 def _at_body(site, box):
@@ -293,7 +325,7 @@ def logic_cell(name, ports, columns, pins, logic):
     stacks = [(unit("nfet", n[1]), unit("pfet", p[1])) for n, p in columns]
     origins = [-min(member.bbox()[0] for member in stacks[0])]
     for here, there in zip(stacks, stacks[1:]):
-        origins.append(origins[-1] + max(_reach(a)[1] + M1_SPACE - _reach(b)[0] for a, b in zip(here, there)))
+        origins.append(origins[-1] + max(_offset(a, b) for a, b in zip(here, there)))
     nrow = [Site(nfet, "nfet", x, n) for x, (nfet, _), (n, _) in zip(origins, stacks, columns)]
     prow = [Site(pfet, "pfet", x, p) for x, (_, pfet), (_, p) in zip(origins, stacks, columns)]
     width = max(site.x + site.unit.bbox()[2] for site in nrow + prow)

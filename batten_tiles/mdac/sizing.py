@@ -239,12 +239,12 @@ def switches():
     return found
 
 
-# logic: one size for every bit. The drivers pull up harder than they pull down, so the gate that
-# rises leads the one that falls and both switches of a pair conduct at the crossing
+# logic: one size for every bit. The drivers are two cross-coupled NAND gates, so a switch gate falls
+# only once the other gate of its pair has risen, on every edge of x and of s
 LOGIC = {
     "xor_nfet": (0.42, 0.5, "static XOR and XNOR and the input inverters, smallest drawable devices"),
     "xor_pfet": (0.84, 0.5, "twice the nfet width for a balanced edge"),
-    "driver_nfet": (0.42, 1.0, "weaker than the pull-up, for make before break"),
+    "driver_nfet": (0.84, 0.5, "two in series in each NAND, about the pull-down of one 0.42 um x 0.5 um device"),
     "driver_pfet": (2.0, 0.5, "pulls up the bit 6 switch gate, 53.76 um x 0.5 um, about 80 fF, in about 1 ns"),
 }
 

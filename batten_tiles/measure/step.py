@@ -1,4 +1,5 @@
-"""Settling of the tap multiplier's output after the major carry, both ways, and after a sign toggle."""
+"""Settling of the tap multiplier's output after each edge of s at full scale and the major carry both ways,
+and the overlap of the switch gates."""
 
 import argparse
 import sys
@@ -9,14 +10,28 @@ import numpy as np
 from batten_tiles.measure.codes import COMMENT, LSB, MeasureError, finite_figures, parse_number, read_text, report
 
 BAND = LSB / 2
-FINAL_SPAN = 2e-9
-SHORTEST_WINDOW = 4e-9
-COLUMNS = ("t", "y", "t", "x6", "t", "s")
 NS = 1e9
+BITS = 7
+
+# the settling rows' limit; a window must be longer, so that an event printed with its window's length as
+# a lower bound fails its row
+LIMIT = 20e-9
 
 # each window ends where the next input starts to move, half an edge before its 50% point, so that the
-# next event's feedthrough stays out of the final value and out of the band check
+# next event's feedthrough stays out of the band check
 EDGE = 100e-12
+
+INPUTS = ("x0", "x6", "s")
+VECTORS = ("y",) + INPUTS + tuple(f"gp{bit}" for bit in range(BITS)) + tuple(f"gm{bit}" for bit in range(BITS))
+COLUMNS = tuple(column for name in VECTORS for column in ("t", name))
+
+# the input edge that starts each event, and the (s, code) whose operating point is its final value
+EVENTS = {
+    "sign_rise": ("s", "rising", (1, 0)),
+    "sign_fall": ("s", "falling", (0, 0)),
+    "carry_up": ("x6", "rising", (0, 64)),
+    "carry_down": ("x6", "falling", (0, 63)),
+}
 
 
 # reading
@@ -50,13 +65,38 @@ def read_rows(path, columns):
 
 
 def read_waveform(path):
-    """Time, y, x6 and s from the wrdata file of the step bench, with the three time columns held equal."""
+    """Time and {name: samples} of y, the inputs and the switch gates from the wrdata file of the step
+    bench, with every time column held equal."""
     places, rows = read_rows(path, COLUMNS)
-    for where, row in zip(places, rows):
-        if not row[0] == row[2] == row[4]:
-            listed = ", ".join(repr(float(value)) for value in row[[0, 2, 4]])
-            raise MeasureError(f"{where}: the time columns differ ({listed}); the vectors are not from one transient")
-    return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5]
+    times = rows[:, 0::2]
+    for where, row in zip(places, times):
+        differs = np.flatnonzero(row != row[0])
+        if differs.size:
+            raise MeasureError(f"{where}: the time columns differ ({float(row[0])!r} and {float(row[differs[0]])!r}); "
+                               f"the vectors are not from one transient")
+    return rows[:, 0], {name: rows[:, 2 * index + 1] for index, name in enumerate(VECTORS)}
+
+
+def read_finals(path):
+    """{(s, code): y} from the operating points that the step bench writes, one line 's code y' each."""
+    path = Path(path)
+    lines = [(number, line) for number, line in enumerate(read_text(path).splitlines(), start=1) if line.strip()]
+    if lines and lines[0][1].lstrip().startswith(COMMENT):
+        lines = lines[1:]
+    finals = {}
+    for number, line in lines:
+        where = f"{path}:{number}"
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasureError(f"{where}: expected 3 fields 's code y', found {len(fields)}")
+        sign, code, y = (parse_number(token, where) for token in fields)
+        if sign not in (0, 1) or not code.is_integer() or not 0 <= code < 128:
+            raise MeasureError(f"{where}: s {fields[0]!r} and code {fields[1]!r} name no input of the multiplier")
+        key = (int(sign), int(code))
+        if key in finals:
+            raise MeasureError(f"{where}: code {key[1]} with s = {key[0]} appears twice")
+        finals[key] = y
+    return finals
 
 
 # edges
@@ -71,100 +111,106 @@ def crossings(t, v):
     return times[rising], times[~rising]
 
 
-def _one(times, input_name, direction):
-    if len(times) == 0:
-        raise MeasureError(f"{input_name} has no {direction} edge")
-    if len(times) > 1:
-        listed = ", ".join(f"{time * NS:.3f}" for time in times)
-        raise MeasureError(f"{input_name} has {len(times)} {direction} edges, at {listed} ns; the sequence has one")
-    return times[0]
+def event_edges(t, inputs):
+    """50% time of the edge that starts each event, each found exactly once and in the order of EVENTS,
+    and the sorted 50% times of every edge of every input."""
+    found, every = {}, []
+    for name, (source, direction, _) in EVENTS.items():
+        rising, falling = crossings(t, inputs[source])
+        times = rising if direction == "rising" else falling
+        if len(times) != 1:
+            at = f" at {', '.join(f'{time * NS:.3f}' for time in times)} ns" if len(times) else ""
+            raise MeasureError(f"{source} has {len(times)} {direction} edges{at}; the sequence has one, for {name}")
+        found[name] = times[0]
+    for source in INPUTS:
+        every.extend(np.concatenate(crossings(t, inputs[source])))
+    order = sorted(found, key=found.get)
+    if order != list(EVENTS):
+        listed = ", ".join(f"{name} at {found[name] * NS:.3f} ns" for name in order)
+        raise MeasureError(f"the events are out of order: {listed}; the sequence is {', '.join(EVENTS)}")
+    return found, np.sort(every)
 
 
-def edges(t, x6, s):
-    """50% times of x6 rising, x6 falling and s rising, each found exactly once and in that order."""
-    x6_rising, x6_falling = crossings(t, x6)
-    s_rising, s_falling = crossings(t, s)
-    up = _one(x6_rising, "x6", "rising")
-    down = _one(x6_falling, "x6", "falling")
-    sign = _one(s_rising, "s", "rising")
-    if len(s_falling):
-        raise MeasureError(f"s falls at {s_falling[0] * NS:.3f} ns; the sequence has s rising once")
-    if not up < down < sign:
-        raise MeasureError(f"the edges are out of order: x6 rises at {up * NS:.3f} ns, falls at {down * NS:.3f} ns "
-                           f"and s rises at {sign * NS:.3f} ns; the sequence is x6 rising, x6 falling, s rising")
-    return up, down, sign
+def window_end(t, every, edge):
+    """Where an event's window ends: half an edge before the next input edge, or at the end of the run.
+    Edges within one edge time of the event's own belong to it (the carry moves x6 and x0 together)."""
+    later = every[every > edge + EDGE]
+    return later[0] - EDGE / 2 if later.size else t[-1]
 
 
 # settling
 
-def mean(t, y, start, end):
-    """Time average of the piecewise-linear waveform between start and end."""
-    inner = (t > start) & (t < end)
-    times = np.concatenate([[start], t[inner], [end]])
-    values = np.interp(times, t, y)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (end - start))
-
-
-def settling_time(t, y, edge, end, name="the event"):
-    """Time from edge until y stays within 0.5 LSB of its mean over the last 2 ns before end, in s."""
-    if end - edge < SHORTEST_WINDOW:
-        raise MeasureError(f"{name} does not settle within its window: the window is {(end - edge) * NS:.3f} ns, "
-                           f"shorter than {SHORTEST_WINDOW * NS:g} ns")
-    span = end - FINAL_SPAN
-    if np.count_nonzero((t >= span) & (t <= end)) < 2:
-        raise MeasureError(f"{name}: fewer than two samples in the last {FINAL_SPAN * NS:g} ns of its window")
-    final = mean(t, y, span, end)
-
+def settling_time(t, y, edge, end, final):
+    """Time from edge until y stays within 0.5 LSB of final up to end, in s, or None where y is outside
+    the band at the end of the window."""
     inside = (t >= edge) & (t <= end)
     times = t[inside]
+    if times.size < 2:
+        raise MeasureError(f"fewer than two samples between {edge * NS:.3f} ns and {end * NS:.3f} ns")
     error = y[inside] - final
     outside = np.flatnonzero(np.abs(error) > BAND)
     if not outside.size:
         return 0.0
+    k = outside[-1]
+    if k == times.size - 1:
+        return None
 
     # back into the band on the side that y left it
-    k = outside[-1]
-    if k == len(times) - 1:
-        settled = times[k]
-    else:
-        bound = BAND if error[k] > 0 else -BAND
-        settled = times[k] + (bound - error[k]) / (error[k + 1] - error[k]) * (times[k + 1] - times[k])
-    if settled > span:
-        raise MeasureError(f"{name} does not settle within its window: y is {abs(error[k]) / LSB:.3f} LSB from its "
-                           f"final value at {times[k] * NS:.3f} ns, within the last {FINAL_SPAN * NS:g} ns "
-                           f"before {end * NS:.3f} ns")
+    bound = BAND if error[k] > 0 else -BAND
+    settled = times[k] + (bound - error[k]) / (error[k + 1] - error[k]) * (times[k + 1] - times[k])
     return float(settled - edge)
+
+
+def overlap(gates):
+    """The lowest value that the higher gate of any pair reaches, over the whole run and every bit."""
+    return float(min(np.maximum(gates[f"gp{bit}"], gates[f"gm{bit}"]).min() for bit in range(BITS)))
 
 
 # figures
 
-def step_figures(t, y, x6, s):
-    t, y, x6, s = (np.asarray(values, float) for values in (t, y, x6, s))
-    if not len(t) == len(y) == len(x6) == len(s):
-        raise MeasureError(f"t, y, x6 and s hold {len(t)}, {len(y)}, {len(x6)} and {len(s)} samples")
+def step_figures(t, vectors, finals):
+    t = np.asarray(t, float)
+    vectors = {name: np.asarray(values, float) for name, values in vectors.items()}
+    missing = [name for name in VECTORS if name not in vectors]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in the waveform")
+    lengths = {len(values) for values in vectors.values()} | {len(t)}
+    if len(lengths) != 1:
+        raise MeasureError(f"the vectors hold {', '.join(str(length) for length in sorted(lengths))} samples")
     if len(t) < 2:
         raise MeasureError("the waveform holds fewer than two samples")
     steps = np.diff(t)
     if np.any(steps <= 0):
         k = int(np.argmax(steps <= 0))
         raise MeasureError(f"time does not increase after {t[k] * NS:.6f} ns")
-    up, down, sign = edges(t, x6, s)
-    carry_up = settling_time(t, y, up, down - EDGE / 2, "carry up")
-    carry_down = settling_time(t, y, down, sign - EDGE / 2, "carry down")
-    sign_toggle = settling_time(t, y, sign, t[-1], "sign toggle")
+
+    edges, every = event_edges(t, vectors)
+    times = {}
+    for name, (_, _, point) in EVENTS.items():
+        if point not in finals:
+            raise MeasureError(f"{name}: no operating point of code {point[1]} with s = {point[0]}, its final value")
+        end = window_end(t, every, edges[name])
+        if end - edges[name] <= LIMIT:
+            raise MeasureError(f"{name}: its window is {(end - edges[name]) * NS:.3f} ns, not longer than the "
+                               f"{LIMIT * NS:g} ns limit, so an event that does not settle could pass")
+        settled = settling_time(t, vectors["y"], edges[name], end, finals[point])
+        if settled is None:
+            settled = end - edges[name]
+            print(f"step: {name} does not settle within its window; its length, {settled * NS:.3f} ns, is given "
+                  f"as a lower bound", file=sys.stderr)
+        times[name] = settled * NS
     return finite_figures({
-        "settle_ns": max(carry_up, carry_down) * NS,
-        "sign_settle_ns": sign_toggle * NS,
-        "carry_up_ns": carry_up * NS,
-        "carry_down_ns": carry_down * NS,
-    })
+        "settle_ns": max(times["carry_up"], times["carry_down"]),
+        "sign_settle_ns": max(times["sign_rise"], times["sign_fall"]),
+    } | {f"{name}_ns": value for name, value in times.items()} | {"overlap_v": overlap(vectors)})
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m batten_tiles.measure.step")
-    parser.add_argument("file")
+    parser.add_argument("waveform")
+    parser.add_argument("finals")
     arguments = parser.parse_args(argv)
-    return report("step", lambda: step_figures(*read_waveform(arguments.file)))
+    return report("step", lambda: step_figures(*read_waveform(arguments.waveform), read_finals(arguments.finals)))
 
 
 if __name__ == "__main__":
