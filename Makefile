@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 SOURCES := $(shell find batten_tiles -name '*.py' -o -name '*.toml') pyproject.toml
 
-.PHONY: all install check test mismatch sizing mc500 lock clean
+.PHONY: all install check test mismatch switch sizing mc500 lock clean
 
 all: $(BUILD)/cells.txt
 
@@ -32,7 +32,11 @@ test: check
 mismatch: $(BUILD)/.installed
 	$(PYTHON) -m batten_tiles.mdac.mismatch $(BUILD)/mismatch
 
-# the multiplier's unit, switches and logic from that fit; rewrites batten_tiles/mdac/sizes.toml
+# conduction of the steering switch at the compliance point, run outside CI; rewrites batten_tiles/mdac/switch.toml
+switch: $(BUILD)/.installed
+	$(PYTHON) -m batten_tiles.mdac.switch
+
+# the multiplier's unit, switches and logic from both; rewrites batten_tiles/mdac/sizes.toml
 sizing: $(BUILD)/.installed
 	$(PYTHON) -m batten_tiles.mdac.sizing
 

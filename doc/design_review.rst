@@ -193,3 +193,42 @@ open, and the item stands in ``signoff/pending``.
        no longer than the limit still fail the step.
      - ``tests/test_step.py``: an unsettled carry leaves both sign figures standing and an unsettled
        sign edge leaves both carry figures standing; each refused input fails with no figure.
+   * - E2
+     - The supply row counted static current only. One transition of every bit drew about 0.9 to
+       1.2 pC at ss, 3.0 V (extracted), so at 200 MHz with every bit toggling the block drew about
+       200 uA more than its static 143 uA.
+     - high
+     - The project's own supply_clocked row holds the average over eight periods at 200 MHz, codes 63
+       and 64 alternating, to the specification's 200 uA. The switches are sized from the switch
+       characterisation for their drop at the compliance point, the logic is the least the kit draws
+       but for the latch pfets, and the sizing predicts the charge of a transition.
+     - The clocked bench at all 45 points in ``signoff run`` (row supply_clocked). Open: 311.3 uA at
+       ff, 125 C, 3.6 V after three recorded attempts, best 302.9 uA (Tap multiplier, Supply
+       current at the clock), on the pending list with the analysis. ``tests/test_clocked.py`` holds
+       the average to square waves of known mean, and ``tests/test_sizing.py`` holds the predicted
+       charge within 25% of the schematic's (0.220 pC against 0.241 pC at tt, 27 C, 3.3 V).
+   * - E4
+     - The weight pins were driven only by ideal sources. They sit 0.24 to 0.48 V apart over the
+       corners, so a source's output resistance sets iw2/iw1, and the segment 1 bias pfet, said to be
+       in triode, is saturated at sf.
+     - medium
+     - The block document gives each pin's range over the 45 points and the 30.2 Mohm that holds
+       iw2/iw1 within 0.2%, with codes runs on kit pfet sources, and says where the bias pfet is in
+       triode.
+     - ``signoff sim`` of the weights, codes_pfet, codes_pfet_cascode and shift benches (2026-12-21):
+       simple pfet sources miss 0.2% at both extreme points, cascoded ones hold it at 3.6 V only, and
+       every linearity figure stays within 0.071 LSB. The segment 1 pfet is saturated by 26 mV at sf,
+       -40 C and in triode elsewhere.
+   * - E5
+     - The logic, the pairs' bodies and the rings shared one met3 vss rail with the mirror sources,
+       strapped once at the right end, so the drivers' switching current returned past the mirror
+       sources, through resistance that no run included.
+     - medium
+     - The logic and the pairs' bodies return on their own met1 rail, which meets the vss rail only in
+       a 1.5 um column at each edge of the cell. The whole block stays capacitance-only in
+       ``signoff run``. The step, clocked and codes benches ran once on the block extracted with wire
+       resistance at three worst points.
+     - LVS of ``tap_mdac`` in every ``signoff run``. With wire resistance (``signoff sim``,
+       2026-12-21) at ss, 125 C, 3.0 V, ff, 125 C, 3.6 V and fs, 125 C, 3.0 V, settle_ns rose by
+       0.21 ns, sign_settle_ns by 0.31 ns and overlap_v fell by 0.035 V, each less than a tenth of its
+       row's margin (Tap multiplier, Wire resistance).

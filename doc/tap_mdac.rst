@@ -68,29 +68,30 @@ segment is one instance of the cascoded current mirror primitive.
      - I/2
      - I, 2I, 4I, 8I
 
-The weight current of each segment enters at the cascode gate and crosses a pfet in triode to the
-mirror gate, which is the drain of the reference units. The pfet has its gate on vss and its well
-on its source, so its resistance does not depend on VDD. Its IR drop sets the mirror drains at the
+The weight current of each segment enters at the cascode gate and crosses a pfet to the mirror gate,
+which is the drain of the reference units. The pfet has its gate on vss and its well on its source,
+so its drop does not depend on VDD. It is in triode at every corner and temperature but one, where
+the segment 1 pfet is saturated by 26 mV (sf, -40 C, ``signoff sim signoff/tap_mdac.toml shift
+--schematic``, 2026-12-21), and the drop is set there by the same current all the same. Its IR drop sets the mirror drains at the
 mirror gate voltage plus the drop less the cascode's VGS, and the reference is cascoded exactly like
 the outputs. The pfet is 0.84 um by 0.5 um in segment 1 and 0.42 um by 0.5 um in segment 2, where
 the unit current and the saturation voltage of the mirror device are larger. The bias draws no
 current of its own, so the block takes iw1, iw2 and the output currents and nothing else from vss.
 
 Each bit drives an interdigitated pair of nfet switches with its drains on ip and im. The sign
-logic of each bit is a static CMOS XOR and XNOR of x and s (b and bn), with x inverted locally and s
-inverted once for all bits. b and bn set a latch of two cross-coupled NAND gates, gp = NAND(b, gm)
-and gm = NAND(bn, gp), whose outputs are the switch gates. A gate can fall only while the other gate
-of its pair is high, so both switches conduct at every crossing (make before break) on every edge of
-x and of s, and the tail node never loses its path.
+logic of each bit is a static CMOS XOR of x and s (b), with x inverted locally, s inverted once for
+all bits, and bn made from b by an inverter. b and bn set a latch of two cross-coupled NAND gates,
+gp = NAND(b, gm) and gm = NAND(bn, gp), whose outputs are the switch gates. A gate can fall only
+while the other gate of its pair is high, so both switches conduct at every crossing (make before
+break) on every edge of x and of s, and the tail node never loses its path.
 
-The latch is needed because the XOR and XNOR pass through a false state whenever a complement lags
-its input. On a rising edge of x or s both inputs of a gate are briefly high, b and bn are both 0,
-and the latch turns both switches on. On a falling edge both are briefly low, b and bn are both 1,
-and the latch holds its state until the complement arrives. The shared sign inverter drives 28
-gates and lags s by far more than the local x inverter lags x, so on a falling s this state lasts
-long enough to matter. With plain inverting drivers in place of the latch it turned both switches
-of every pair off, the tail nodes fell by up to 1.13 V and Y swung about 354 uA away from its final
-value at ss, 125 C and 3.0 V (design review, E1).
+The latch is needed because b and bn are not complements while an edge passes. bn lags b by one
+inverter, and b itself passes through a false value whenever the complement of x or s lags its
+input. While both are 0 the latch turns both switches on, and while both are 1 it holds its state.
+The shared sign inverter drives 14 gates and lags s by far more than the local x inverter lags x.
+In the first drawing, which had an XNOR for bn and plain inverting drivers, the false state on a
+falling s turned both switches of every pair off, the tail nodes fell by up to 1.13 V and Y swung
+about 354 uA away from its final value at ss, 125 C and 3.0 V (design review, E1).
 
 The saturation margins (VDS less the model's VDSAT) of a reference unit and an output unit of each
 segment, mirror device and cascode, are printed by ``benches/tap_mdac/bias.sp`` at full scale.
@@ -140,19 +141,24 @@ bottom up the cell holds:
 * the seven steering pairs, each centred over its bit slice, and bit 6 after the others;
 * the ip and im rails on met3.
 
-A bit slice (``tap_mdac_bit``, 21.645 um by 8.175 um, written by ``batten_tiles.mdac.logic``) holds
-its 26 devices in thirteen columns of an nfet above a pfet, a NAND gate of the driver latch at each
-end, over a met1 channel. Neighbouring columns keep met1 clear over the full height, and li,
-diffusion and gate contacts clear of the shapes that face them, because the drain of a tall device
-comes level with the gate contact of a short one beside it.
-One n-well covers the pfet row, vdd and vss run on met1 along the body strips, and x, s, sn, gp and
-gm are met3 pins on the top edge. The sign inverter (``tap_mdac_sign``) is one column of the same
-form, 2.5 um to the left of the first bit, with its rails joined to the bits' on met1.
+A bit slice (``tap_mdac_bit``, 16.785 um by 6.18 um, written by ``batten_tiles.mdac.logic``) holds
+its 20 devices in ten columns of an nfet above a pfet over a met1 channel: the x inverter, the XOR,
+the two NAND gates of the latch side by side, and the b inverter. Every net of the slice is charged
+from vdd at every clock, so the order keeps each net short, and gp and gm cross between neighbouring
+columns. Neighbouring columns keep met1 clear over the full height, and li, diffusion and gate
+contacts clear of the shapes that face them, because the drain of a tall device comes level with
+the gate contact of a short one beside it. One n-well covers the pfet row, vdd and vss run on met1
+along the body strips, and x, s, sn, gp and gm are met3 pins on the top edge. The sign inverter
+(``tap_mdac_sign``) is one column of the same form, 2.5 um to the left of the first bit, with its
+rails joined to the bits' on met1.
 
 Each bit current leaves its array on the right-hand met4 trunk, runs along its channel track and
 climbs on met4 over the logic to its pair's source bus. Each pair's drain buses reach ip on met3
-and im on met4. The logic row and the pairs' body taps meet vdd and vss at the right end of their
-rows, and each segment's guard ring is strapped to the vss rail in two places.
+and im on met4. The logic row meets vdd at the right end of the row. Each segment's guard ring is
+strapped to the vss rail in two places. The logic and the pairs' body taps return on their own met1
+rail, which meets the vss rail only in a 1.5 um column at each edge of the cell, so that the
+drivers' switching current never flows along the vss rail past the mirror sources (design review,
+E5). In a row of abutted cells the edge columns of neighbours meet.
 
 .. list-table:: Rails, from the drawn cell
    :header-rows: 1
@@ -171,11 +177,11 @@ rows, and each segment's guard ring is strapped to the vss rail in two places.
      - 1.0
    * - ip
      - met3
-     - 58.06 to 59.06
+     - 54.855 to 55.855
      - 1.0
    * - im
      - met3
-     - 59.46 to 60.46
+     - 56.255 to 57.255
      - 1.0
 
 The rails run the full width of the cell, 179.27 um, a multiple of the 0.005 um grid, so that cells
@@ -189,8 +195,8 @@ trunk tops of the segments' cascode gates.
    * - Part
      - um2
      - Budget (um2)
-   * - tap_mdac, 179.27 um by 60.46 um
-     - 10,839
+   * - tap_mdac, 179.27 um by 57.255 um
+     - 10,264
      - 12,000 in the plan, 20,000 in the specification
 
 Arrays
@@ -324,6 +330,15 @@ not. Over all 45 points, 80 ps stays within 0.024 ns of 20 ps in every settling 
 while 160 ps moves sign_rise_ns by 0.63 ns at fs, -40 C, 3.6 V. 80 ps is therefore the coarsest step
 at which the settling times of every point hold within 0.1 ns.
 
+The clocked bench holds code 63 and then changes the code in the middle of every 5 ns period, to 64,
+back to 63 and so on, so that every bit toggles in every period. The first period starts the pattern
+and the next eight are averaged. The post step (``batten_tiles.measure.clocked``) finds the periods
+from the edges of x6, refuses a pattern that is not one edge every 5 ns and a run that ends inside
+the eight periods, and prints idd_ua, the average current returning through vss, and charge_pc, the
+charge of one transition above the mean of the static currents of the two codes, which the deck takes
+from their operating points. The maximum time step is 200 ps. At ss, 125 C, 3.0 V, on the block as
+it stood before the resizing below, 400, 200, 100 and 50 ps gave 422.3, 421.6, 420.8 and 420.6 uA.
+
 The compliance bench holds the full-scale code and
 lowers both outputs together from 2.0 V in 50 mV steps, and vout_min_v is the lowest voltage down to
 which Y stays within 0.5 LSB of its value at 2.0 V. The impulse8 bench places eight multipliers of
@@ -332,11 +347,10 @@ k + 1 at 200 MHz. The output at the end of each period is compared with the oper
 same input, the 10 MHz reference.
 
 The table gives the worst point of each figure over the 45 corner, temperature and supply points
-(tt only for the sweep and impulse8, 40 mismatch samples at tt for the yield). The schematic column
-is the run of ``signoff run signoff/tap_mdac.toml`` of 2026-12-20, before the block was drawn, except
-the step figures, which come from ``signoff sim signoff/tap_mdac.toml step --schematic`` of
-2026-12-21 with the driver latch and the present step bench. The extracted column is the run of
-``signoff run signoff/tap_mdac.toml`` of 2026-12-21 on the block with the driver latch.
+(tt only for the sweep and impulse8, 40 mismatch samples at tt for the yield), on the schematic with
+``signoff sim signoff/tap_mdac.toml BENCH --schematic`` and on the extracted layout with
+``signoff run signoff/tap_mdac.toml``, both of 2026-12-21 and both with the sizes of
+``batten_tiles/mdac/sizes.toml`` of that day.
 
 .. list-table::
    :header-rows: 1
@@ -347,14 +361,14 @@ the step figures, which come from ``signoff sim signoff/tap_mdac.toml step --sch
      - Worst point, extracted
      - Limit
    * - codes.dnl_lsb
-     - 0.0193 LSB
-     - 0.0193 LSB
-     - fs, 125 C, 3.6 V
+     - 0.0260 LSB
+     - 0.0263 LSB
+     - fs, 125 C, 3.0 V
      - 0.5 LSB
    * - codes.inl_lsb
-     - 0.0177 LSB
-     - 0.0181 LSB
-     - fs, 125 C, 3.6 V
+     - 0.0223 LSB
+     - 0.0223 LSB
+     - fs, 125 C, 3.0 V
      - 0.5 LSB
    * - codes.linear_pass
      - 1 in all 40 samples
@@ -362,8 +376,8 @@ the step figures, which come from ``signoff sim signoff/tap_mdac.toml step --sch
      - tt, mismatch
      - mean 0.9
    * - codes.fs_error_pct
-     - 0.176%
-     - 0.176%
+     - 0.146%
+     - 0.146%
      - fs, -40 C, 3.6 V
      - 5%
    * - codes.idd_ua
@@ -371,69 +385,289 @@ the step figures, which come from ``signoff sim signoff/tap_mdac.toml step --sch
      - 143.2 uA
      - fs, -40 C, 3.6 V
      - 200 uA
+   * - clocked.idd_ua
+     - 201.0 uA
+     - 311.3 uA
+     - ff, 125 C, 3.6 V
+     - 200 uA, the project's own, not met
    * - step.settle_ns
-     - 3.03 ns
-     - 6.93 ns
+     - 1.55 ns
+     - 5.53 ns
      - ss, 125 C, 3.0 V
      - 20 ns
    * - step.sign_settle_ns
-     - 3.68 ns
-     - 8.69 ns
+     - 1.91 ns
+     - 6.60 ns
      - ss, 125 C, 3.0 V
      - 20 ns, the project's own
    * - step.overlap_v
-     - 2.35 V
-     - 2.45 V
+     - 2.42 V
+     - 2.49 V
      - sf, 125 C, 3.0 V
      - at least 2.0 V, the project's own
    * - tap_mdac.area_um2
      - not drawn
-     - 10,839 um2
+     - 10,264 um2
      -
      - 20,000 um2
    * - sweep.rebuild_error_lsb
-     - 0.00093 LSB
-     - 0.00093 LSB
+     - 0.00060 LSB
+     - 0.00060 LSB
      - tt
      - 0.05 LSB
    * - sweep.dnl_full_lsb, inl_full_lsb
-     - 0.0049 LSB, 0.0049 LSB
-     - 0.0049 LSB, 0.0049 LSB
+     - 0.0078 LSB, 0.0066 LSB
+     - 0.0078 LSB, 0.0066 LSB
      - tt
      -
    * - codes.sign_error_lsb
-     - 0.00054 LSB
-     - 0.00054 LSB
-     - sf, -40 C, 3.0 V
+     - 0.0017 LSB
+     - 0.0017 LSB
+     - ff, 27 C, 3.0 V
      - 0.5 LSB, stretch
    * - compliance.vout_min_v
-     - 0.85 V
-     - 0.85 V
-     - tt, 125 C, 3.0 V, and six more points at 125 C
+     - 0.95 V
+     - 0.95 V
+     - sf, 125 C, 3.0 V and 3.3 V
      - 1.0 V, stretch
    * - impulse8.error_lsb
-     - 0.018 LSB
-     - 0.054 LSB
+     - 0.008 LSB
+     - 0.172 LSB
      - tt
      - 0.5 LSB, stretch
 
-The supply current is iw1 and iw2 with the 127 uA of the outputs, since the logic is static and the
-bias draws nothing of its own. The extracted layout carries 1.51 pF of wiring capacitance
-(tap_mdac.wiring_fF of the same run), and its worst settling time is 6.9 ns against 3.0 ns on the
-schematic, while the static figures move by less than 0.001 LSB and 0.001%. The step overlap_v of the
-extracted layout was first measured in the run of 2026-12-21, after the make_before_break row was
-added, so its value above comes from the post steps of that run's step bench. Before the driver latch,
-the same bench gave overlap_v = -0.01 V and a 0.51 uA tail at the end of the falling s window at ss,
-125 C, 3.0 V (``signoff sim``, 2026-12-21).
+The static supply current is iw1 and iw2 with the 127 uA of the outputs, since the logic is static and
+the bias draws nothing of its own. The extracted layout carries 1.25 pF of wiring capacitance
+(tap_mdac.wiring_fF of the same run). Its worst settling time is 5.5 ns against 1.55 ns on the
+schematic, and its clocked supply current 311.3 uA against 201.0 uA, while the static figures move
+by less than 0.01 LSB and 0.01%. With the narrower switches and logic of the present sizes the block
+settles faster than the first drawing (7.9 ns), impulse8.error_lsb rose from 0.054 LSB to 0.172 LSB,
+whose cause was not traced, and the compliance point rose from 0.85 V to 0.95 V, since each switch
+is now as narrow as its 0.1 V drop at 1.0 V allows. Before the driver latch the step bench gave
+overlap_v = -0.01 V and a 0.51 uA tail at the end of the falling s window at ss, 125 C, 3.0 V
+(``signoff sim``, 2026-12-21).
+
+Supply current at the clock
+---------------------------
+
+The supply_clocked row holds the current of the clocked bench to the 200 uA of the supply row. The
+static current is 143.2 uA, so switching may add 56.8 uA, which is 0.284 pC for each transition of
+every bit at 200 MHz. The row is not met. The drawings below were each run with the clocked bench at
+all 45 points (``signoff sim signoff/tap_mdac.toml clocked`` and, for the last, ``signoff run``, all
+on 2026-12-21), and the worst point of each is at 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Worst clocked.idd_ua
+     - Worst charge_pc
+   * - Driver latch, switches at one current density (0.84 x 2^i um a side), latch nfets 0.84 um
+       and pfets 2.0 um, XOR and XNOR
+     - 504.0 uA
+     - 1.80 pC
+   * - Attempt 1: switches of 0.84, 1.68, 3.36 and 6.72 um a side for bits 3 to 6, latch nfets
+       0.42 um and pfets 0.84 um
+     - 359.4 uA
+     - not printed
+   * - Attempt 2: as 1, with one XOR, bn from an inverter, and the slice reordered so that each net
+       is short
+     - 321.9 uA
+     - 0.89 pC
+   * - Attempt 3: as 2, with every pfet of the logic 0.42 um
+     - 302.9 uA
+     - 0.80 pC
+   * - Signed off: as 2, with 0.42 um XOR and inverter pfets and the switches of the characterisation
+     - 311.3 uA (ff, 125 C, 3.6 V)
+     - 0.84 pC
+
+Attempt 3 reached the least current, but the higher gate of a pair then fell to 2.10 V, 0.10 V above
+the make_before_break row, so the drawing keeps 0.84 um pfets in the latch. The analysis shows why no
+sizing of this logic meets the row. On the schematic, with no wiring, the sizing predicts 190.9 uA at
+3.6 V and the clocked bench gives 201.0 uA at ff, 125 C, 3.6 V, so the gates alone take the whole
+56.8 uA. The extracted nets of one bit slice (xn, b,
+bn, gp, gm and the XOR's inner nodes) carry about 30 fF of wiring, and about half of it rises at each
+clock, which adds about 0.38 pC or 76 uA at 3.6 V for seven bits. A logic that swings the full supply
+at every node cannot reach 200 uA with every bit toggling at 200 MHz. A smaller swing would need a
+regulated rail inside the block, which the plan does not have, so the row stays on the pending list
+with its best figure.
+
+Wire resistance
+---------------
+
+``signoff run`` extracts the arrays with wire resistance and the whole block with capacitance only,
+because the block's RC netlist holds about 39,000 resistors and runs the benches about 39 times
+slower. The step, clocked and codes benches were run once on the block extracted with wire resistance
+(a scratch copy of the configuration with parasitics = "rc" on ``tap_mdac``, ``signoff sim``,
+2026-12-21) at the worst point of each bench in the capacitance-only ``signoff run`` of the same day:
+ss, 125 C, 3.0 V for settling, ff, 125 C, 3.6 V for the clocked supply, and fs, 125 C, 3.0 V for
+linearity. The three benches took about 1,250 CPU s at each point, against about 32 CPU s without
+wire resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Capacitance only
+     - With wire resistance
+     - A tenth of the row's margin
+   * - step.settle_ns
+     - ss, 125 C, 3.0 V
+     - 5.53 ns
+     - 5.75 ns
+     - 1.45 ns
+   * - step.sign_settle_ns
+     - ss, 125 C, 3.0 V
+     - 6.60 ns
+     - 6.91 ns
+     - 1.34 ns
+   * - step.overlap_v
+     - ss, 125 C, 3.0 V
+     - 2.599 V
+     - 2.563 V
+     - 0.049 V
+   * - clocked.idd_ua
+     - ff, 125 C, 3.6 V
+     - 311.3 uA
+     - 310.7 uA
+     - row not met
+   * - codes.dnl_lsb
+     - fs, 125 C, 3.0 V
+     - 0.0263 LSB
+     - 0.0235 LSB
+     - 0.047 LSB
+   * - codes.inl_lsb
+     - fs, 125 C, 3.0 V
+     - 0.0223 LSB
+     - 0.0202 LSB
+     - 0.048 LSB
+   * - codes.fs_error_pct
+     - ff, 125 C, 3.6 V
+     - 0.106%
+     - 0.103%
+     - 0.49%
+
+No figure moved by more than a tenth of its row's margin, so the comparison adds nothing to the
+pending list. The closest is overlap_v, which fell by 0.035 V against 0.049 V.
+
+Weight pins
+-----------
+
+The weight pins are driven by the tile's weight cell, a current source of finite output resistance.
+``benches/tap_mdac/weights.sp`` prints the pin voltages at full scale. They are the same at every
+supply, because nothing in the reference branches reaches vdd or the outputs.
+
+.. list-table:: Weight pin voltages over the 45 points (``signoff sim signoff/tap_mdac.toml weights``, 2026-12-21)
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - iw1
+     - 1.292 V (ff, 125 C)
+     - 1.546 V (sf, -40 C)
+   * - iw2
+     - 1.650 V (ff, -40 C)
+     - 1.913 V (ss, 125 C)
+   * - iw2 less iw1
+     - 0.238 V (sf, -40 C)
+     - 0.483 V (ss, 125 C)
+
+Two sources of output resistance R deliver currents that differ by the pin difference over R, so
+iw2/iw1 stays within 0.2% only with R of at least 0.483 V / (0.002 x 8 uA) = 30.2 Mohm. iw2 1% above
+iw1 costs 0.070 LSB of DNL (sizing).
+
+``benches/tap_mdac/codes_pfet.sp`` and ``codes_pfet_cascode.sp`` run the codes bench with the weight
+currents from kit pfet mirrors on vdd in place of the ideal sources: a diode-connected 16 um by 4 um
+reference fed by an ideal 8 uA sink and one device of the same size to each pin, and the same with an
+8 um by 1 um cascode on each branch, biased from a second diode of that size. They were run on 2026-12-21 on
+the block as it stood before the switches and the logic were resized, which leaves the weight pins
+and the arrays unchanged.
+
+.. list-table:: Codes bench with pfet weight sources (``signoff sim ... --corner C --at temp=T --at vdd=V``)
+   :header-rows: 1
+
+   * - Point
+     - Source
+     - iw2/iw1 - 1
+     - codes.dnl_lsb
+     - codes.fs_error_pct
+   * - ss, 125 C, 3.0 V
+     - ideal
+     - 0
+     - 0.0076
+     - 0.068%
+   * -
+     - simple
+     - -0.91%
+     - 0.071
+     - 0.277%
+   * -
+     - cascoded
+     - -0.53%
+     - 0.044
+     - 0.466%
+   * - sf, -40 C, 3.0 V
+     - ideal
+     - 0
+     - 0.0026
+     - 0.047%
+   * -
+     - simple
+     - -0.46%
+     - 0.034
+     - 0.462%
+   * -
+     - cascoded
+     - -0.40%
+     - 0.030
+     - 0.543%
+   * - ss, 125 C, 3.6 V
+     - ideal
+     - 0
+     - 0.0075
+     - 0.092%
+   * -
+     - simple
+     - -0.71%
+     - 0.057
+     - 0.839%
+   * -
+     - cascoded
+     - -0.016%
+     - 0.0085
+     - 0.068%
+   * - sf, -40 C, 3.6 V
+     - ideal
+     - 0
+     - 0.0009
+     - 0.057%
+   * -
+     - simple
+     - -0.39%
+     - 0.030
+     - 0.637%
+   * -
+     - cascoded
+     - -0.008%
+     - 0.0016
+     - 0.033%
+
+The simple mirror has an output resistance of about 6.5 to 8.5 Mohm and misses the 0.2% ratio at
+both points. The cascoded mirror holds the ratio within 0.02% at 3.6 V, but at 3.0 V the bias of two
+stacked diodes leaves its cascodes in triode, so a weight cell for the tile needs a low-voltage
+cascode bias to hold 0.2% down to the 3.0 V supply. Every linearity and full-scale figure stays far
+inside its limit with either source.
 
 Cost
 ----
 
 The CPU time of one run of each bench at tt, 27 C and 3.3 V was measured on 2026-12-20 with
 ``taskset -c 0,1`` and the sign-off command's own ngspice settings (one thread), once on the
-schematic and once on the extracted layout. The step bench of the present form was measured on
-2026-12-21 by running the deck of each netlist again on one core (``taskset -c 7``), from the run
-folders of ``signoff sim --schematic`` and ``signoff run``.
+schematic and once on the extracted layout. The step and clocked benches of the present form were
+measured on 2026-12-21 on the present sizes by running the deck of each netlist again on one core
+(``taskset -c 7``), from the run folders of ``signoff sim --schematic`` and ``signoff run``.
 
 .. list-table::
    :header-rows: 1
@@ -458,10 +692,16 @@ folders of ``signoff sim --schematic`` and ``signoff run``.
      - 0.6
    * - step
      - 45
-     - 15.4
-     - 18.0
+     - not run
+     - 9.8
      - 25
-     - 13.5
+     - 7.4
+   * - clocked
+     - 45
+     - not run
+     - 5.7
+     - 10
+     - 4.3
    * - compliance
      - 45
      - 2.2
@@ -475,10 +715,10 @@ folders of ``signoff sim --schematic`` and ``signoff run``.
      - 300
      - 7.3
 
-On the extracted layout the bench runs add up to 32.9 CPU min, against 38 CPU min that the plan
-budgets for them (42 CPU min with the layout checks). impulse8 is over its budget. The step bench
-was cut from 32.4 to 18.0 CPU s by its time step, although its run grew from 100 ns to 120 ns and
-its events from three to five. The measured times of whole runs on two cores are in the design
+On the extracted layout the bench runs add up to 31.1 CPU min, against 46 CPU min that the plan
+budgets for them (50 CPU min with the layout checks). impulse8 is over its budget. The step bench
+fell from 32.4 to 18.0 CPU s with its time step, although its run grew from 100 ns to 120 ns and its
+events from three to five, and to 9.8 CPU s with the narrower switches and logic. The measured times of whole runs on two cores are in the design
 review table (R5).
 
 Mismatch model
@@ -572,15 +812,66 @@ predicted yield within that headroom is chosen, and the sizes are written to
 Smaller units that reach 99% yield (1.5 um x 8 um, 35.37 um2, stack 1.03 V) lack the headroom. The
 3 um by 8 um unit of the plan predicts 0.161 LSB and 99.78% at 53.09 um2 with a 1 um cascode.
 
-Each side of the steering pair of bit i is 0.84 x 2^i um wide and 0.5 um long, from two 0.42 um
-fingers for bit 0 to sixteen 3.36 um fingers for bit 6. The interdigitated pair needs two fingers a
-side, and a finger is at least 0.42 um. Every switch then carries its bit's current at one current
-density, so every on-switch drops the same voltage and every cascode drain sits at the same voltage.
-The XOR and XNOR gates and the input inverters are drawn at 0.42 um (nfet) and 0.84 um (pfet) by
-0.5 um, since each drives one gate of the latch. The NAND gates of the latch have 2.0 um by 0.5 um
-pfets, sized to pull up the gate of a bit 6 switch, about 80 fF, within about 1 ns, and 0.84 um by
-0.5 um nfets, two in series. Make before break comes from the latch, not from the ratio of these
-sizes.
+The steering switches and the logic are sized against the supply current at the 200 MHz clock as
+well as against headroom, because the charge of every gate that rises at a clock is drawn from vdd.
+``python -m batten_tiles.mdac.switch`` measures the current of a 1 um by 0.5 um switch with its gate at
+3.0 V, its drain at the 1.0 V compliance point and its source 0.1 V below, at the five corners and
+-40, 27 and 125 C, and writes ``batten_tiles/mdac/switch.toml``. The least is 15.86 uA per um, at
+ss and 125 C. A side of the pair of bit i is the bit current over that figure, so that the on-switch
+drops no more than 0.1 V at the compliance point, but no narrower than two 0.42 um fingers, which the
+interdigitated pair needs.
+
+.. list-table:: Steering switches, a side (``python -m batten_tiles.mdac.sizing``, 2026-12-21)
+   :header-rows: 1
+
+   * - Bits
+     - Current
+     - Needed width
+     - Drawn
+   * - 0 to 3
+     - 1 to 8 uA
+     - 0.06 to 0.50 um
+     - two 0.42 um fingers
+   * - 4
+     - 16 uA
+     - 1.01 um
+     - two 0.51 um fingers
+   * - 5
+     - 32 uA
+     - 2.02 um
+     - two 1.01 um fingers
+   * - 6
+     - 64 uA
+     - 4.03 um
+     - two 2.02 um fingers
+
+The first drawing sized every switch at one current density, 0.84 x 2^i um a side, so that bit 6 had
+sixteen 3.36 um fingers a side. All logic devices are the least that the kit draws, 0.42 um by
+0.5 um, except the NAND pfets of the latch, which are 0.84 um wide. With 0.42 um NAND pfets the
+higher gate of a pair fell to 2.10 V, 0.10 V above the make_before_break row.
+
+The sizing predicts the charge that vdd delivers at one transition of every bit as the supply voltage
+times the gate capacitance that rises: half of xn, one of b and bn, one of gp and gm with the gates
+they drive, and the gate of one side of each pair. The gate capacitance is the oxide capacitance of
+the kit's model cards (toxe of 11.6 nm for the nfet and 11.75 nm for the pfet) with the overlap
+capacitance at both edges. Drain junctions and wiring are left out, so the prediction is held to a
+run of the schematic.
+
+.. list-table:: Charge of one transition of every bit at tt, 27 C, 3.3 V
+   :header-rows: 1
+
+   * - Source
+     - Charge
+   * - Sizing, 66.6 fF at 3.3 V
+     - 0.220 pC
+   * - Schematic, ``signoff sim signoff/tap_mdac.toml clocked --schematic`` (2026-12-21)
+     - 0.241 pC
+   * - Extracted layout, ``signoff run`` (2026-12-21)
+     - 0.724 pC
+
+The prediction lies 9% below the schematic, and ``tests/test_sizing.py`` holds it within 25%. At
+3.6 V the prediction gives 190.9 uA of the 200 uA of the supply_clocked row before any wiring, and
+the clocked bench on the schematic reaches 201.0 uA at its worst point (ff, 125 C, 3.6 V).
 
 Comparison with Monte Carlo
 ---------------------------

@@ -10,50 +10,41 @@ LOGIC = load_sizes()["logic"]
 CELL = bit_slice_cell(LOGIC)
 
 
-# the bit as a schematic: input inverter, xor and xnor of x with s, and the driver latch
+# the bit as a schematic: input inverter, xor of x with s, its inverse, and the driver latch
 SCHEMATIC = (
     ".subckt nfet_w0p42_l0p5 d g s b\n"
     "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5\n"
     ".ends\n"
+    ".subckt pfet_w0p42_l0p5 d g s b\n"
+    "XM1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5\n"
+    ".ends\n"
     ".subckt pfet_w0p84_l0p5 d g s b\n"
     "XM1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5\n"
-    ".ends\n"
-    ".subckt nfet_w0p84_l0p5 d g s b\n"
-    "XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5\n"
-    ".ends\n"
-    ".subckt pfet_w2_l0p5 d g s b\n"
-    "XM1 d g s b sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5\n"
     ".ends\n"
     ".subckt tap_mdac_bit x s sn gp gm vdd vss\n"
     "* input inverter\n"
     "XNX xn x vss vss nfet_w0p42_l0p5\n"
-    "XPX xn x vdd vdd pfet_w0p84_l0p5\n"
-    "* xor and xnor\n"
+    "XPX xn x vdd vdd pfet_w0p42_l0p5\n"
+    "* b = x xor s, and bn its inverse\n"
     "XN1A b x n1a vss nfet_w0p42_l0p5\n"
     "XN1B n1a s vss vss nfet_w0p42_l0p5\n"
     "XN1C b xn n1c vss nfet_w0p42_l0p5\n"
     "XN1D n1c sn vss vss nfet_w0p42_l0p5\n"
-    "XP1A p1 x vdd vdd pfet_w0p84_l0p5\n"
-    "XP1B p1 s vdd vdd pfet_w0p84_l0p5\n"
-    "XP1C b xn p1 vdd pfet_w0p84_l0p5\n"
-    "XP1D b sn p1 vdd pfet_w0p84_l0p5\n"
-    "XN2A bn x n2a vss nfet_w0p42_l0p5\n"
-    "XN2B n2a sn vss vss nfet_w0p42_l0p5\n"
-    "XN2C bn xn n2c vss nfet_w0p42_l0p5\n"
-    "XN2D n2c s vss vss nfet_w0p42_l0p5\n"
-    "XP2A p2 x vdd vdd pfet_w0p84_l0p5\n"
-    "XP2B p2 sn vdd vdd pfet_w0p84_l0p5\n"
-    "XP2C bn xn p2 vdd pfet_w0p84_l0p5\n"
-    "XP2D bn s p2 vdd pfet_w0p84_l0p5\n"
+    "XP1A p1 x vdd vdd pfet_w0p42_l0p5\n"
+    "XP1B p1 s vdd vdd pfet_w0p42_l0p5\n"
+    "XP1C b xn p1 vdd pfet_w0p42_l0p5\n"
+    "XP1D b sn p1 vdd pfet_w0p42_l0p5\n"
+    "XNB bn b vss vss nfet_w0p42_l0p5\n"
+    "XPB bn b vdd vdd pfet_w0p42_l0p5\n"
     "* drivers, gp = nand(b, gm) and gm = nand(bn, gp)\n"
-    "XNP1 gp b np vss nfet_w0p84_l0p5\n"
-    "XNP2 np gm vss vss nfet_w0p84_l0p5\n"
-    "XPP1 gp b vdd vdd pfet_w2_l0p5\n"
-    "XPP2 gp gm vdd vdd pfet_w2_l0p5\n"
-    "XNM1 nm bn vss vss nfet_w0p84_l0p5\n"
-    "XNM2 gm gp nm vss nfet_w0p84_l0p5\n"
-    "XPM1 gm bn vdd vdd pfet_w2_l0p5\n"
-    "XPM2 gm gp vdd vdd pfet_w2_l0p5\n"
+    "XNP1 np b vss vss nfet_w0p42_l0p5\n"
+    "XNP2 gp gm np vss nfet_w0p42_l0p5\n"
+    "XPP1 gp b vdd vdd pfet_w0p84_l0p5\n"
+    "XPP2 gp gm vdd vdd pfet_w0p84_l0p5\n"
+    "XNM1 nm gp vss vss nfet_w0p42_l0p5\n"
+    "XNM2 gm bn nm vss nfet_w0p42_l0p5\n"
+    "XPM1 gm gp vdd vdd pfet_w0p84_l0p5\n"
+    "XPM2 gm bn vdd vdd pfet_w0p84_l0p5\n"
     ".ends\n"
 )
 
@@ -83,7 +74,7 @@ def devices(text, top="tap_mdac_bit"):
 
 def test_devices_are_those_of_the_schematic():
     layout = devices(CELL.spice())
-    assert sum(layout.values()) == 26
+    assert sum(layout.values()) == 20
     assert layout == devices(schematic_text())
 
 
@@ -120,14 +111,14 @@ def test_every_port_is_labelled_on_its_pin_in_the_top_cell(tmp_path):
 
 
 def test_size_rails_and_pins():
-    assert [microns(value) for value in CELL.bbox()] == [0, 0, 21.645, 8.175]
+    assert [microns(value) for value in CELL.bbox()] == [0, 0, 16.785, 6.18]
     where = {port: (layer, [microns(value) for value in box]) for port, ((layer, box),) in CELL.pins.items()}
     assert where == {
-        "vdd": ("met1", [0, 0.33, 21.645, 0.62]),
-        "vss": ("met1", [0, 5.915, 21.645, 6.205]),
-        "gp": ("met3", [3.08, 7.375, 3.46, 8.175]),
-        "sn": ("met3", [6.89, 7.375, 7.27, 8.175]),
-        "x": ("met3", [10.13, 7.375, 10.51, 8.175]),
-        "s": ("met3", [14.99, 7.375, 15.37, 8.175]),
-        "gm": ("met3", [20.95, 7.375, 21.33, 8.175]),
+        "vdd": ("met1", [0, 0.33, 16.785, 0.62]),
+        "vss": ("met1", [0, 4.295, 16.785, 4.585]),
+        "x": ("met3", [0.36, 5.38, 0.74, 6.18]),
+        "s": ("met3", [1.98, 5.38, 2.36, 6.18]),
+        "sn": ("met3", [5.22, 5.38, 5.6, 6.18]),
+        "gp": ("met3", [11.18, 5.38, 11.56, 6.18]),
+        "gm": ("met3", [14.42, 5.38, 14.8, 6.18]),
     }

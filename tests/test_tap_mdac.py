@@ -36,14 +36,13 @@ def flat_devices(text, top="tap_mdac"):
 
 def test_devices_of_the_whole_block():
     # units: 35 and 60 sites, dummies included, each a mirror device and a cascode; pairs: two
-    # fingers a side and two dummies at 0.42, 0.84 and 1.68 um, then 3.36 um with 2, 4, 8 and 16
-    # fingers a side; logic: 9 nfets and 9 pfets a bit for the gates, the driver latch of two NAND
-    # gates (4 nfets and 4 pfets), and the sign inverter; the two bias pfets
+    # fingers a side and two dummies, at 0.42 um for bits 0 to 3, then 0.51, 1.01 and 2.02 um; logic:
+    # 10 nfets and 6 pfets a bit at the least size, 4 pfets a bit in the driver latch at 0.84 um, and
+    # the sign inverter; the two bias pfets, 0.84 um in segment 1 and 0.42 um in segment 2
     expected = Counter({
         (NFET, 2.0, 8.0): 95, (NFET, 2.0, 0.5): 95,
-        (NFET, 0.42, 0.5): 6 + 7 * 9 + 1, (NFET, 0.84, 0.5): 6 + 7 * 4, (NFET, 1.68, 0.5): 6,
-        (NFET, 3.36, 0.5): 6 + 10 + 18 + 34,
-        (PFET, 0.84, 0.5): 7 * 9 + 1 + 1, (PFET, 2.0, 0.5): 7 * 4, (PFET, 0.42, 0.5): 1,
+        (NFET, 0.42, 0.5): 4 * 6 + 7 * 10 + 1, (NFET, 0.51, 0.5): 6, (NFET, 1.01, 0.5): 6, (NFET, 2.02, 0.5): 6,
+        (PFET, 0.42, 0.5): 7 * 6 + 1 + 1, (PFET, 0.84, 0.5): 7 * 4 + 1,
     })
     assert flat_devices(schematic(load_sizes())) == expected
 

@@ -10,9 +10,10 @@ from batten_tiles.primitives.mos import M1_SPACE, VIA
 SEGMENTS = {1: SEGMENT_1, 2: SEGMENT_2}
 ROWS = {1: 3, 2: 4}
 
-# cascode bias of each segment: the weight current enters at the cascode gate and crosses a pfet in
-# triode (gate on vss, well on its source) to the mirror gate, so the mirror drains sit one IR drop
-# above the gate voltage less the cascode's VGS. The widths keep every mirror and cascode device
+# cascode bias of each segment: the weight current enters at the cascode gate and crosses a pfet
+# (gate on vss, well on its source) to the mirror gate, so the mirror drains sit one drop above the
+# gate voltage less the cascode's VGS. The pfet is in triode at all corners but sf, -40 C, where
+# segment 1's is just saturated. The widths keep every mirror and cascode device
 # 130 mV or more out of triode at all five corners, -40 C to 125 C, at 3.0 V
 SHIFT = {1: (0.84, 0.5), 2: (0.42, 0.5)}
 
@@ -91,6 +92,7 @@ RAIL = grid(1.0, "rail width")
 ROW_GAP = grid(1.0, "row gap")
 SEGMENT_GAP = grid(2.0, "segment gap")
 SIGN_GAP = grid(2.5, "sign gap")
+EDGE = grid(1.5, "edge column")
 PITCH = TRACK + grid(0.3, "m3.2")
 NAME = "tap_mdac"
 PORTS = [f"x{bit}" for bit in range(7)] + ["s", "iw1", "iw2", "ip", "im", "vdd", "vss"]
@@ -157,13 +159,14 @@ def tap_mdac_cell(sizes):
             cell.rect("met1", stack_x - PAD // 2, inner, stack_x + PAD // 2, vss_rail + RAIL // 2 + PAD // 2)
             _stack(cell, stack_x, vss_rail + RAIL // 2, "met1", "met3")
 
-    # logic row: the sign inverter, then the seven bits
+    # logic row: the sign inverter, then the seven bits, clear of the edge column
     logic_y = channel_top + ROW_GAP
     sign = sign_cell(logic)
-    cell.place(sign, 0, logic_y, {"s": "s", "sn": "sn", "vdd": "vdd", "vss": "vss"}, name="XSIGN", labels=False)
+    sign_right = EDGE + sign.bbox()[2]
+    cell.place(sign, EDGE, logic_y, {"s": "s", "sn": "sn", "vdd": "vdd", "vss": "vss"}, name="XSIGN", labels=False)
     bit_cell = bit_slice_cell(logic)
     bit_width = bit_cell.bbox()[2]
-    bit_x = {bit: sign.bbox()[2] + SIGN_GAP + bit * bit_width for bit in range(7)}
+    bit_x = {bit: sign_right + SIGN_GAP + bit * bit_width for bit in range(7)}
     for bit in range(7):
         nets = {"x": f"x{bit}", "s": "s", "sn": "sn", "gp": f"gp{bit}", "gm": f"gm{bit}", "vdd": "vdd", "vss": "vss"}
         cell.place(bit_cell, bit_x[bit], logic_y, nets, name=f"XBIT{bit}", labels=False)
@@ -176,24 +179,25 @@ def tap_mdac_cell(sizes):
     (_, sign_vdd), = sign.pins["vdd"]
     (_, sign_vss), = sign.pins["vss"]
     (_, bit_vss), = bit_cell.pins["vss"]
-    gap_x = sign.bbox()[2] + SIGN_GAP // 2
-    cell.rect("met1", sign_vdd[2], logic_y + sign_vdd[1], bit_x[0], logic_y + sign_vdd[3])
-    cell.rect("met1", sign_vss[2], logic_y + sign_vss[1], gap_x + PAD // 2, logic_y + sign_vss[3])
+    gap_x = sign_right + SIGN_GAP // 2
+    cell.rect("met1", sign_right, logic_y + sign_vdd[1], bit_x[0], logic_y + sign_vdd[3])
+    cell.rect("met1", sign_right, logic_y + sign_vss[1], gap_x + PAD // 2, logic_y + sign_vss[3])
     cell.rect("met1", gap_x - PAD // 2, logic_y + sign_vss[1], gap_x + PAD // 2, logic_y + bit_vss[3])
     cell.rect("met1", gap_x - PAD // 2, logic_y + bit_vss[1], bit_x[0], logic_y + bit_vss[3])
 
-    # s and sn buses on met2 above the logic, then the gate jogs of each bit
-    bus_y = {"sn": logic_top + PITCH, "s": logic_top + 2 * PITCH, "gm": logic_top + 3 * PITCH,
-             "gp": logic_top + 4 * PITCH}
+    # s and sn buses on met2 above the logic, then the gate jogs of each bit. gp's bus lies below gm's,
+    # so gp climbs to its pair left of the whole of gm's run
+    bus_y = {"sn": logic_top + PITCH, "s": logic_top + 2 * PITCH, "gp": logic_top + 3 * PITCH,
+             "gm": logic_top + 4 * PITCH}
     for net in ("s", "sn"):
-        pins = [_moved(box, 0, logic_y) for _, box in sign.pins[net]]
+        pins = [_moved(box, EDGE, logic_y) for _, box in sign.pins[net]]
         pins += [_moved(box, bit_x[bit], logic_y) for bit in range(7) for _, box in bit_cell.pins[net]]
         for x0, _, x1, y1 in pins:
             centre = (x0 + x1) // 2
             cell.rect("met3", x0, y1 - TRACK, x1, bus_y[net] + half)
             cell.rect("via2", *centred(centre, bus_y[net], VIA2))
             cell.rect("met3", *centred(centre, bus_y[net], TRACK))
-        left = min(box[0] for box in pins) - half
+        left = 0 if net == "s" else min(box[0] for box in pins) - half
         right = max(box[2] for box in pins) + half
         cell.rect("met2", left, bus_y[net] - half, right, bus_y[net] + half)
     cell.pin("s", "met2", 0, bus_y["s"] - half, TRACK, bus_y["s"] + half)
@@ -202,7 +206,7 @@ def tap_mdac_cell(sizes):
     pairs = {bit: diff_pair(kind="nfet", w=switch[f"bit{bit}"]["w"], l=switch["l"], nf=switch[f"bit{bit}"]["nf"])
              for bit in range(7)}
     lowest = min(pair.bbox()[1] for pair in pairs.values())
-    pair_y = bus_y["gp"] + half + grid(0.5, "pair clearance") - lowest
+    pair_y = max(bus_y.values()) + half + grid(0.5, "pair clearance") - lowest
     pair_x = {}
     for bit, pair in pairs.items():
         x0, _, x1, _ = pair.bbox()
@@ -275,20 +279,27 @@ def tap_mdac_cell(sizes):
         cell.rect("via2", *centred(da_x, da_y, VIA2))
         cell.rect("met3", da_x - half, da_y - half, da_x + half, ip_rail + RAIL // 2)
 
-    # power at the right end of the logic and pair rows
+    # vdd at the right end of the logic row
     (_, bit_vdd), = bit_cell.pins["vdd"]
     power_x = max(logic_right, pairs_right) + grid(1.0, "power clearance")
     vdd_x, vss_x = power_x, power_x + grid(1.0, "power pitch")
     cell.rect("met1", logic_right, logic_y + bit_vdd[1], vdd_x + PAD // 2, logic_y + bit_vdd[3])
     cell.rect("met1", vdd_x - PAD // 2, vdd_rail + RAIL // 2 - PAD // 2, vdd_x + PAD // 2, logic_y + bit_vdd[3])
     _stack(cell, vdd_x, vdd_rail + RAIL // 2, "met1", "met3")
+
+    # the logic and the pairs' bodies return on their own met1 rail, which meets the vss rail only in
+    # the edge columns, so that the drivers' switching current never flows past the mirror sources
     (_, pair_body), = pairs[6].pins["b"]
     body_y = pair_y + pair_body[1], pair_y + pair_body[3]
     first_pair = pair_x[0] + pairs[0].pins["b"][0][1][0]
+    right_x = width - EDGE // 2
     cell.rect("met1", first_pair, body_y[0], vss_x + PAD // 2, body_y[1])
-    cell.rect("met1", logic_right, logic_y + bit_vss[1], vss_x + PAD // 2, logic_y + bit_vss[3])
-    cell.rect("met1", vss_x - PAD // 2, vss_rail + RAIL // 2 - PAD // 2, vss_x + PAD // 2, body_y[1])
-    _stack(cell, vss_x, vss_rail + RAIL // 2, "met1", "met3")
+    cell.rect("met1", vss_x - PAD // 2, logic_y + bit_vss[1], vss_x + PAD // 2, body_y[1])
+    cell.rect("met1", logic_right, logic_y + bit_vss[1], right_x + PAD // 2, logic_y + bit_vss[3])
+    for edge_x, top in ((EDGE // 2, logic_y + sign_vss[3]), (right_x, logic_y + bit_vss[3])):
+        cell.rect("met1", edge_x - PAD // 2, vss_rail + RAIL // 2 - PAD // 2, edge_x + PAD // 2, top)
+        _stack(cell, edge_x, vss_rail + RAIL // 2, "met1", "met3")
+    cell.rect("met1", EDGE // 2, logic_y + sign_vss[1], EDGE + sign_vss[0] + PAD, logic_y + sign_vss[3])
     cell.boundary()
     return cell
 

@@ -12,25 +12,23 @@ RAILS = {"nfet": "vss", "pfet": "vdd"}
 
 # columns left to right, each an nfet above a pfet: (name, size, drain, gate, source). A drain meets
 # the source of its right neighbour on the same net by a met1 strap, so each series node stays in its
-# row. The tall driver pfets stand at the ends, and most tracks dip between them over the short pfets
+# row. Every net is charged from vdd at every clock, so each gate sits near the gates it drives:
+# the x inverter, the XOR, the two NAND gates of the latch and the inverter that makes bn from b
 COLUMNS = [
-    (("XNP2", "driver_nfet", "np", "gm", "vss"), ("XPP2", "driver_pfet", "gp", "gm", "vdd")),
-    (("XNP1", "driver_nfet", "gp", "b", "np"), ("XPP1", "driver_pfet", "gp", "b", "vdd")),
+    (("XNX", "xor_nfet", "xn", "x", "vss"), ("XPX", "xor_pfet", "xn", "x", "vdd")),
     (("XN1B", "xor_nfet", "n1a", "s", "vss"), ("XP1A", "xor_pfet", "p1", "x", "vdd")),
     (("XN1A", "xor_nfet", "b", "x", "n1a"), ("XP1C", "xor_pfet", "b", "xn", "p1")),
     (("XN1D", "xor_nfet", "n1c", "sn", "vss"), ("XP1B", "xor_pfet", "p1", "s", "vdd")),
     (("XN1C", "xor_nfet", "b", "xn", "n1c"), ("XP1D", "xor_pfet", "b", "sn", "p1")),
-    (("XNX", "xor_nfet", "xn", "x", "vss"), ("XPX", "xor_pfet", "xn", "x", "vdd")),
-    (("XN2B", "xor_nfet", "n2a", "sn", "vss"), ("XP2A", "xor_pfet", "p2", "x", "vdd")),
-    (("XN2A", "xor_nfet", "bn", "x", "n2a"), ("XP2C", "xor_pfet", "bn", "xn", "p2")),
-    (("XN2D", "xor_nfet", "n2c", "s", "vss"), ("XP2B", "xor_pfet", "p2", "sn", "vdd")),
-    (("XN2C", "xor_nfet", "bn", "xn", "n2c"), ("XP2D", "xor_pfet", "bn", "s", "p2")),
-    (("XNM1", "driver_nfet", "nm", "bn", "vss"), ("XPM1", "driver_pfet", "gm", "bn", "vdd")),
-    (("XNM2", "driver_nfet", "gm", "gp", "nm"), ("XPM2", "driver_pfet", "gm", "gp", "vdd")),
+    (("XNP1", "driver_nfet", "np", "b", "vss"), ("XPP1", "driver_pfet", "gp", "b", "vdd")),
+    (("XNP2", "driver_nfet", "gp", "gm", "np"), ("XPP2", "driver_pfet", "gp", "gm", "vdd")),
+    (("XNM1", "driver_nfet", "nm", "gp", "vss"), ("XPM1", "driver_pfet", "gm", "gp", "vdd")),
+    (("XNM2", "driver_nfet", "gm", "bn", "nm"), ("XPM2", "driver_pfet", "gm", "bn", "vdd")),
+    (("XNB", "xor_nfet", "bn", "b", "vss"), ("XPB", "xor_pfet", "bn", "b", "vdd")),
 ]
 
 # the nfet whose gate or drain carries each signal pin, at the top edge
-PINS = {"x": "XNX", "s": "XN2D", "sn": "XN1D", "gp": "XNP1", "gm": "XNM2"}
+PINS = {"x": "XNX", "s": "XN1B", "sn": "XN1D", "gp": "XNP2", "gm": "XNM2"}
 
 # the sign inverter, one for all bits
 SIGN_NAME = "tap_mdac_sign"

@@ -79,23 +79,15 @@ def read_waveform(path):
 
 def read_finals(path):
     """{(s, code): y} from the operating points that the step bench writes, one line 's code y' each."""
-    path = Path(path)
-    lines = [(number, line) for number, line in enumerate(read_text(path).splitlines(), start=1) if line.strip()]
-    if lines and lines[0][1].lstrip().startswith(COMMENT):
-        lines = lines[1:]
+    places, rows = read_rows(path, ("s", "code", "y"))
     finals = {}
-    for number, line in lines:
-        where = f"{path}:{number}"
-        fields = line.split()
-        if len(fields) != 3:
-            raise MeasureError(f"{where}: expected 3 fields 's code y', found {len(fields)}")
-        sign, code, y = (parse_number(token, where) for token in fields)
+    for where, (sign, code, y) in zip(places, rows):
         if sign not in (0, 1) or not code.is_integer() or not 0 <= code < 128:
-            raise MeasureError(f"{where}: s {fields[0]!r} and code {fields[1]!r} name no input of the multiplier")
+            raise MeasureError(f"{where}: s {sign:g} and code {code:g} name no input of the multiplier")
         key = (int(sign), int(code))
         if key in finals:
             raise MeasureError(f"{where}: code {key[1]} with s = {key[0]} appears twice")
-        finals[key] = y
+        finals[key] = float(y)
     return finals
 
 

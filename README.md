@@ -11,9 +11,10 @@ never from its drawing, so LVS compares two independent descriptions.
     make          # installs the Python requirements and builds every layout and netlist into build/
     make test     # the above, then the layout check, pytest, signoff, the Monte Carlo comparison and the open items
 
-`.ci/run` checks the tools below and runs `make test`. Two targets run outside CI: `make mismatch`
-fits the mismatch model from a Monte Carlo run of device pairs (about two minutes on six cores), and
-`make sizing` sizes the multiplier from that fit. Each rewrites a committed file under
+`.ci/run` checks the tools below and runs `make test`. Three targets run outside CI: `make mismatch`
+fits the mismatch model from a Monte Carlo run of device pairs (about two minutes on six cores),
+`make switch` measures the steering switch at the compliance point at every corner, and
+`make sizing` sizes the multiplier from both. Each rewrites a committed file under
 `batten_tiles/mdac/` that names its generator. `make mc500` holds the sizing to 500 Monte Carlo
 samples of the extracted multiplier.
 
