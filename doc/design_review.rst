@@ -232,3 +232,14 @@ open, and the item stands in ``signoff/pending``.
        2026-12-21) at ss, 125 C, 3.0 V, ff, 125 C, 3.6 V and fs, 125 C, 3.0 V, settle_ns rose by
        0.21 ns, sign_settle_ns by 0.31 ns and overlap_v fell by 0.035 V, each less than a tenth of its
        row's margin (Tap multiplier, Wire resistance).
+   * - E7
+     - The measured ``.ci/run`` took 36 min 26 s on two cores, and the step bench with more events and
+       a 40 ns stream at a 20 ps step would take about 84 s a run, bringing CI to about 69 minutes with
+       the power-on reset and the model check.
+     - high
+     - The clocked average runs in its own deck at a 200 ps step, s is driven at full scale only, the
+       step bench's time step is set by convergence (80 ps), and the whole block stays capacitance-only
+       in CI.
+     - ``.ci/run`` on a fresh clone of 37af945 under ``taskset -c 0,1`` with an empty HOME
+       (2026-12-21): 25 min 2 s, of which the spec check took 19 min 47 s and the faults 4 min 29 s.
+       The step bench takes 9.8 CPU s a run and the clocked bench 5.7 s at tt on one core.
