@@ -8,11 +8,12 @@ from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, 
 
 def components():
     small = mos(kind="nfet", w=0.42, l=0.5)
+    small_pfet = mos(kind="pfet", w=0.42, l=0.5)
     fingers = mos(kind="nfet", w=2.0, l=1.0, nf=4)
     unit = mos(kind="nfet", w=3.0, l=8.0, lc=1.0)
     return [
         small,
-        mos(kind="pfet", w=0.42, l=0.5),
+        small_pfet,
         unit,
         fingers,
         mos(kind="pfet", w=1.5, l=0.5, nf=3),
@@ -25,10 +26,19 @@ def components():
         nwell_ring(box=(10.0, 10.0), width=0.29, content=fingers),
         nwell_ring(box=(13.0, 7.5), width=0.5, content=unit),
         nwell_ring(box=(6.0, 25.0), width=1.0, content=small),
+        ptap_ring(box=(5.0, 5.0), width=0.29, content=small_pfet),
+        nwell_ring(box=(6.0, 6.0), width=0.29, content=small_pfet),
         current_mirror(reference=8, outputs={"b0": 1, "b1": 2, "b2": 4}, rows=3),
         current_mirror(reference=2, outputs={"b3": 2, "b4": 4, "b5": 8, "b6": 16}, rows=4),
         current_mirror(reference=2, outputs={"out": 2}, rows=2),
         current_mirror(w=1.5, l=2.0, lc=0.5, reference=4, outputs={"a": 2, "b": 2}, rows=2),
+        current_mirror(w=0.42, l=2.0, lc=1.0, reference=2, outputs={"o": 2}, rows=2),
+        current_mirror(w=1.0, l=0.5, lc=1.0, reference=2, outputs={"o": 2}, rows=2),
+        current_mirror(w=0.42, l=0.5, lc=0.5, reference=2, outputs={"o": 2}, rows=2),
+        current_mirror(kind="pfet", w=2.0, l=4.0, lc=1.0, reference=2, outputs={"o": 2}, rows=2),
+        current_mirror(kind="pfet", w=1.0, l=2.0, lc=0.5, reference=4, outputs={"a": 2, "b": 2}, rows=2),
+        current_mirror(kind="pfet", w=0.42, l=0.5, lc=0.5, reference=2, outputs={"o": 2}, rows=2),
+        current_mirror(kind="pfet", w=3.0, l=8.0, lc=1.0, reference=8, outputs={"b0": 1, "b1": 2, "b2": 4}, rows=3),
         diff_pair(kind="nfet", w=2.0, l=0.5, nf=2),
         diff_pair(kind="nfet", w=1.0, l=1.0, nf=4),
         diff_pair(kind="nfet", w=4.0, l=0.5, nf=4),

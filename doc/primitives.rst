@@ -67,8 +67,12 @@ Guard rings
 ``ptap_ring(box, width)`` draws a closed p+ tap loop whose inner edge is ``box``, contacted to a
 met1 loop of the same width. ``nwell_ring(box, width)`` draws a closed n+ tap loop inside a closed
 n-well loop, which overlaps the tap by 0.33 um on both sides. Both are covered by hvi. A ring can
-enclose a component given as ``content``, centred in the box. Its body pin ``b`` is then named
-``vss``, which is the p-tap ring's own net.
+enclose a component given as ``content``, centred in the box with 0.5 um (p-tap) or 1.0 um (n-well)
+to the ring. The body pin ``b`` of an nfet is the substrate, named ``vss``, the p-tap ring's own net.
+A pfet's body is its n-well. Inside an n-well ring the whole box is filled with n-well, so that the
+pfet's well and the ring's are one well on the ring's net ``vdd`` (two wells apart would have to keep
+2.0 um, nwell.8). Inside a p-tap ring the pfet keeps its own well and its body stays a port ``b`` of
+the ring.
 
 .. list-table::
    :header-rows: 1
@@ -119,26 +123,52 @@ first, are printed by ``common_centroid``:
 Cascoded current mirror
 -----------------------
 
-``current_mirror(w, l, lc, reference, outputs, rows)`` builds an nfet mirror from parallel
+``current_mirror(w, l, lc, reference, outputs, rows, kind="nfet")`` builds a mirror from parallel
 identical stacked units (mirror device of length ``l``, cascode of length ``lc``) placed by the
-array placer. The reference group has ``reference`` units and each output group the count given in
+array placer. The nfet form has its sources, body and dummies on vss and sits in a p-tap ring. The
+pfet form (``kind="pfet"``) has them on vdd, and its units and an n-well ring share one n-well that
+covers the array. The reference group has ``reference`` units and each output group the count given in
 ``outputs``. Every reference unit is diode-connected at its cascode drain, so the reference is
 cascoded exactly like the outputs and its mirror devices sit at the same drain voltage as those of
 every output.
 
 Units abut at their hvi edges, and nsdm, hvntm and psdm are drawn as one rectangle a row. Each
 active row carries one met3 track a net, ref lowest, then the outputs, and gc highest. A unit
-reaches the ref track from a contact on its mirror gate bar, the gc track from its cascode gate
-pad, and its group's track from its drain bus, each through a met2 stub and via2. A reference unit
+reaches the ref track from a contact on its mirror gate bar, which is carried under the middle
+column so that the contact's met1 pad stays clear of the source column at any gate length, the gc
+track from its cascode gate pad, and its group's track from its drain bus, each through a met2 stub and via2. A reference unit
 takes its drain to the ref track. The tracks of each net are joined by met4 trunks over the left and
 right dummy columns, and the top end of every trunk carries the pin. Row pitch grows when the tracks
 need more room than one unit height. The body strips of each row are joined on met1 into a rail,
-and the rails are strapped to a p-tap guard ring 0.5 um wide, 0.5 um from the array.
+and the rails are strapped to the guard ring, 0.5 um wide and 0.5 um from the array.
 
 A dummy has every terminal on its body strip. Its gate pad and its source, middle and drain columns
-are strapped to the strip on met1, and its cascode gate bar is joined to its mirror gate bar in
-poly. Both devices of a dummy are written into the subcircuit with every terminal on vss, and
-netgen drops them as shorted devices on both sides.
+(every met1 that crosses the diffusion, however short) are strapped to the strip on met1, and its
+cascode gate bar is joined to its mirror gate bar in poly. Both devices of a dummy are written into
+the subcircuit with every terminal on the rail, and netgen drops them as shorted devices on both
+sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Limit
+   * - kind
+     - nfet, pfet
+     - the two g5v0d10v5 devices
+   * - w
+     - 0.42 um to 100 um
+     - model bins
+   * - l, lc
+     - 0.5 um to 20 um
+     - poly.13 and the model bins
+   * - reference, outputs
+     - whole unit counts, at most one odd group, and that only in an array with a centre site
+     - common centroid
+   * - output names
+     - any but ref, gc, vss and vdd
+     - port names
 
 .. list-table::
    :header-rows: 1
@@ -155,9 +185,9 @@ netgen drops them as shorted devices on both sides.
    * - one per output group
      - met4
      - output drain of the group
-   * - vss
+   * - vss or vdd
      - met1
-     - sources, body, dummies and guard ring
+     - sources, body, dummies and guard ring: vss for nfet units, vdd for pfet units
 
 The segment 1 mirror is simulated by ``benches/primitives/mirror.sp`` with 8 uA into ref, gc at
 1.6 V and the outputs at 1.2 V. The bench prints each output current as a ratio of its nominal
@@ -216,9 +246,11 @@ Signed-off cells
 
 The cells below are the catalogue in ``batten_tiles.catalogue``, listed in
 ``signoff/tap_mdac.toml``, with the multiplier's own cells at the end. Each passed drc, lvs and pex
-in ``signoff run signoff/tap_mdac.toml`` on 2026-12-20, and its area is the figure CELL.area_um2 of
-that run. Each ring is signed off around an
-nfet of the catalogue, because the command refuses a schematic that holds no device.
+in ``signoff run signoff/tap_mdac.toml`` on 2026-12-21, and its area is the bounding box that
+``python -m batten_tiles.build`` prints, which is the figure CELL.area_um2 of that run. Each ring is
+signed off around a device of the catalogue, because the command refuses a schematic that holds no
+device. The mirrors at w = 0.42 um and at l = 0.5 um, the rings around a pfet and the pfet mirrors
+are the edge sets of each primitive's ranges.
 
 .. list-table::
    :header-rows: 1
@@ -253,16 +285,34 @@ nfet of the catalogue, because the command refuses a schematic that holds no dev
      - 134.29
    * - nwell_ring_6x25_t1_nfet_w0p42_l0p5
      - 239.54
+   * - ptap_ring_5x5_t0p29_pfet_w0p42_l0p5
+     - 35.28
+   * - nwell_ring_6x6_t0p29_pfet_w0p42_l0p5
+     - 52.42
    * - mirror_w3_l8_lc1_ref8_b0x1_b1x2_b2x4_rows3
-     - 2098.50
+     - 2,098.49
    * - mirror_w3_l8_lc1_ref2_b3x2_b4x4_b5x8_b6x16_rows4
-     - 3512.90
+     - 3,512.91
    * - mirror_w3_l8_lc1_ref2_outx2_rows2
-     - 1002.60
+     - 1,002.61
    * - mirror_w1p5_l2_lc0p5_ref4_ax2_bx2_rows2
      - 444.34
+   * - mirror_w0p42_l2_lc1_ref2_ox2_rows2
+     - 251.10
+   * - mirror_w1_l0p5_lc1_ref2_ox2_rows2
+     - 213.93
+   * - mirror_w0p42_l0p5_lc0p5_ref2_ox2_rows2
+     - 155.26
+   * - pfet_mirror_w2_l4_lc1_ref2_ox2_rows2
+     - 584.45
+   * - pfet_mirror_w1_l2_lc0p5_ref4_ax2_bx2_rows2
+     - 445.82
+   * - pfet_mirror_w0p42_l0p5_lc0p5_ref2_ox2_rows2
+     - 185.99
+   * - pfet_mirror_w3_l8_lc1_ref8_b0x1_b1x2_b2x4_rows3
+     - 2,246.26
    * - nfet_pair_w2_l0p5_nf2
-     - 26.32
+     - 26.33
    * - nfet_pair_w1_l1_nf4
      - 51.87
    * - nfet_pair_w4_l0p5_nf4
@@ -272,13 +322,13 @@ nfet of the catalogue, because the command refuses a schematic that holds no dev
    * - pfet_pair_w0p42_l0p5_nf2
      - 18.92
    * - tap_mdac_segment1
-     - 1923.00
+     - 1,922.97
    * - tap_mdac_segment2
-     - 3150.10
+     - 3,150.07
    * - tap_mdac_bit
-     - 134.47
+     - 103.73
    * - tap_mdac_sign
-     - 10.78
+     - 9.87
 
 The stacked 3 um by 8 um unit with a 1 um cascode takes 53.09 um2 with its own tap strip and gate
 pads, against the 45 um2 unit site that the area budget assumes. The mirror keeps that site, because

@@ -718,8 +718,8 @@ measured on 2026-12-21 on the present sizes by running the deck of each netlist 
 On the extracted layout the bench runs add up to 31.1 CPU min, against 46 CPU min that the plan
 budgets for them (50 CPU min with the layout checks). impulse8 is over its budget. The step bench
 fell from 32.4 to 18.0 CPU s with its time step, although its run grew from 100 ns to 120 ns and its
-events from three to five, and to 9.8 CPU s with the narrower switches and logic. The measured times of whole runs on two cores are in the design
-review table (R5).
+events from three to five, and to 9.8 CPU s with the narrower switches and logic. The measured times
+of whole runs on two cores are in the design review table (R5 and E7).
 
 Mismatch model
 --------------

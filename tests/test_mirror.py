@@ -48,3 +48,101 @@ def test_every_port_has_a_pin():
 def test_refused(parameters, message):
     with pytest.raises(ValueError, match=message):
         current_mirror(**parameters)
+
+
+# edges of the parameter ranges, read back from the drawn cell
+
+def _flat(mirror, tmp_path):
+    import klayout.db as db
+    path = tmp_path / f"{mirror.name}.gds"
+    mirror.write_gds(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(mirror.name)
+    return db, layout, top
+
+
+def _merged(db, layout, top, layer):
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+@pytest.mark.parametrize("w", [0.42, 0.6, 0.65, 2.0])
+def test_every_dummy_middle_reaches_the_rail(w, tmp_path):
+    # one contact row leaves a narrow unit's middle column 0.32 um tall or less; a dummy's must still
+    # be strapped to the rail, so that its two devices are shorted, and an active unit's must not
+    from batten_tiles.component import GROUP_PROPERTY
+    from batten_tiles.layers import LAYERS
+    from batten_tiles.primitives.array import DUMMY
+    from batten_tiles.primitives.mos import mos
+
+    mirror = current_mirror(w=w, l=2.0, lc=1.0, reference=2, outputs={"o": 2}, rows=2)
+    db, layout, top = _flat(mirror, tmp_path)
+    unit = mos(kind="nfet", w=w, l=2.0, lc=1.0)
+
+    # the unit's three met1 columns cross its diffusion strip: source, middle and drain
+    (x0, y0, x1, y1), = unit.boxes("diff")
+    columns = sorted(box for box in unit.boxes("met1") if box[0] < x1 and x0 < box[2] and box[1] < y1 and y0 < box[3])
+    assert len(columns) == 3
+    middle = columns[1]
+    centre = db.Point((middle[0] + middle[2]) // 2 * 5, (middle[1] + middle[3]) // 2 * 5)
+    met1 = _merged(db, layout, top, LAYERS["met1"])
+    (_, rail), = mirror.pins["vss"]
+    rail_point = db.Point((rail[0] + rail[2]) // 2 * 5, (rail[1] + rail[3]) // 2 * 5)
+    rail_polygon = next(polygon for polygon in met1.each() if polygon.inside(rail_point))
+    found = {True: 0, False: 0}
+    for instance in top.each_inst():
+        if instance.cell.name != unit.name:
+            continue
+        dummy = instance.property(GROUP_PROPERTY) == DUMMY
+        found[dummy] += 1
+        assert rail_polygon.inside(instance.trans * centre) == dummy
+    assert found[True] == 12 and found[False] == 4
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("w, l, lc", [(1.0, 0.5, 1.0), (0.42, 0.5, 0.5), (1.0, 0.55, 1.0)])
+def test_spacing_at_the_shortest_gate(kind, w, l, lc, tmp_path):
+    # the contact to the mirror gate once sat on the last gate, 0.105 um from the next column's met1
+    # at l = 0.5 um; every met1 and met2 shape must keep m1.2 and m2.2 to its neighbours
+    from batten_tiles import rules
+    from batten_tiles.layers import LAYERS
+
+    mirror = current_mirror(kind=kind, w=w, l=l, lc=lc, reference=2, outputs={"o": 2}, rows=2)
+    db, layout, top = _flat(mirror, tmp_path)
+    for layer, rule in (("met1", rules.MET1_SPACE), ("met2", rules.MET2_SPACE)):
+        region = _merged(db, layout, top, LAYERS[layer])
+        assert region.space_check(round(rule.value * 1000)).count() == 0, layer
+
+
+def test_netlist_of_a_pfet_mirror():
+    mirror = current_mirror(kind="pfet", w=2.0, l=4.0, lc=1.0, reference=2, outputs={"o": 2}, rows=2)
+    assert mirror.name == "pfet_mirror_w2_l4_lc1_ref2_ox2_rows2"
+    assert mirror.ports == ["ref", "gc", "o", "vdd"]
+    assert set(mirror.pins) == set(mirror.ports)
+    body = mirror.netlist.splitlines()
+    units = sorted(line for line in body if line.startswith("XU"))
+    assert units == ["XU1_1 o gc ref vdd vdd pfet_w2_l4_lc1", "XU1_2 ref gc ref vdd vdd pfet_w2_l4_lc1",
+                     "XU2_1 ref gc ref vdd vdd pfet_w2_l4_lc1", "XU2_2 o gc ref vdd vdd pfet_w2_l4_lc1"]
+    dummies = {line.split(" ", 1)[1] for line in body if line.startswith("XD")}
+    assert dummies == {"vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4",
+                       "vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1"}
+
+
+def test_pfet_mirror_is_one_well(tmp_path):
+    from batten_tiles.layers import LAYERS
+
+    mirror = current_mirror(kind="pfet", w=0.42, l=0.5, lc=0.5, reference=2, outputs={"o": 2}, rows=2)
+    db, layout, top = _flat(mirror, tmp_path)
+    assert _merged(db, layout, top, LAYERS["nwell"]).count() == 1
+
+
+@pytest.mark.parametrize("parameters, message", [
+    (dict(kind="nokit"), "unknown device type"),
+    (dict(kind="pfet", outputs={"vdd": 2}), "taken by a port"),
+    (dict(kind="pfet", w=0.415, l=2.0), r"model bin"),
+    (dict(kind="pfet", w=1.0, l=0.495), r"poly\.13"),
+    (dict(w=0.415, l=2.0), r"model bin"),
+])
+def test_refused_at_the_edges(parameters, message):
+    with pytest.raises(ValueError, match=message):
+        current_mirror(**(dict(reference=2, outputs={"o": 2}, rows=2) | parameters))

@@ -54,3 +54,42 @@ def test_ring_netlist_with_content():
         "X1 d g s vss nfet_w0p42_l0p5\n"
         ".ends\n"
     )
+
+
+# rings around a pfet
+
+def test_ptap_ring_keeps_a_pfet_body_of_its_own():
+    content = mos(kind="pfet", w=0.42, l=0.5)
+    ring = ptap_ring(box=(5.0, 5.0), width=0.29, content=content)
+    assert ring.ports == ["vss", "d", "g", "s", "b"]
+    assert ring.netlist.splitlines()[-2] == "X1 d g s b pfet_w0p42_l0p5"
+    assert set(ring.pins) == set(ring.ports)
+
+
+def test_nwell_ring_shares_its_well_with_a_pfet(tmp_path):
+    import klayout.db as db
+    from batten_tiles.layers import LAYERS
+
+    content = mos(kind="pfet", w=0.42, l=0.5)
+    ring = nwell_ring(box=(6.0, 6.0), width=0.29, content=content)
+    assert ring.ports == ["vdd", "d", "g", "s"]
+    assert ring.netlist.splitlines()[-2] == "X1 d g s vdd pfet_w0p42_l0p5"
+    path = tmp_path / "ring.gds"
+    ring.write_gds(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    wells = db.Region(layout.cell(ring.name).begin_shapes_rec(layout.layer(*LAYERS["nwell"]))).merged()
+    assert wells.count() == 1 and sum(polygon.holes() for polygon in wells.each()) == 0
+
+
+def test_nwell_ring_around_an_nfet_keeps_its_hole(tmp_path):
+    import klayout.db as db
+    from batten_tiles.layers import LAYERS
+
+    ring = nwell_ring(box=(4.0, 4.1), width=0.29, content=mos(kind="nfet", w=0.42, l=0.5))
+    path = tmp_path / "ring.gds"
+    ring.write_gds(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    wells = db.Region(layout.cell(ring.name).begin_shapes_rec(layout.layer(*LAYERS["nwell"]))).merged()
+    assert wells.count() == 1 and sum(polygon.holes() for polygon in wells.each()) == 1

@@ -3,12 +3,13 @@
 from batten_tiles import rules
 from batten_tiles.component import Component, centred, grid, name_part
 from batten_tiles.primitives.array import DUMMY, common_centroid, place_units
-from batten_tiles.primitives.mos import MCON, VIA, mos, mos_devices
-from batten_tiles.primitives.rings import ptap_ring
+from batten_tiles.primitives.mos import LI_END, LICON, MCON, NPC, POLY_ENC, VIA, mos, mos_devices
+from batten_tiles.primitives.rings import nwell_ring, ptap_ring
 
 RING_WIDTH = 0.5
 RING_CLEARANCE = 0.5
-RESERVED = ("ref", "gc", "vss")
+RESERVED = ("ref", "gc", "vss", "vdd")
+RAILS = {"nfet": "vss", "pfet": "vdd"}
 
 VIA2 = grid(rules.VIA2.value, rules.VIA2.name)
 VIA3 = grid(rules.VIA3.value, rules.VIA3.name)
@@ -21,12 +22,15 @@ PAD = VIA + 2 * grid(rules.MET1_VIA_END.value, rules.MET1_VIA_END.name)
 PIN_LENGTH = grid(1.0, "pin length")
 
 
-def mirror_name(w, l, lc, reference, outputs, rows):
+def mirror_name(w, l, lc, reference, outputs, rows, kind="nfet"):
     parts = [f"ref{reference}"] + [f"{name}x{count}" for name, count in outputs.items()]
-    return f"mirror_w{name_part(w)}_l{name_part(l)}_lc{name_part(lc)}_{'_'.join(parts)}_rows{rows}"
+    prefix = "mirror" if kind == "nfet" else f"{kind}_mirror"
+    return f"{prefix}_w{name_part(w)}_l{name_part(l)}_lc{name_part(lc)}_{'_'.join(parts)}_rows{rows}"
 
 
-def _check(reference, outputs, lc):
+def _check(reference, outputs, lc, kind):
+    if kind not in RAILS:
+        raise ValueError(f"unknown device type {kind!r}: a mirror is drawn of {' or '.join(RAILS)} units")
     if lc is None:
         raise ValueError("a cascoded mirror needs the stacked unit: give lc")
     if not isinstance(outputs, dict) or not outputs:
@@ -43,24 +47,43 @@ def _centre(box):
 
 
 def _unit_geometry(unit):
-    """Where the array reaches the unit: the last gate contact on the mirror gate bar, the cascode
-    gate pad, the last drain via and the source column above the body strip."""
+    """Where the array reaches the unit: a gate contact on the mirror gate bar under the middle
+    column, the cascode gate pad, the last drain via and the source column above the body strip.
+    The contact sits under the middle column, clear of the source column's met1, which reaches down
+    to the bar however short the mirror gate is."""
     (_, g_pad), = unit.pins["g"]
     (_, gc_pad), = unit.pins["gc"]
     (_, drain), = unit.pins["d"]
     (_, body), = unit.pins["b"]
     bar = [box for box in unit.boxes("licon") if g_pad[1] <= box[1] and box[3] <= g_pad[3]]
-    gate = max(bar)
+    contact = max(bar)
+    middle = sorted(_columns(unit, {"body": body}))[1]
     sources = [box for box in unit.boxes("met1") if box[1] > body[3] and box[1] < g_pad[3]
                and box[0] > g_pad[2]]
     return {
-        "g": _centre(gate),
+        "g": ((middle[0] + middle[2]) // 2, (contact[1] + contact[3]) // 2),
+        "bar": [box for box in unit.boxes("poly") if box[1] <= contact[1] and contact[3] <= box[3] < 0],
+        "bar_li": [box for box in unit.boxes("li") if box[1] == contact[1]],
+        "bar_npc": [box for box in unit.boxes("npc") if box[1] < contact[1] < box[3]],
         "gc": _centre(gc_pad),
         "d": drain[2] - grid(rules.MET2_VIA_END.value) - VIA // 2,
         "d_top": drain[3],
         "sources": sources,
         "body": body,
     }
+
+
+def _gate_contact(component, x, y, geometry):
+    """The mirror gate bar carried right to a poly contact under the middle column."""
+    cx, cy = geometry["g"]
+    (bar,) = geometry["bar"]
+    (li,) = geometry["bar_li"]
+    (npc,) = geometry["bar_npc"]
+    contact = (cx - LICON // 2, cy - LICON // 2, cx - LICON // 2 + LICON, cy - LICON // 2 + LICON)
+    component.rect("poly", x + bar[2] - 1, y + bar[1], x + contact[2] + POLY_ENC, y + bar[3])
+    component.rect("licon", x + contact[0], y + contact[1], x + contact[2], y + contact[3])
+    component.rect("li", x + li[2] - 1, y + li[1], x + contact[2] + LI_END, y + li[3])
+    component.rect("npc", x + npc[2] - 1, y + npc[1], x + contact[2] + NPC, y + npc[3])
 
 
 def _stack(component, x, y, with_mcon):
@@ -94,24 +117,25 @@ def _dummy_ties(component, x, y, unit, geometry):
 
 
 def _columns(unit, geometry):
-    """met1 columns of every diffusion column, source, middle and drain alike."""
-    (_, g_pad), = unit.pins["g"]
-    body_top = geometry["body"][3]
-    return [box for box in unit.boxes("met1")
-            if box[0] > g_pad[2] and box[1] > body_top and box[3] - box[1] > 2 * PAD]
+    """met1 columns of every diffusion column, source, middle and drain alike: the met1 that crosses
+    the diffusion strip, however short a narrow unit's middle column is."""
+    (x0, y0, x1, y1), = unit.boxes("diff")
+    return [box for box in unit.boxes("met1") if box[0] < x1 and x0 < box[2] and box[1] < y1 and y0 < box[3]]
 
 
-def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name=None):
-    """A cascoded nfet mirror of parallel identical units in one common-centroid array. The
-    reference group is cascoded like the outputs and diode-connected at its cascode drain, so its
-    mirror devices sit at the same drain voltage as those of every output. Ports: ref (input and
-    mirror gate), gc (cascode gate), one per output group, vss (sources, body and dummies)."""
+def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name=None, kind="nfet"):
+    """A cascoded mirror of parallel identical units in one common-centroid array. The reference
+    group is cascoded like the outputs and diode-connected at its cascode drain, so its mirror devices
+    sit at the same drain voltage as those of every output. Ports: ref (input and mirror gate), gc
+    (cascode gate), one per output group, and the rail of sources, body and dummies: vss for nfet
+    units in a p-tap ring, vdd for pfet units in one n-well inside an n-well ring."""
     outputs = {"out": 8} if outputs is None else outputs
-    groups = _check(reference, outputs, lc)
-    unit = mos(kind="nfet", w=w, l=l, lc=lc)
+    groups = _check(reference, outputs, lc, kind)
+    rail = RAILS[kind]
+    unit = mos(kind=kind, w=w, l=l, lc=lc)
     order = common_centroid(groups, rows)
     nets = ["ref", "gc"] + list(outputs)
-    array = Component(name or mirror_name(w, l, lc, reference, outputs, rows), nets + ["vss"])
+    array = Component(name or mirror_name(w, l, lc, reference, outputs, rows, kind), nets + [rail])
     geometry = _unit_geometry(unit)
 
     # site pitch: units abut at their hvi edge, and rows grow where the tracks need room
@@ -147,11 +171,12 @@ def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name
             array.rect("met1", x + x0, y + body_top, x + x1, y + y0)
         if group == DUMMY:
             _dummy_ties(array, x, y, unit, geometry)
-            for index, (_, model, _, width, length) in enumerate(mos_devices("nfet", w, l, 1, lc)):
-                array.device(f"XD{row}_{column}_{index + 1}", model, ("vss",) * 4, width, length)
+            for index, (_, model, _, width, length) in enumerate(mos_devices(kind, w, l, 1, lc)):
+                array.device(f"XD{row}_{column}_{index + 1}", model, (rail,) * 4, width, length)
             continue
         array.instances.append((f"XU{row}_{column}", unit,
-                                {"d": group, "gc": "gc", "g": "ref", "s": "vss", "b": "vss"}))
+                                {"d": group, "gc": "gc", "g": "ref", "s": rail, "b": rail}))
+        _gate_contact(array, x, y, geometry)
         _stack(array, x + g_x, y + g_y, with_mcon=True)
         _stub(array, x + g_x, y + g_y, y + offsets["ref"])
         _stack(array, x + gc_x, y + gc_y, with_mcon=False)
@@ -175,17 +200,22 @@ def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name
                 array.rect("via3", *centred(trunk_x, row * pitch_y - uy0 + offsets[net], VIA3))
             array.pin(net, "met4", trunk_x - TRACK // 2, top - PIN_LENGTH, trunk_x - TRACK // 2 + TRACK, top)
 
-    # p-tap guard ring, body rails strapped to it
+    # guard ring, body rails strapped to it
     clearance = grid(RING_CLEARANCE, "ring clearance")
     thickness = grid(RING_WIDTH, "ring width")
-    ring = ptap_ring(box=((right - left + 2 * clearance) * rules.GRID.value, (top + 2 * clearance) * rules.GRID.value),
-                     width=RING_WIDTH, name=f"{array.name}_ring")
+    box = ((right - left + 2 * clearance) * rules.GRID.value, (top + 2 * clearance) * rules.GRID.value)
+    ring = {"nfet": ptap_ring, "pfet": nwell_ring}[kind](box=box, width=RING_WIDTH, name=f"{array.name}_ring")
     array.reference(ring, left - clearance, -clearance)
+
+    # pfet units and the ring share one n-well, since wells apart must keep nwell.8
+    if kind == "pfet":
+        for layer_name in ("nwell", "hvi"):
+            array.rect(layer_name, left - clearance, -clearance, right + clearance, top + clearance)
     for row in range(rows_ringed):
         y = row * pitch_y - uy0
         array.rect("met1", left - clearance, y + body_bottom, left, y + body_top)
         array.rect("met1", right, y + body_bottom, right + clearance, y + body_top)
-    array.pin("vss", "met1", left - clearance - thickness, -clearance - thickness, right + clearance + thickness,
+    array.pin(rail, "met1", left - clearance - thickness, -clearance - thickness, right + clearance + thickness,
               -clearance)
     array.boundary()
     array.order = order

@@ -76,14 +76,24 @@ def _tap_loop(unit, kind, width, height, thickness):
 
 
 def _enclose(ring, kind, content, width, height):
-    """Centres content in the box. Its body pin b is the substrate, which is the p-tap ring's net."""
+    """Centres content in the box. An nfet's body pin b is the substrate, the p-tap ring's net. A pfet's
+    body is its n-well: inside an n-well ring the wells are one, on the ring's net vdd, and inside a
+    p-tap ring it keeps a port b of its own."""
     x0, y0, x1, y1 = content.bbox()
     clearance = grid(CLEARANCE[kind])
     if x1 - x0 + 2 * clearance > width or y1 - y0 + 2 * clearance > height:
         raise ValueError(f"{content.name} does not fit in the box with {CLEARANCE[kind]:g} um to the ring")
-    nets = {port: port for port in content.ports} | {"b": "vss"}
+    body = "vss"
+    if holds_pfet(content):
+        body = "vdd" if kind == "nwell" else "b"
+    nets = {port: port for port in content.ports} | {"b": body}
     ring.ports += [nets[port] for port in content.ports if nets[port] not in ring.ports]
     ring.place(content, (width - (x1 - x0)) // 2 - x0, (height - (y1 - y0)) // 2 - y0, nets)
+
+
+def holds_pfet(content):
+    """Whether the content draws an n-well of its own, as a pfet does."""
+    return any(True for _ in content.boxes("nwell"))
 
 
 def _ring(kind, box, width, content, name):
@@ -103,6 +113,10 @@ def _ring(kind, box, width, content, name):
         _loop(ring, "nwell", NWELL_NTAP, NWELL_NTAP, inner_w - NWELL_NTAP, inner_h - NWELL_NTAP,
               thickness + 2 * NWELL_NTAP, kind)
         outer = thickness + NWELL_NTAP
+
+        # a pfet's well and the ring's are one well, since two apart must keep nwell.8
+        if content is not None and holds_pfet(content):
+            ring.rect("nwell", 0, 0, inner_w, inner_h)
     ring.rect("hvi", -outer, -outer, inner_w + outer, inner_h + outer)
     ring.pin(port, "met1", -thickness, -thickness, inner_w + thickness, 0)
     ring.boundary()
