@@ -5,7 +5,9 @@ Before any design work the plan was put through three independent passes of read
 calculation, with a few short ngspice runs to show a failing case. A second pass over the plan, by
 reading alone, added cases C1 to C4, and a reading of the power-on reset section after those
 changes added D1 to D4. The multiplier, once drawn and signed off, was read again as a block with
-short transients and operating points on its extracted netlist, which added E1 to E9. Each finding
+short transients and operating points on its extracted netlist, which added E1 to E9. The repair of
+E1 and E2 changed the sign logic and its sizing, and one reviewer who saw only the requirements, the
+plan and a summary of the change ran transients of its schematic, which added F1 and F2. Each finding
 below holds a failing case of the plan or the block as it stood, the change made, and the test or run
 that covers it. A cover that belongs to a block not built yet is marked
 open, and the item stands in ``signoff/pending``.
@@ -202,11 +204,12 @@ open, and the item stands in ``signoff/pending``.
        and 64 alternating, to the specification's 200 uA. The switches are sized from the switch
        characterisation for their drop at the compliance point, the logic is the least the kit draws
        but for the latch pfets, and the sizing predicts the charge of a transition.
-     - The clocked bench at all 45 points in ``signoff run`` (row supply_clocked). Open: 311.3 uA at
-       ff, 125 C, 3.6 V after three recorded attempts, best 302.9 uA (Tap multiplier, Supply
-       current at the clock), on the pending list with the analysis. ``tests/test_clocked.py`` holds
-       the average to square waves of known mean, and ``tests/test_sizing.py`` holds the predicted
-       charge within 25% of the schematic's (0.220 pC against 0.241 pC at tt, 27 C, 3.3 V).
+     - The clocked bench at all 45 points in ``signoff run`` (row supply_clocked). Open: 308.9 uA at
+       ff, 125 C, 3.6 V after three recorded attempts, best 302.9 uA at a 200 ps step (Tap
+       multiplier, Supply current at the clock), on the pending list with the analysis.
+       ``tests/test_clocked.py`` holds the average to square waves of known mean, and
+       ``tests/test_sizing.py`` holds the predicted charge within 25% of the schematic's (0.220 pC
+       against 0.231 pC at tt, 27 C, 3.3 V).
    * - E4
      - The weight pins were driven only by ideal sources. They sit 0.24 to 0.48 V apart over the
        corners, so a source's output resistance sets iw2/iw1, and the segment 1 bias pfet, said to be
@@ -243,3 +246,21 @@ open, and the item stands in ``signoff/pending``.
      - ``.ci/run`` on a fresh clone of 37af945 under ``taskset -c 0,1`` with an empty HOME
        (2026-12-21): 25 min 2 s, of which the spec check took 19 min 47 s and the faults 4 min 29 s.
        The step bench takes 9.8 CPU s a run and the clocked bench 5.7 s at tt on one core.
+   * - F1
+     - The change concluded that no full-swing static logic can meet supply_clocked. On the schematic
+       at a converged step the clocked bench gives 199.1 uA at ff, 125 C, 3.6 V, within the limit, and
+       the XOR merged into the latch gates gives 182.0 uA, so the conclusion was not shown.
+     - medium
+     - The block document and the pending row say only that this logic and this layout miss the row,
+       give the wiring of each toggling net from the extracted netlist (about 113 fF a transition for
+       seven bits against the 25 fF that the merged gate would leave), and name the merged gate as a
+       candidate not drawn.
+     - Open: supply_clocked stays on the pending list at 308.9 uA with its best figure.
+   * - F2
+     - The clocked bench ran at a 200 ps step, which read 2.4 uA high on the schematic and 2.3 uA high
+       on the extracted layout, more than the schematic's margin.
+     - low
+     - The step is set by convergence: 50 ps, the coarsest at which halving it moves idd_ua by less
+       than 0.2 uA (311.25, 309.37, 308.91 and 308.73 uA at 200, 100, 50 and 25 ps, extracted, ff,
+       125 C, 3.6 V).
+     - The clocked bench in every ``signoff run``.

@@ -336,8 +336,9 @@ and the next eight are averaged. The post step (``batten_tiles.measure.clocked``
 from the edges of x6, refuses a pattern that is not one edge every 5 ns and a run that ends inside
 the eight periods, and prints idd_ua, the average current returning through vss, and charge_pc, the
 charge of one transition above the mean of the static currents of the two codes, which the deck takes
-from their operating points. The maximum time step is 200 ps. At ss, 125 C, 3.0 V, on the block as
-it stood before the resizing below, 400, 200, 100 and 50 ps gave 422.3, 421.6, 420.8 and 420.6 uA.
+from their operating points. The maximum time step is 50 ps, the coarsest at which halving it moves
+idd_ua by less than 0.2 uA: at ff, 125 C, 3.6 V on the extracted layout, 200, 100, 50 and 25 ps gave
+311.25, 309.37, 308.91 and 308.73 uA (``signoff sim``, 2026-12-21).
 
 The compliance bench holds the full-scale code and
 lowers both outputs together from 2.0 V in 50 mV steps, and vout_min_v is the lowest voltage down to
@@ -386,8 +387,8 @@ The table gives the worst point of each figure over the 45 corner, temperature a
      - fs, -40 C, 3.6 V
      - 200 uA
    * - clocked.idd_ua
-     - 201.0 uA
-     - 311.3 uA
+     - 199.3 uA
+     - 308.9 uA
      - ff, 125 C, 3.6 V
      - 200 uA, the project's own, not met
    * - step.settle_ns
@@ -439,7 +440,7 @@ The table gives the worst point of each figure over the 45 corner, temperature a
 The static supply current is iw1 and iw2 with the 127 uA of the outputs, since the logic is static and
 the bias draws nothing of its own. The extracted layout carries 1.25 pF of wiring capacitance
 (tap_mdac.wiring_fF of the same run). Its worst settling time is 5.5 ns against 1.55 ns on the
-schematic, and its clocked supply current 311.3 uA against 201.0 uA, while the static figures move
+schematic, and its clocked supply current 308.9 uA against 199.3 uA, while the static figures move
 by less than 0.01 LSB and 0.01%. With the narrower switches and logic of the present sizes the block
 settles faster than the first drawing (7.9 ns), impulse8.error_lsb rose from 0.054 LSB to 0.172 LSB,
 whose cause was not traced, and the compliance point rose from 0.85 V to 0.95 V, since each switch
@@ -453,8 +454,9 @@ Supply current at the clock
 The supply_clocked row holds the current of the clocked bench to the 200 uA of the supply row. The
 static current is 143.2 uA, so switching may add 56.8 uA, which is 0.284 pC for each transition of
 every bit at 200 MHz. The row is not met. The drawings below were each run with the clocked bench at
-all 45 points (``signoff sim signoff/tap_mdac.toml clocked`` and, for the last, ``signoff run``, all
-on 2026-12-21), and the worst point of each is at 3.6 V.
+all 45 points (``signoff sim signoff/tap_mdac.toml clocked``, 2026-12-21), and the worst point of
+each is at 3.6 V. All but the last were run at a 200 ps step, which reads about 2 uA high against the
+converged 50 ps.
 
 .. list-table::
    :header-rows: 1
@@ -477,20 +479,26 @@ on 2026-12-21), and the worst point of each is at 3.6 V.
    * - Attempt 3: as 2, with every pfet of the logic 0.42 um
      - 302.9 uA
      - 0.80 pC
-   * - Signed off: as 2, with 0.42 um XOR and inverter pfets and the switches of the characterisation
-     - 311.3 uA (ff, 125 C, 3.6 V)
-     - 0.84 pC
+   * - Signed off: as 2, with 0.42 um XOR and inverter pfets and the switches of the characterisation,
+       at the 50 ps step
+     - 308.9 uA (ff, 125 C, 3.6 V)
+     - 0.83 pC
 
 Attempt 3 reached the least current, but the higher gate of a pair then fell to 2.10 V, 0.10 V above
-the make_before_break row, so the drawing keeps 0.84 um pfets in the latch. The analysis shows why no
-sizing of this logic meets the row. On the schematic, with no wiring, the sizing predicts 190.9 uA at
-3.6 V and the clocked bench gives 201.0 uA at ff, 125 C, 3.6 V, so the gates alone take the whole
-56.8 uA. The extracted nets of one bit slice (xn, b,
-bn, gp, gm and the XOR's inner nodes) carry about 30 fF of wiring, and about half of it rises at each
-clock, which adds about 0.38 pC or 76 uA at 3.6 V for seven bits. A logic that swings the full supply
-at every node cannot reach 200 uA with every bit toggling at 200 MHz. A smaller swing would need a
-regulated rail inside the block, which the plan does not have, so the row stays on the pending list
-with its best figure.
+the make_before_break row, so the drawing keeps 0.84 um pfets in the latch.
+
+On the schematic, where the devices carry no drain junctions and the nets no wiring, the clocked
+bench gives 182.0 uA to 199.3 uA (worst at ff, 125 C, 3.6 V, 50 ps step), so the gates alone take
+56.1 uA of the 56.8 uA. The extracted layout adds 109.6 uA at that point, 0.55 pC a transition, which
+is the wiring and the drain junctions. The toggling nets of one bit slice and its pair's gate lines
+carry about 34 fF of wiring (b 7.8 fF, gm 7.7 fF, gp 6.5 fF, xn 4.7 fF, bn 3.7 fF, p1 2.1 fF and four
+inner nodes of 0.7 fF, from the extracted netlist), of which about half rises at each clock: about
+113 fF for seven bits, or 81 uA at 3.6 V. A drawing that meets the row must switch less charge on the
+layout than this logic switches on the schematic. A review of this drawing simulated one candidate,
+the XOR merged into the latch as gp = NOT((x sn + xn s) gm) and gm = NOT((x s + xn sn) gp), at
+182.0 uA on the schematic, which leaves 18 uA, about 25 fF a transition, for the junctions and wiring
+of seven bits, a fifth of what this layout carries. It was not drawn. The row stays on the pending
+list with its best figure, and the analysis shows only that this logic and this layout miss it.
 
 Wire resistance
 ---------------
@@ -527,7 +535,7 @@ wire resistance.
      - 2.599 V
      - 2.563 V
      - 0.049 V
-   * - clocked.idd_ua
+   * - clocked.idd_ua, at a 200 ps step
      - ff, 125 C, 3.6 V
      - 311.3 uA
      - 310.7 uA
@@ -865,13 +873,13 @@ run of the schematic.
    * - Sizing, 66.6 fF at 3.3 V
      - 0.220 pC
    * - Schematic, ``signoff sim signoff/tap_mdac.toml clocked --schematic`` (2026-12-21)
-     - 0.241 pC
-   * - Extracted layout, ``signoff run`` (2026-12-21)
-     - 0.724 pC
+     - 0.231 pC
+   * - Extracted layout, ``signoff sim signoff/tap_mdac.toml clocked`` (2026-12-21)
+     - 0.715 pC
 
-The prediction lies 9% below the schematic, and ``tests/test_sizing.py`` holds it within 25%. At
+The prediction lies 5% below the schematic, and ``tests/test_sizing.py`` holds it within 25%. At
 3.6 V the prediction gives 190.9 uA of the 200 uA of the supply_clocked row before any wiring, and
-the clocked bench on the schematic reaches 201.0 uA at its worst point (ff, 125 C, 3.6 V).
+the clocked bench on the schematic reaches 199.3 uA at its worst point (ff, 125 C, 3.6 V).
 
 Comparison with Monte Carlo
 ---------------------------

@@ -42,7 +42,7 @@ op
 let returned = i(vreturn)
 echo "64 $&returned" >> clocked_op.dat
 
-tran 100p 45n 0 200p
+tran 25p 45n 0 50p
 wrdata clocked.dat i(vreturn) v(x6)
 .endc
 .end
