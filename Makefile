@@ -17,9 +17,9 @@ $(BUILD)/.installed: pyproject.toml
 $(BUILD)/cells.txt: $(BUILD)/.installed $(SOURCES)
 	$(PYTHON) -m batten_tiles.build $(BUILD)
 
-# common centroids and closed guard rings of every built cell
+# common centroids and closed guard rings of every built cell that declares an array or a ring
 check: all
-	$(PYTHON) -m batten_tiles.check --declared $(BUILD)/declared.txt $$(sed 's|.*|$(BUILD)/gds/&.gds|' $(BUILD)/cells.txt)
+	$(PYTHON) -m batten_tiles.check --declared $(BUILD)/declared.txt $$(sed 's|^\([^ ]*\) .*|$(BUILD)/gds/\1.gds|' $(BUILD)/declared.txt)
 
 test: check
 	$(PYTHON) -m pytest -q

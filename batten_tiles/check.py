@@ -11,9 +11,12 @@ import klayout.db as db
 from batten_tiles.component import GROUP_PROPERTY, RING_PROPERTY
 from batten_tiles.layers import LAYERS
 from batten_tiles.primitives.array import DUMMY, NAME
-from batten_tiles.rules import GRID
+from batten_tiles.rules import GRID, MET1_WIDTH, NWELL_WIDTH, TAP_WIDTH
 
 RING_KINDS = ("ptap", "nwell")
+RING_LAYERS = {"ptap": ("tap", "met1"), "nwell": ("tap", "met1", "nwell")}
+WIDTHS = {"tap": TAP_WIDTH, "met1": MET1_WIDTH, "nwell": NWELL_WIDTH}
+GDS_HEADER = b"\x00\x06\x00\x02"
 COUNT = re.compile(r"[0-9]+\Z")
 CONDUCTORS = ("sd", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
 
@@ -26,6 +29,11 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
+
+    # klayout reads other formats too, and takes many a text file for CIF
+    with path.open("rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise CheckError(f"{path}: not a GDS file")
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -193,65 +201,94 @@ def _judge_array(name, centres, drains, dummy_drains, tolerance, dbu):
 
 
 def rings(layout, top):
-    """One result a guard ring, found from the ring property of its shapes."""
+    """One result a ring kind of a cell and placement, found from the ring property of its shapes."""
     results = []
     gates = None
     for index in [top.cell_index()] + list(top.called_cells()):
         cell = layout.cell(index)
-        kinds = set()
-        for name in ("tap", "met1", "nwell"):
-            for shape in cell.shapes(_layer(layout, name)).each():
-                kind = shape.property(RING_PROPERTY)
-                if kind is not None:
-                    kind = _text(kind, f"{cell.name}: ring shape")
-                    if kind not in RING_KINDS:
-                        raise CheckError(f"{cell.name}: ring property {kind!r} is not one of {', '.join(RING_KINDS)}")
-                    kinds.add(kind)
-        if not kinds:
+        shapes = _ring_shapes(layout, cell)
+        if not shapes:
             continue
-        if len(kinds) > 1:
-            raise CheckError(f"{cell.name}: shapes of more than one ring kind in one cell")
-        kind = kinds.pop()
         if gates is None:
             gates = _region(layout, top, "poly") & _region(layout, top, "diff")
         for number, placement in enumerate(_placements(layout, top, cell)):
-            results.append(_judge_ring(layout, cell, kind, placement, gates, number))
+            name = cell.name if number == 0 else f"{cell.name}[{number}]"
+            for kind in RING_KINDS:
+                if kind in shapes:
+                    results.append(_judge_ring(name, kind, shapes[kind], placement, gates, layout.dbu))
     return results
 
 
-def _ring_layer(layout, cell, name, placement):
-    region = db.Region()
-    for shape in cell.shapes(_layer(layout, name)).each():
-        if shape.property(RING_PROPERTY) is not None:
-            region.insert(shape.polygon)
-    return region.transformed(placement).merged()
+def _ring_shapes(layout, cell):
+    """The cell's own shapes that carry the ring property, as a region for each kind and layer."""
+    for instance in cell.each_inst():
+        if instance.property(RING_PROPERTY) is not None:
+            raise CheckError(f"{cell.name}: a reference to {instance.cell.name} carries the ring property, "
+                             f"which only tap, met1 and nwell shapes may carry")
+    names = {number: name for name, number in LAYERS.items()}
+    found = {}
+    for layer_index in layout.layer_indexes():
+        info = layout.get_info(layer_index)
+        name = names.get((info.layer, info.datatype))
+        for shape in cell.shapes(layer_index).each(db.Shapes.SAllWithProperties):
+            value = shape.property(RING_PROPERTY)
+            if value is None:
+                continue
+            if name not in WIDTHS:
+                raise CheckError(f"{cell.name}: a shape on {name or info} carries the ring property, "
+                                 f"which only tap, met1 and nwell shapes may carry")
+            if not (shape.is_polygon() or shape.is_box() or shape.is_path()):
+                what = f"text {shape.text_string!r}" if shape.is_text() else "shape with no area"
+                raise CheckError(f"{cell.name}: a {what} on {name} carries the ring property, "
+                                 f"which only a polygon, box or path may carry")
+            kind = _text(value, f"{cell.name}: ring shape")
+            if kind not in RING_KINDS:
+                raise CheckError(f"{cell.name}: ring property {kind!r} is not one of {', '.join(RING_KINDS)}")
+            if name not in RING_LAYERS[kind]:
+                raise CheckError(f"{cell.name}: a {kind} ring shape on {name}, where a {kind} ring draws no loop")
+            found.setdefault(kind, {layer: db.Region() for layer in WIDTHS})[name].insert(shape.polygon)
+    return found
 
 
-def _judge_ring(layout, cell, kind, placement, gates, number):
-    name = cell.name if number == 0 else f"{cell.name}[{number}]"
+def _plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
+def _judge_ring(name, kind, shapes, placement, gates, dbu):
     problems = []
-    parts = {}
-    for layer_name in ("tap", "met1") + (("nwell",) if kind == "nwell" else ()):
-        region = _ring_layer(layout, cell, layer_name, placement)
-        polygons = list(region.each())
-        holes = sum(polygon.holes() for polygon in polygons)
-        parts[layer_name] = (len(polygons), holes)
-        if len(polygons) != 1 or holes != 1:
-            problems.append(f"{layer_name} merges into {len(polygons)} polygons with {holes} holes")
-    tap = _ring_layer(layout, cell, "tap", placement)
+    figures = []
     hole = db.Region()
-    for polygon in tap.each():
-        for index in range(polygon.holes()):
-            hole.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    for layer_name in RING_LAYERS[kind]:
+        width = WIDTHS[layer_name]
+        region = shapes[layer_name].transformed(placement)
+
+        # shrinking by just under half the minimum width parts every joint narrower than that width,
+        # a touch at a corner point among them, and keeps every part that is wide enough
+        inset = (round(width.value / dbu) - 1) // 2
+        region.min_coherence = True
+        parts = list(region.sized(-inset).each())
+        loops = [part for part in parts if part.holes()]
+        holes = sum(part.holes() for part in loops)
+        figures.append(f"{layer_name} {_plural(len(loops), 'loop')} {_plural(holes, 'hole')}")
+        if not parts:
+            problems.append(f"{layer_name} has no part {width.value:g} um wide ({width.name})")
+        elif len(loops) != len(parts):
+            problems.append(f"{layer_name} is open: {len(parts) - len(loops)} of {len(parts)} parts close no loop "
+                            f"through joints at least {width.value:g} um wide ({width.name})")
+        if layer_name == "tap":
+            tap = region
+            for part in loops:
+                for index in range(part.holes()):
+                    hole.insert(db.Polygon(list(part.each_point_hole(index))))
+            hole = hole.sized(-inset)
     guarded = gates & db.Region(tap.bbox())
     outside = guarded - hole
     if not problems and not outside.is_empty():
-        problems.append(f"{outside.count()} gate regions lie outside the hole")
-    summary = f"ring {name} ({kind}): " + ", ".join(f"{layer} {count} polygons {holes} holes"
-                                                   for layer, (count, holes) in parts.items())
+        problems.append(f"{_plural(outside.count(), 'gate region')} outside the holes of the tap loops")
+    summary = f"ring {name} ({kind}): {', '.join(figures)}"
     if problems:
         return name, False, f"{summary}: FAIL ring: {'; '.join(problems)}"
-    return name, True, f"{summary}, {guarded.count()} gate regions inside: pass"
+    return name, True, f"{summary}, {_plural(guarded.count(), 'gate region')} inside: pass"
 
 
 def check(path, declared=None):
@@ -262,6 +299,8 @@ def check(path, declared=None):
         raise CheckError(f"{path}: top cell {top.name} has no declared counts")
     found_arrays = arrays(layout, top)
     found_rings = rings(layout, top)
+    if not found_arrays and not found_rings:
+        raise CheckError(f"{path}: top cell {top.name} holds no array and no guard ring, so nothing was judged")
     lines = [line for _, _, line in found_arrays + found_rings]
     passed = all(ok for _, ok, _ in found_arrays + found_rings)
     if declared is not None:
@@ -287,6 +326,9 @@ def read_declared(path):
             raise CheckError(f"{path}:{number}: expected 'cell arrays rings', read {line!r}")
         if fields[0] in declared:
             raise CheckError(f"{path}:{number}: cell {fields[0]} is declared twice")
+        if int(fields[1]) == int(fields[2]) == 0:
+            raise CheckError(f"{path}:{number}: cell {fields[0]} declares no array and no ring, "
+                             f"so there is nothing to check")
         declared[fields[0]] = (int(fields[1]), int(fields[2]))
     if not declared:
         raise CheckError(f"{path}: declares no cell")
@@ -314,7 +356,7 @@ def main(argv=None):
             lines, ok = [f"{error}: FAIL"], False
         except Exception as error:
             lines, ok = [f"{path}: the check stopped on {type(error).__name__}: {error}: FAIL"], False
-        print("\n".join(lines) if lines else f"{path}: no array and no ring")
+        print("\n".join(lines))
         passed &= ok
     for name in sorted(set(declared or {}) - checked):
         print(f"cell {name}: declared but not checked: FAIL")

@@ -57,6 +57,12 @@ NWELL_PDIFF_ENCLOSURE = Rule("diff/tap.17", 0.33, "n-well overlap of thick-oxide
 NWELL_NTAP_ENCLOSURE = Rule("diff/tap.19", 0.33, "n-well overlap of a thick-oxide n-tap")
 NWELL_SPACE = Rule("nwell.8", 2.0, "spacing of thick-oxide n-well to n-well")
 
+# minimum widths, which also set the narrowest joint that closes a guard ring's loop; diff/tap.14
+# holds thick-oxide diffusion to 0.29 um but not tap, which keeps diff/tap.1 inside hvi as well
+TAP_WIDTH = Rule("diff/tap.1", 0.15, "minimum tap width")
+MET1_WIDTH = Rule("m1.1", 0.14, "minimum met1 width")
+NWELL_WIDTH = Rule("nwell.1", 0.84, "minimum n-well width")
+
 # device models of the kit, binned in w and l
 MODEL_W = Rule("model bin", 0.42, "narrowest g5v0d10v5 device the models hold")
 MODEL_W_MAX = Rule("model bin", 100.0, "widest g5v0d10v5 finger the models hold")

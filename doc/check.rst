@@ -3,8 +3,8 @@ Layout check
 
 Extraction gives resistance and capacitance only, so it cannot show a broken common centroid or an
 open guard ring. ``python -m batten_tiles.check GDS [GDS ...] [--declared FILE]`` reads each GDS
-with the KLayout module and checks both. ``make check`` runs it on every built cell, and
-``make test`` runs ``make check`` before pytest and sign-off.
+with the KLayout module and checks both. ``make check`` runs it on every built cell that holds an
+array or a ring, and ``make test`` runs ``make check`` before pytest and sign-off.
 
 Centroids
 ---------
@@ -26,10 +26,39 @@ that disagrees with the wiring fails.
 Guard rings
 -----------
 
-A guard ring is found from the ring property on the shapes of its tap, met1 and n-well loops. For
-every ring, and every placement of it, the tap loop and the met1 loop must each merge into exactly
-one polygon with exactly one hole, and so must the n-well loop of an n-well ring. Every gate region
-inside the bounding box of the tap loop must lie in the hole.
+A guard ring is found from the ring property on the shapes of its tap, met1 and n-well loops. The
+check judges each ring kind of a cell, for every placement of the cell, on the tap and met1 loops,
+and on the n-well loop as well for an n-well ring. A cell may hold both kinds, as a p-tap ring inside
+an n-well ring does when both are drawn in one cell.
+
+Shapes of one loop join only where a square of the layer's minimum width fits across the joint. The
+check shrinks the shapes of each layer by just under half that width, which parts shapes that touch
+only at a corner point and shapes that abut or overlap along less than the minimum width, and keeps
+every part that is wide enough. Each part left must enclose at least one hole, so each closed loop
+is judged on its own: two concentric loops of one kind pass as two loops, and a loop with a strap
+across it passes as one loop with two holes. A layer with an open part, or with no part at all,
+fails the ring. Every gate region inside the bounding box of the tap loops must lie in a hole of
+one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Narrowest joint that closes a loop
+     - Rule
+   * - tap
+     - 0.15 um
+     - diff/tap.1
+   * - met1
+     - 0.14 um
+     - m1.1
+   * - n-well
+     - 0.84 um
+     - nwell.1
+
+The 0.29 um minimum width of diff/tap.14 holds thick-oxide diffusion only; the decks keep tap inside
+hvi at the 0.15 um of diff/tap.1. The check's square measure is stricter than the deck's Euclidean
+width check at a joint where two shapes overlap only at their corners.
 
 Properties
 ----------
@@ -50,17 +79,24 @@ Properties
 Output
 ------
 
-The check prints one line for each array and each ring with its figures and ``pass``, or ``FAIL
-centroid`` and ``FAIL ring`` with the reason, and its last line is ``PASS`` or ``FAIL``. The exit
-code is 0 only after ``PASS``.
+The check prints one line for each array and for each ring kind of a placed cell, with its figures
+and ``pass``, or ``FAIL centroid`` and ``FAIL ring`` with the reason, and its last line is ``PASS``
+or ``FAIL``. A ring's figures are the loops and holes left on each layer and the gate regions inside.
+The exit code is 0 only after ``PASS``.
 
-The build writes ``build/declared.txt``, one line ``cell arrays rings`` for every cell, with the
-counts that the generators drew. Under ``--declared`` the top cell of every GDS must be declared
-once and hold exactly its declared counts, and every declared cell must be among the files checked,
-so a cell that declares an array or a ring and shows none fails. A missing, truncated or unreadable
-file, a property that is not a string of the expected form, an arrayed unit reference, a unit with
-no gate region or no single ``d`` label, a garbled declared file and an error inside the check all
-fail, and none of them is ever a pass.
+A file in which the check finds no array and no ring fails, with or without ``--declared``, since
+nothing in it was judged. The build therefore writes ``build/declared.txt`` with one line ``cell
+arrays rings`` for every cell that holds an array or a ring, with the counts that the generators
+drew, and ``make check`` passes exactly those cells. A line that declares neither is refused. Under
+``--declared`` the top cell of every GDS must be declared once and hold exactly its declared counts,
+and every declared cell must be among the files checked, so a cell that declares an array or a ring
+and shows none fails. The catalogue test holds the other cells to having nothing to judge.
+
+A missing, truncated or unreadable file, a file that does not begin with a GDS header, a property
+that is not a string of the expected form, an arrayed unit reference, a unit with no gate region or
+no single ``d`` label, a garbled declared file and an error inside the check all fail, and none of
+them is ever a pass. So does a ring property anywhere but on a polygon, box or path of a layer that
+its ring kind draws a loop on: on a text, on a reference, on li, or a p-tap ring property on n-well.
 
 Planted faults
 --------------

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from batten_tiles import catalogue, check
+from batten_tiles import catalogue, check, rules
 from tests.cases import check_layouts as layouts
 
 ROOT = Path(__file__).resolve().parents[1]
 DBU = 0.001
+STEPS = {name: round(rule.value / rules.GRID.value) for name, rule in check.WIDTHS.items()}
 
 
 def row(folder, sites=None, **options):
@@ -113,7 +114,7 @@ def test_gate_on_the_tap_loop_fails(tmp_path):
     path = layouts.write(tmp_path / "ring.gds", layouts.ring_cell("ring", stray_gate=True))
     _, lines, ok = check.check(path)
     assert not ok
-    assert "outside the hole" in lines[0]
+    assert "outside the holes" in lines[0]
 
 
 @pytest.mark.parametrize("open_first", [True, False])
@@ -122,6 +123,54 @@ def test_one_open_ring_of_two_fails(tmp_path, open_first):
     assert not ok
     assert len(lines) == 2
     assert sum(line.endswith(": pass") for line in lines) == 1
+
+
+@pytest.mark.parametrize("kind, layer", [("ptap", "tap"), ("ptap", "met1"), ("nwell", "nwell")])
+def test_loop_closed_at_a_corner_point_fails(tmp_path, kind, layer):
+    path = layouts.write(tmp_path / "ring.gds", layouts.ring_cell("ring", kind, opening=layer, corner=True))
+    _, lines, ok = check.check(path)
+    assert not ok
+    assert f"FAIL ring: {layer} is open" in lines[0]
+
+
+@pytest.mark.parametrize("overlap", [False, True], ids=["abutting", "overlapping"])
+@pytest.mark.parametrize("kind, layer", [("ptap", "tap"), ("ptap", "met1"), ("nwell", "nwell")])
+@pytest.mark.parametrize("narrower, passed", [(0, True), (1, False)])
+def test_joint_of_the_minimum_width_passes_and_one_step_narrower_fails(tmp_path, kind, layer, overlap,
+                                                                       narrower, passed):
+    cell = layouts.ring_cell("ring", kind, opening=layer, joint=STEPS[layer] - narrower, overlap=overlap)
+    _, lines, ok = check.check(layouts.write(tmp_path / "ring.gds", cell))
+    assert ok is passed, lines
+    assert (f"{layer} is open" in lines[0]) is not passed
+
+
+@pytest.mark.parametrize("kind", ["ptap", "nwell"])
+def test_ring_with_a_strap_across_passes(tmp_path, kind):
+    path = layouts.write(tmp_path / "ring.gds", layouts.ring_cell("ring", kind, strap=True))
+    _, lines, ok = check.check(path)
+    assert ok, lines
+    assert "tap 1 loop 2 holes, met1 1 loop 2 holes" in lines[0]
+
+
+def test_double_ring_of_one_kind_passes(tmp_path):
+    _, lines, ok = check.check(layouts.double_ring(tmp_path / "double.gds"))
+    assert ok, lines
+    assert lines == ["ring double_ring (ptap): tap 2 loops 2 holes, met1 2 loops 2 holes, "
+                     "1 gate region inside: pass"]
+
+
+def test_ptap_ring_inside_an_nwell_ring_passes(tmp_path):
+    _, lines, ok = check.check(layouts.double_ring(tmp_path / "double.gds", "ptap", "nwell"))
+    assert ok, lines
+    assert [line.split(":")[0] for line in lines] == ["ring double_ring (ptap)", "ring double_ring (nwell)"]
+
+
+@pytest.mark.parametrize("outer", ["ptap", "nwell"])
+@pytest.mark.parametrize("gap", ["inner", "outer"])
+def test_double_ring_with_one_open_loop_fails(tmp_path, outer, gap):
+    _, lines, ok = check.check(layouts.double_ring(tmp_path / "double.gds", "ptap", outer, gap))
+    assert not ok
+    assert any("FAIL ring: tap is open: 1 of" in line for line in lines), lines
 
 
 # input the check cannot decide
@@ -187,11 +236,39 @@ def declared_gds(folder):
     return [str(path), "--declared", str(path)]
 
 
-def declared_under_another_name(folder):
+def cif_text(folder):
+    path = folder / "row.gds"
+    path.write_text("DS 1 1 1;\n9 row;\nDF;\nE\n")
+    return [str(path)]
+
+
+def empty_cell(folder):
+    return [str(layouts.empty(folder / "empty.gds"))]
+
+
+def array_stripped(folder):
     sites = [(None, net, offset) for _, net, offset in layouts.common_row()]
-    path = layouts.row_array(folder / "plain.gds", sites)
+    return [str(row(folder, sites))]
+
+
+def ring_stripped(folder):
+    return [str(layouts.write(folder / "ring.gds", layouts.ring_cell("ring", stripped=True)))]
+
+
+def ring_property_on(layer_name):
+    def build(folder):
+        return [str(layouts.ring_on_layer(folder / "ring.gds", layer_name))]
+    return build
+
+
+def ring_property_on_a_reference(folder):
+    return [str(layouts.ring_reference(folder / "ring.gds"))]
+
+
+def declared_under_another_name(folder):
+    path = layouts.row_array(folder / "plain.gds", layouts.common_row())
     declared = folder / "declared.txt"
-    declared.write_text("row 1 1\nplain 0 0\n")
+    declared.write_text("plain 1 0\n")
     return [str(path), "--declared", str(declared)]
 
 
@@ -203,6 +280,7 @@ def test_group_at_the_centre_passes(tmp_path):
     pytest.param(missing, id="missing"),
     pytest.param(truncated, id="truncated"),
     pytest.param(not_gds, id="not-gds"),
+    pytest.param(cif_text, id="cif-text"),
     pytest.param(group_named("B 3"), id="group-B-3"),
     pytest.param(group_named(""), id="group-empty"),
     pytest.param(unit_without("gate"), id="unit-without-gate"),
@@ -216,14 +294,40 @@ def test_group_at_the_centre_passes(tmp_path):
     pytest.param(declared_as("other 1 0\n"), id="declared-without-the-cell"),
     pytest.param(declared_as("row \u00b2 0\n"), id="declared-superscript"),
     pytest.param(declared_as("row 1 0\nrow 1 0\n"), id="declared-twice"),
-    pytest.param(declared_as("row 1 0\nother 0 0\n"), id="declared-but-not-checked"),
+    pytest.param(declared_as("row 1 0\nother 0 1\n"), id="declared-but-not-checked"),
     pytest.param(declared_as(""), id="declared-empty"),
+    pytest.param(declared_as("row 1 0\nother 0 0\n"), id="declared-with-nothing"),
     pytest.param(declared_gds, id="declared-is-gds"),
     pytest.param(declared_under_another_name, id="declared-by-file-name"),
 ])
 def test_undecidable_input_fails(tmp_path, capsys, build):
     assert check.main(build(tmp_path)) == 1
     assert capsys.readouterr().out.splitlines()[-1] == "FAIL"
+
+
+@pytest.mark.parametrize("build, says", [
+    pytest.param(empty_cell, "nothing was judged", id="empty-cell"),
+    pytest.param(array_stripped, "nothing was judged", id="array-stripped"),
+    pytest.param(ring_stripped, "nothing was judged", id="ring-stripped"),
+    pytest.param(ring_property_on("li"), "a shape on li carries the ring property", id="ring-property-on-li"),
+    pytest.param(ring_property_on("nwell"), "a ptap ring shape on nwell", id="ptap-property-on-nwell"),
+    pytest.param(ring_property_on_a_reference, "a reference to ring carries the ring property",
+                 id="ring-property-on-a-reference"),
+    pytest.param(cif_text, "not a GDS file", id="cif-text"),
+])
+def test_file_with_nothing_to_judge_fails_without_declared(tmp_path, capsys, build, says):
+    assert check.main(build(tmp_path)) == 1
+    output = capsys.readouterr().out.splitlines()
+    assert says in output[0]
+    assert output[-1] == "FAIL"
+
+
+def test_text_with_the_ring_property_is_a_clear_error(tmp_path, capsys):
+    path = layouts.ring_label(tmp_path / "ring.gds")
+    with pytest.raises(check.CheckError, match="ring: a text 'vss' on tap carries the ring property"):
+        check.check(path)
+    assert check.main([str(path)]) == 1
+    assert "TypeError" not in capsys.readouterr().out
 
 
 # the catalogue
@@ -233,6 +337,10 @@ def test_catalogue_passes(tmp_path):
     for component in catalogue.components():
         path = tmp_path / f"{component.name}.gds"
         component.write_gds(path)
+        if component.declared() == (0, 0):
+            with pytest.raises(check.CheckError, match="nothing was judged"):
+                check.check(path)
+            continue
         paths.append(str(path))
         declared.append((component.name, *component.declared()))
     listing = tmp_path / "declared.txt"

@@ -18,6 +18,8 @@ RISER = 20
 
 RING_BOX = 400
 RING_WIDTH = 60
+NWELL_WIDTH = 180
+OUTER_INSET = 160
 
 
 def rect(cell, layer_name, x0, y0, x1, y1, ring=None):
@@ -106,29 +108,67 @@ def mixed_array(path):
     return write(path, top)
 
 
-def _loop(cell, layer_name, inset, thickness, kind, gap):
+def _loop(cell, layer_name, inset, thickness, kind, gap=0, corner=False, joint=None, overlap=False):
+    """A square loop whose inner edge is inset from the ring box. gap stops the right side that many
+    steps short of the top side, and corner ends the top side where the right side starts, so the two
+    touch at one point. joint moves the right side out until it meets the top and bottom sides along
+    that many steps only, abutting their edges, or with overlap reaching as many steps into them, so
+    that the two overlap in a square."""
     x0 = y0 = inset
     x1 = y1 = RING_BOX - inset
     rect(cell, layer_name, x0 - thickness, y0 - thickness, x1 + thickness, y0, kind)
-    rect(cell, layer_name, x0 - thickness, y1, x1 + thickness, y1 + thickness, kind)
+    rect(cell, layer_name, x0 - thickness, y1, x1 if corner else x1 + thickness, y1 + thickness, kind)
     rect(cell, layer_name, x0 - thickness, y0, x0, y1, kind)
-    rect(cell, layer_name, x1, y0, x1 + thickness, y1 - gap, kind)
+    right = x1 if joint is None else x1 + thickness - joint
+    bottom, top = (y0 - joint, y1 + joint) if overlap else (y0, y1 - gap)
+    rect(cell, layer_name, right, bottom, right + thickness, top, kind)
 
 
-def ring_cell(name, kind="ptap", gap=None, stray_gate=False):
-    """A guard ring around a 2 um box with one gate at its centre. gap names the loop whose right
-    side stops one grid step short of its top side; stray_gate puts a second gate on the tap loop."""
-    cell = gdstk.Cell(name)
+def _ring_loops(cell, kind, inset=0, stripped=False, opening=None, **fault):
+    """The tap and met1 loops of a ring, and the n-well loop of an n-well ring, 0.9 um wide and
+    reaching 0.15 um into the box. fault goes to the loop on the layer that opening names."""
+    property_value = None if stripped else kind
+    for layer_name in ("tap", "met1") + (("nwell",) if kind == "nwell" else ()):
+        options = fault if layer_name == opening else {}
+        if layer_name == "nwell":
+            _loop(cell, layer_name, inset + 30, NWELL_WIDTH, property_value, **options)
+        else:
+            _loop(cell, layer_name, inset, RING_WIDTH, property_value, **options)
+
+
+def _guarded_gate(cell):
     rect(cell, "diff", 140, 170, 260, 230)
     rect(cell, "poly", 190, 140, 210, 260)
+
+
+def ring_cell(name, kind="ptap", gap=None, stray_gate=False, stripped=False, strap=False, opening=None, **fault):
+    """A guard ring around a 2 um box with one gate at its centre. gap names the loop whose right
+    side stops one grid step short of its top side; opening names the loop that takes the fault
+    options of _loop. stray_gate puts a second gate on the tap loop, stripped leaves every ring
+    property out, and strap draws a tap and met1 bar across the box above the gate."""
+    cell = gdstk.Cell(name)
+    _guarded_gate(cell)
     if stray_gate:
         rect(cell, "diff", -50, 150, -10, 250)
         rect(cell, "poly", -40, 130, -20, 270)
-    for layer_name in ("tap", "met1"):
-        _loop(cell, layer_name, 0, RING_WIDTH, kind, 1 if gap == layer_name else 0)
-    if kind == "nwell":
-        _loop(cell, "nwell", 30, RING_WIDTH + 60, kind, 1 if gap == "nwell" else 0)
+    if gap is not None:
+        opening, fault = gap, {"gap": 1}
+    _ring_loops(cell, kind, stripped=stripped, opening=opening, **fault)
+    if strap:
+        for layer_name in ("tap", "met1"):
+            rect(cell, layer_name, 0, 300, RING_BOX, 300 + RING_WIDTH, kind)
     return cell
+
+
+def double_ring(path, inner="ptap", outer="ptap", gap=None):
+    """Two closed concentric rings in one cell around one gate, the outer 0.5 um outside the inner.
+    gap names the ring, inner or outer, whose tap loop stops one grid step short."""
+    cell = gdstk.Cell("double_ring")
+    _guarded_gate(cell)
+    for kind, inset, which in ((inner, 0, "inner"), (outer, -OUTER_INSET, "outer")):
+        opening = "tap" if gap == which else None
+        _ring_loops(cell, kind, inset, opening=opening, gap=1)
+    return write(path, cell)
 
 
 def two_rings(path, open_first):
@@ -138,3 +178,32 @@ def two_rings(path, open_first):
     for index, gap in enumerate(gaps):
         place(top, ring_cell(f"ring_{index}", gap=gap), index * 2 * RING_BOX, 0)
     return write(path, top)
+
+
+def ring_on_layer(path, layer_name):
+    """A ring drawn with no ring property, and one more loop on another layer that carries it."""
+    cell = ring_cell("ring", stripped=True)
+    _loop(cell, layer_name, 0, RING_WIDTH, "ptap")
+    return write(path, cell)
+
+
+def ring_reference(path):
+    """A ring with no property on its shapes, placed by a reference that carries the ring property."""
+    top = gdstk.Cell("top")
+    reference = place(top, ring_cell("ring", stripped=True), 0, 0)
+    reference.set_gds_property(RING_PROPERTY, "ptap")
+    return write(path, top)
+
+
+def ring_label(path):
+    """A closed ring and a text on the tap layer that carries the ring property."""
+    cell = ring_cell("ring")
+    number, datatype = LAYERS["tap"]
+    label = gdstk.Label("vss", (200, -30), layer=number, texttype=datatype)
+    label.set_gds_property(RING_PROPERTY, "ptap")
+    cell.add(label)
+    return write(path, cell)
+
+
+def empty(path):
+    return write(path, gdstk.Cell("empty"))
