@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 SOURCES := $(shell find batten_tiles -name '*.py' -o -name '*.toml') pyproject.toml
 
-.PHONY: all install check test mismatch switch sizing mc500 lock clean
+.PHONY: all install check test mismatch switch sizing characterise mc500 lock clean
 
 all: $(BUILD)/cells.txt
 
@@ -40,10 +40,27 @@ switch: $(BUILD)/.installed
 sizing: $(BUILD)/.installed
 	$(PYTHON) -m batten_tiles.mdac.sizing
 
+# every bench of the extracted multiplier at every point, over the 40 samples, and the two studies,
+# run outside CI; each run is a target of its own, so an interrupted part resumes. A samples target
+# runs its 40 samples on CHARACTERISE_JOBS cores, so run that part without -j
+CHARACTERISE = $(PYTHON) -m batten_tiles.mdac.characterise
+CHARACTERISE_JOBS ?= 1
+export CHARACTERISE_JOBS
+
+characterise: characterise-corners characterise-samples characterise-studies
+	$(CHARACTERISE) tables
+
+characterise-%: all
+	$(MAKE) $$($(CHARACTERISE) targets $*)
+
+$(BUILD)/characterise/%.done:
+	$(CHARACTERISE) run $*
+
 # the sizing held to 500 Monte Carlo samples of the extracted multiplier, run outside CI
 mc500: all
-	signoff sim signoff/tap_mdac.toml codes --corner tt --samples 500
+	signoff sim signoff/tap_mdac.toml codes --corner tt --samples 500 -j $(CHARACTERISE_JOBS)
 	$(PYTHON) -m batten_tiles.mdac.montecarlo $(BUILD)/signoff/tap_mdac.sim.codes/spec/codes --samples 500
+	$(CHARACTERISE) mc500 $(BUILD)/signoff/tap_mdac.sim.codes/spec/codes
 
 # copies the locked limits into signoff/; the project's pending list is its own narrowed copy
 lock:

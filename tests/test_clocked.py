@@ -92,8 +92,8 @@ FAULTS = {
                                   " 1.0e-09 1.0e-04 2.0e-09 0.0 \n"), GOOD_OP, "time columns differ"),
     "cut_mid_period": (wrdata(pulses([100 * UA])[CUT], x6_wave()[CUT], TIMES[CUT]), GOOD_OP, "inside the periods"),
     "unequal_periods": (wrdata(pulses([100 * UA]), x6_wave(MOVED)), GOOD_OP, "not one 5 ns period"),
-    "slow_clock": (wrdata(pulses([100 * UA]), x6_wave(SLOW)), GOOD_OP, "x6 has 5 edges"),
-    "extra_edge": (wrdata(pulses([100 * UA]), x6_wave(EDGES + [44.9 * NS])), GOOD_OP, "x6 has 10 edges"),
+    "slow_clock": (wrdata(pulses([100 * UA]), x6_wave(SLOW)), GOOD_OP, "the clock has 5 edges"),
+    "extra_edge": (wrdata(pulses([100 * UA]), x6_wave(EDGES + [44.9 * NS])), GOOD_OP, "the clock has 10 edges"),
     "op_missing_file": (GOOD, None, "no such file"),
     "op_missing_code": (GOOD, op_file({63: 143 * UA}), "no operating point of code 64"),
     "op_other_code": (GOOD, GOOD_OP + "65 1e-4\n", "neither 63 nor 64"),
@@ -117,3 +117,21 @@ def test_module_run(tmp_path):
     (tmp_path / "clocked_op.dat").write_text(GOOD_OP)
     values = run_module("batten_tiles.measure.clocked", tmp_path / "clocked.dat", tmp_path / "clocked_op.dat")
     assert values == pytest.approx({"idd_ua": 152, "charge_pc": 0.05}, abs=0.001)
+
+
+def test_a_longer_stream_with_its_periods():
+    # 16 periods after the start, at 100 uA for 0.5 ns each: 152 uA, as with eight
+    t = np.linspace(0, 85 * NS, 85001)
+    edges = [2.5 * NS + k * PERIOD for k in range(17)]
+    current, clock = pulses([100 * UA], edges=edges, t=t), x6_wave(edges, t)
+    assert clocked_figures(t, current, clock, STATIC, periods=16)["idd_ua"] == pytest.approx(152, abs=0.05)
+    with pytest.raises(Exception, match="the clock has 17 edges; the pattern has 9"):
+        clocked_figures(t, current, clock, STATIC)
+
+
+def test_module_refuses_no_periods(tmp_path, capsys):
+    (tmp_path / "clocked.dat").write_text(GOOD)
+    (tmp_path / "clocked_op.dat").write_text(GOOD_OP)
+    with pytest.raises(SystemExit):
+        main(["--periods", "0", str(tmp_path / "clocked.dat"), str(tmp_path / "clocked_op.dat")])
+    assert "must be 1 or more" in capsys.readouterr().err

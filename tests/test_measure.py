@@ -1,14 +1,18 @@
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from batten_tiles.measure.codes import (SHORT_FORM, SINGLE_BITS, Point, bit_currents, codes_figures, dnl, end_point_lsb,
-                                        full_scale_error_pct, inl, largest, largest_supply_ua, main, major_carry_dnl,
-                                        rebuild, sign_error_lsb, sweep_figures)
+from batten_tiles.measure.codes import (SHORT_FORM, SINGLE_BITS, MeasureError, Point, bit_currents, codes_figures, dnl,
+                                        end_point_lsb, full_scale_error_pct, inl, largest, largest_supply_ua, main,
+                                        major_carry_dnl, rebuild, sign_error_lsb, sweep_figures, weight_current)
 from tests.figures import fails_without_figures, run_module
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 
 UA = 1e-6
 REFERENCE = 8 * UA
@@ -223,7 +227,50 @@ def test_module_run_on_ideal_block(tmp_path):
     sweep.write_text("\n".join(["# s code i_ip i_im i_vss"] + lines(
         block(codes=range(128)), "{s:.6e} {x:.6e} {ip:G} {im:G} {vss:G}")) + "\n")
     figures = _run("sweep", sweep)
-    assert figures == pytest.approx({"dnl_full_lsb": 0, "inl_full_lsb": 0, "rebuild_error_lsb": 0}, abs=1e-9)
+    assert figures == pytest.approx({"dnl_full_lsb": 0, "inl_full_lsb": 0, "rebuild_error_lsb": 0,
+                                     "fs_error_full_pct": 0, "idd_full_ua": 143, "sign_error_full_lsb": 0}, abs=1e-9)
+
+
+# the full sweep at another weight current
+
+QUARTER = [current / 4 for current in NOMINAL]
+
+
+def test_sweep_at_a_quarter_weight():
+    # a block at 2 uA has its full scale at 31.75 uA, a quarter of 127 uA; judged against 8 uA it is
+    # 75% short, and a 0.3 uA departure is 0.6 LSB of 0.5 uA against 0.15 LSB of 2 uA
+    points = block((QUARTER, QUARTER), codes=range(128))
+    assert sweep_figures(points, 2 * UA)["fs_error_full_pct"] == pytest.approx(0, abs=1e-9)
+    assert sweep_figures(points)["fs_error_full_pct"] == pytest.approx(75, abs=1e-9)
+    moved = points[(0, 100)]
+    points[(0, 100)] = Point(0, 100, moved.i_ip, moved.i_im + 0.3 * UA, SUPPLY)
+    assert sweep_figures(points, 2 * UA)["rebuild_error_lsb"] == pytest.approx(0.6, abs=1e-9)
+    assert sweep_figures(points)["rebuild_error_lsb"] == pytest.approx(0.15, abs=1e-9)
+
+
+@pytest.mark.parametrize("text, value", [("2u", 2 * UA), ("1e-6", 1 * UA), ("4U", 4 * UA), (" 8u ", 8 * UA)])
+def test_weight_from_the_run(text, value):
+    assert weight_current({"SIGNOFF_IW": text}) == pytest.approx(value)
+
+
+def test_weight_without_the_parameter_is_the_reference():
+    assert weight_current({}) == REFERENCE
+
+
+@pytest.mark.parametrize("text", ["2x", "", "u", "-2u", "0", "nan"])
+def test_garbled_weight_fails(text):
+    with pytest.raises(MeasureError, match="weight current"):
+        weight_current({"SIGNOFF_IW": text})
+
+
+def test_module_run_at_a_weight(tmp_path):
+    sweep = tmp_path / "sweep_quarter.txt"
+    sweep.write_text("\n".join(["# s code i_ip i_im i_vss"] + lines(
+        block((QUARTER, QUARTER), codes=range(128)), "{s} {x} {ip:G} {im:G} {vss:G}")) + "\n")
+    result = subprocess.run([sys.executable, "-m", "batten_tiles.measure.codes", "sweep", str(sweep)], cwd=ROOT,
+                            capture_output=True, text=True, env=os.environ | {"SIGNOFF_IW": "2u"})
+    assert result.returncode == 0, result.stderr
+    assert "fs_error_full_pct = 0.0" in result.stdout
 
 
 def test_major_carry_dnl_by_hand():

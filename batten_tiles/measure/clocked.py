@@ -12,7 +12,7 @@ from batten_tiles.measure.step import crossings, read_rows
 PERIOD = 5e-9
 PERIODS = 8
 CODES = (63, 64)
-COLUMNS = ("t", "i_vss", "t", "x6")
+COLUMNS = ("t", "i_vss", "t", "clock")
 NS = 1e9
 
 # an edge may sit this far from the 200 MHz grid, which covers the deck's own 100 ps edges
@@ -20,7 +20,8 @@ JITTER = 1e-12
 
 
 def read_waveform(path):
-    """Time, the current returning through vss and x6, from the wrdata file of the clocked bench."""
+    """Time, the current returning through vss and a wave that changes once a period (x6 where the
+    codes alternate), from the wrdata file of a clocked bench."""
     places, rows = read_rows(path, COLUMNS)
     for where, row in zip(places, rows):
         if row[0] != row[2]:
@@ -45,20 +46,20 @@ def read_static(path):
     return found
 
 
-def window(t, x6):
-    """Start and end of the eight whole periods averaged. The code changes in the middle of every
-    period, once in the period that starts the pattern and once in each of the eight after it."""
-    edges = np.sort(np.concatenate(crossings(t, x6)))
-    if len(edges) != PERIODS + 1:
-        raise MeasureError(f"x6 has {len(edges)} edges; the pattern has {PERIODS + 1}, one a period")
+def window(t, clock, periods=PERIODS):
+    """Start and end of the whole periods averaged. The code changes in the middle of every period,
+    once in the period that starts the pattern and once in each period after it."""
+    edges = np.sort(np.concatenate(crossings(t, clock)))
+    if len(edges) != periods + 1:
+        raise MeasureError(f"the clock has {len(edges)} edges; the pattern has {periods + 1}, one a period")
     spacing = np.diff(edges)
     off = np.flatnonzero(np.abs(spacing - PERIOD) > JITTER)
     if off.size:
         k = off[0]
-        raise MeasureError(f"x6 changes at {edges[k] * NS:.4f} ns and {edges[k + 1] * NS:.4f} ns, "
+        raise MeasureError(f"the clock changes at {edges[k] * NS:.4f} ns and {edges[k + 1] * NS:.4f} ns, "
                            f"not one 5 ns period of 200 MHz apart")
     start = edges[0] + PERIOD / 2
-    end = start + PERIODS * PERIOD
+    end = start + periods * PERIOD
     if t[-1] < end:
         raise MeasureError(f"the run ends at {t[-1] * NS:.4f} ns, inside the periods averaged, which end at "
                            f"{end * NS:.4f} ns")
@@ -73,17 +74,17 @@ def average(t, values, start, end):
     return float(np.sum((points[1:] + points[:-1]) / 2 * np.diff(times)) / (end - start))
 
 
-def clocked_figures(t, current, x6, static):
-    t, current, x6 = (np.asarray(values, float) for values in (t, current, x6))
-    if not len(t) == len(current) == len(x6):
-        raise MeasureError(f"t, i_vss and x6 hold {len(t)}, {len(current)} and {len(x6)} samples")
+def clocked_figures(t, current, clock, static, periods=PERIODS):
+    t, current, clock = (np.asarray(values, float) for values in (t, current, clock))
+    if not len(t) == len(current) == len(clock):
+        raise MeasureError(f"t, i_vss and the clock hold {len(t)}, {len(current)} and {len(clock)} samples")
     if len(t) < 2:
         raise MeasureError("the waveform holds fewer than two samples")
     steps = np.diff(t)
     if np.any(steps <= 0):
         k = int(np.argmax(steps <= 0))
         raise MeasureError(f"time does not increase after {t[k] * NS:.6f} ns")
-    start, end = window(t, x6)
+    start, end = window(t, clock, periods)
     mean = average(t, current, start, end)
 
     # half the transitions go each way, so the switching charge of one is taken against the mean of
@@ -96,9 +97,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m batten_tiles.measure.clocked")
     parser.add_argument("waveform")
     parser.add_argument("static")
+    parser.add_argument("--periods", type=int, default=PERIODS, help="whole periods averaged, 8 unless given")
     arguments = parser.parse_args(argv)
+    if arguments.periods < 1:
+        parser.error(f"--periods {arguments.periods} must be 1 or more")
     return report("clocked", lambda: clocked_figures(*read_waveform(arguments.waveform),
-                                                     read_static(arguments.static)))
+                                                     read_static(arguments.static), arguments.periods))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -208,14 +209,15 @@ def linear_pass(dnl_lsb, inl_lsb):
     return int(dnl_lsb <= LINEAR_LIMIT_LSB and inl_lsb <= LINEAR_LIMIT_LSB)
 
 
-def full_scale_error_pct(positive, negative):
-    """Worse full-scale error of Y(0, 0) against +127 uA and Y(0, 1) against -127 uA, in % of 127 uA."""
-    return max(abs(positive - FULL_SCALE), abs(negative + FULL_SCALE)) / FULL_SCALE * 100
+def full_scale_error_pct(positive, negative, weight=REFERENCE):
+    """Worse full-scale error of Y(0, 0) against +127/8 I and Y(0, 1) against -127/8 I, in % of 127/8 I."""
+    full_scale = (CODES - 1) / 8 * weight
+    return max(abs(positive - full_scale), abs(negative + full_scale)) / full_scale * 100
 
 
-def sign_error_lsb(positive, negative):
-    """Largest |Y(x, 0) + Y(x, 1)| over the codes given, in nominal LSB."""
-    return largest(np.asarray(positive, float) + np.asarray(negative, float)) / LSB
+def sign_error_lsb(positive, negative, weight=REFERENCE):
+    """Largest |Y(x, 0) + Y(x, 1)| over the codes given, in nominal LSB of I/4."""
+    return largest(np.asarray(positive, float) + np.asarray(negative, float)) / (weight / 4)
 
 
 def largest_supply_ua(points):
@@ -253,18 +255,40 @@ def codes_figures(points):
     })
 
 
-def sweep_figures(points):
-    """Figures of the full sweep, and how far the short-form rebuild from its own points departs from it."""
+def sweep_figures(points, weight=REFERENCE):
+    """Figures of the full sweep at the weight current given, and how far the short-form rebuild from its
+    own points departs from it."""
     swept = [outputs(points, sign, range(CODES)) for sign in (0, 1)]
     rebuilt = [short_form(points, sign) for sign in (0, 1)]
     return finite_figures({
         "dnl_full_lsb": worst_dnl(swept),
         "inl_full_lsb": worst_inl(swept),
-        "rebuild_error_lsb": largest(np.concatenate([rebuilt[s] - swept[s] for s in (0, 1)])) / LSB,
+        "rebuild_error_lsb": largest(np.concatenate([rebuilt[s] - swept[s] for s in (0, 1)])) / (weight / 4),
+        "fs_error_full_pct": full_scale_error_pct(swept[0][ZERO], swept[1][ZERO], weight),
+        "idd_full_ua": largest_supply_ua(points),
+        "sign_error_full_lsb": sign_error_lsb(swept[0], swept[1], weight),
     })
 
 
-MODES = {"codes": codes_figures, "sweep": sweep_figures}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+QUANTITY = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumk])?\Z", re.I)
+
+
+def weight_current(environment=os.environ):
+    """The weight current of the run, from the bench's iw parameter where the run sets one."""
+    text = environment.get("SIGNOFF_IW")
+    if text is None:
+        return REFERENCE
+    match = QUANTITY.match(text.strip())
+    if not match:
+        raise MeasureError(f"the weight current iw = {text!r} is not a quantity")
+    value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    if not value > 0:
+        raise MeasureError(f"the weight current iw = {text!r} is not above zero")
+    return value
+
+
+MODES = {"codes": codes_figures, "sweep": lambda points: sweep_figures(points, weight_current())}
 
 
 def report(name, compute):

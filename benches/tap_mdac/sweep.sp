@@ -1,11 +1,12 @@
 tap multiplier, full sweep: all 128 codes for both signs
+.param iw = 8u
 xdut x0 x1 x2 x3 x4 x5 x6 s iw1 iw2 ip im vdd vssd tap_mdac
 
 * supply, weight currents and a series source that reads the current returning through vss
 vsupply vdd 0 {vdd}
 vreturn vssd 0 0
-iweight1 0 iw1 8u
-iweight2 0 iw2 8u
+iweight1 0 iw1 {iw}
+iweight2 0 iw2 {iw}
 
 * outputs held at 2.0 V through 50 ohm, 0.5 pF to ground
 vholdp holdp 0 2.0
