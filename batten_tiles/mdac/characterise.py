@@ -23,6 +23,8 @@ SUPPLIES = (3.0, 3.3, 3.6)
 TYPICAL = ("tt", 27, 3.3)
 POINTS = tuple((corner, temp, vdd) for corner in CORNERS for temp in TEMPERATURES for vdd in SUPPLIES)
 
+# a point's runs take --samples 0, since the sign-off command would run the yield row's samples with them
+
 # the points that the specification names: each corner at -40 and 125 C and 3.0 and 3.6 V, and tt
 NAMED = tuple((corner, temp, vdd) for corner in CORNERS for temp in (-40, 125) for vdd in (3.0, 3.6)) + (TYPICAL,)
 
@@ -71,7 +73,7 @@ def targets():
         for point in points:
             corner, temp, vdd = point
             found[f"corners/{bench}/{point_name(point)}"] = [bench, "--corner", corner, "--at", f"temp={temp}",
-                                                              "--at", f"vdd={vdd:g}"]
+                                                              "--at", f"vdd={vdd:g}", "--samples", "0"]
     for bench in SAMPLED:
         found[f"samples/{bench}/tt"] = [bench, "--corner", "tt", "--samples", str(SAMPLES)]
     for point in CLOCK_POINTS:
@@ -79,12 +81,13 @@ def targets():
         for clock in CLOCKS_MHZ:
             found[f"studies/impulse8/{point_name(point)}_{clock}mhz"] = [
                 "impulse8", "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd:g}",
-                "--at", f"period={_period(clock)}"]
+                "--at", f"period={_period(clock)}", "--samples", "0"]
     for weight in WEIGHTS_UA:
         for point in WEIGHT_POINTS:
             corner, temp, vdd = point
             found[f"studies/sweep/{point_name(point)}_{weight}ua"] = [
-                "sweep", "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd:g}", "--at", f"iw={weight}u"]
+                "sweep", "--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd:g}", "--at", f"iw={weight}u",
+                "--samples", "0"]
         found[f"studies/sweep/samples_{weight}ua"] = ["sweep", "--corner", "tt", "--samples", str(SAMPLES),
                                                       "--at", f"iw={weight}u"]
     return found
