@@ -112,8 +112,18 @@ def run(target, jobs=1):
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, *found[target], "-j", str(jobs), "--out", str(folder)]
     done = subprocess.run(command, cwd=ROOT)
-    if done.returncode != 0:
+
+    # signoff sim exits with 1 where a row misses, as supply_clocked does, so every run is held to
+    # its post step's figures instead
+    if done.returncode not in (0, 1):
         raise CharacteriseError(f"{target}: signoff sim exited with {done.returncode}")
+    bench = found[target][0]
+    runs = _runs(target, bench)
+    if not runs:
+        raise CharacteriseError(f"{target}: signoff sim made no run folder")
+    for run_folder in runs:
+        if not read_figures(run_folder):
+            raise CharacteriseError(f"{run_folder}: the post step printed no figure")
     marker = folder.with_suffix(".done")
     marker.write_text(f"{_commit()} {datetime.date.today().isoformat()}\n")
     return marker
