@@ -102,6 +102,12 @@ def _commit():
     return done.stdout.strip() + ("+" if dirty else "")
 
 
+def _marker(target):
+    """The file beside a target's folder that make reads; a point name such as tt_27_3.3 holds a dot."""
+    folder = BUILD / target
+    return folder.parent / f"{folder.name}.done"
+
+
 def run(target, jobs=1):
     """One signoff sim into its own folder; the marker beside it names the commit and the date."""
     found = targets()
@@ -124,7 +130,7 @@ def run(target, jobs=1):
     for run_folder in runs:
         if not read_figures(run_folder):
             raise CharacteriseError(f"{run_folder}: the post step printed no figure")
-    marker = folder.with_suffix(".done")
+    marker = _marker(target)
     marker.write_text(f"{_commit()} {datetime.date.today().isoformat()}\n")
     return marker
 
@@ -188,7 +194,7 @@ def provenance():
     """The commits and dates of the runs behind the tables, from the markers."""
     found = {}
     for target in targets():
-        marker = (BUILD / target).with_suffix(".done")
+        marker = _marker(target)
         if not marker.is_file():
             raise CharacteriseError(f"{target} has not run; 'make characterise' runs it")
         found[marker.read_text().strip()] = found.get(marker.read_text().strip(), 0) + 1
