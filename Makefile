@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 SOURCES := $(shell find batten_tiles -name '*.py' -o -name '*.toml') pyproject.toml
 
-.PHONY: all install check test mismatch switch sizing characterise mc500 lock clean
+.PHONY: all install check test mismatch switch sizing characterise mc500 datasheet lock clean
 
 all: $(BUILD)/cells.txt
 
@@ -49,6 +49,7 @@ export CHARACTERISE_JOBS
 
 characterise: characterise-corners characterise-samples characterise-studies
 	$(CHARACTERISE) tables
+	$(PYTHON) -m batten_tiles.views.datasheet
 
 characterise-%: all
 	$(MAKE) $$($(CHARACTERISE) targets $*)
@@ -61,6 +62,10 @@ mc500: all
 	signoff sim signoff/tap_mdac.toml codes --corner tt --samples 500 -j $(CHARACTERISE_JOBS)
 	$(PYTHON) -m batten_tiles.mdac.montecarlo $(BUILD)/signoff/tap_mdac.sim.codes/spec/codes --samples 500
 	$(CHARACTERISE) mc500 $(BUILD)/signoff/tap_mdac.sim.codes/spec/codes
+
+# the tap multiplier's datasheet and its plots from the tables committed in doc/datasheets/tap_mdac/
+datasheet: $(BUILD)/.installed
+	$(PYTHON) -m batten_tiles.views.datasheet
 
 # copies the locked limits into signoff/; the project's pending list is its own narrowed copy
 lock:

@@ -17,12 +17,14 @@ fits the mismatch model from a Monte Carlo run of device pairs (about two minute
 `make sizing` sizes the multiplier from both. Each rewrites a committed file under
 `batten_tiles/mdac/` that names its generator. `make mc500` holds the sizing to 500 Monte Carlo
 samples of the extracted multiplier.
+`make datasheet` writes the multiplier's datasheet, doc/datasheets/tap_mdac.rst, and its plots from
+the characterisation and sign-off tables committed beside it in doc/datasheets/tap_mdac/.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with pip | the library; gdstk, klayout, numpy, scipy and pytest are installed from PyPI by `make` |
+| Python 3.11 with pip | the library; gdstk, klayout, matplotlib, numpy, scipy and pytest are installed from PyPI by `make` |
 | `signoff` | sign-off: the kit's DRC in KLayout and Magic, LVS in Magic and netgen, parasitic extraction, benches over corners |
 | ngspice 45, Magic 8.3, netgen, KLayout 0.30, OpenVAF | run by `signoff` and by the benches |
 | sky130A under `$PDK_ROOT` | device models, DRC decks and the Magic technology |
@@ -41,8 +43,9 @@ The limits files in `signoff/` are copies of the locked specification, refreshed
 | batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check |
 | batten_tiles/mdac/ | the multiplier's mismatch fit, sizing, sign logic and layout, whose subcircuit is its schematic |
 | batten_tiles/measure/ | post scripts of the benches |
+| batten_tiles/views/ | hand-over views: the datasheet generator |
 | benches/ | ngspice decks, run by `signoff` |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | block descriptions and the design review table |
+| doc/ | block descriptions, the design review table and the generated datasheet with its tables |
 | tests/ | pytest tests; tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
 | build/ | everything generated; not committed |
