@@ -242,11 +242,28 @@ def tables():
     _write("weight.csv", ["corner", "temp", "vdd", "sample", "iw_ua", *names], rows, source)
 
     _transfer(source)
+    _pins()
     if not SIGNOFF_VALUES.is_file():
         raise CharacteriseError(f"{SIGNOFF_VALUES}: no such file; run signoff run {CONFIG} first")
     text = SIGNOFF_VALUES.read_text()
     (TABLES / "signoff_values.csv").write_text(f"# copied by python -m batten_tiles.mdac.characterise tables from "
                                                f"the values of signoff run {CONFIG} of commit {_commit()}\n" + text)
+
+
+def _pins():
+    """The block's pins on met2 to met4, where the tile's wiring reaches them, in um."""
+    from batten_tiles.component import microns
+    from batten_tiles.mdac.layout import tap_mdac_cell
+    from batten_tiles.mdac.schematic import load_sizes
+
+    cell = tap_mdac_cell(load_sizes())
+    rows = []
+    for port in cell.ports:
+        for layer, box in cell.pins[port]:
+            if layer in ("met2", "met3", "met4"):
+                rows.append([port, layer, *(f"{microns(value):g}" for value in box)])
+    _write("pins.csv", ["port", "layer", "x0", "y0", "x1", "y1"], rows,
+           f"the pins of tap_mdac as drawn at commit {_commit()}")
 
 
 def _transfer(source):
