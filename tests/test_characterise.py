@@ -68,3 +68,23 @@ def test_full_sweep_dnl_against_the_short_form_of_the_sign_off_run():
     (swept,) = [row for row in _table("sweep.csv") if (row["corner"], row["temp"], row["vdd"], row["sample"])
                 == (corner, str(int(float(temp))), f"{float(vdd):g}", "")]
     assert float(swept["dnl_full_lsb"]) == pytest.approx(float(worst["value"]), abs=0.01)
+
+
+@pytest.mark.parametrize("text, fields", [("e73ffcf 2026-12-21\n", ("e73ffcf", "2026-12-21", None)),
+                                          ("155102c 2026-12-21 438.5\n", ("155102c", "2026-12-21", 438.5))])
+def test_marker_of_a_run(tmp_path, monkeypatch, text, fields):
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    (tmp_path / "corners" / "codes").mkdir(parents=True)
+    (tmp_path / "corners" / "codes" / "tt_27_3.3.done").write_text(text)
+    assert characterise._marker_fields("corners/codes/tt_27_3.3") == fields
+
+
+@pytest.mark.parametrize("text, says", [(None, "has not run"), ("e73ffcf\n", "is not 'commit date"),
+                                        ("e73ffcf 2026-12-21 fast\n", "is not a CPU time")])
+def test_missing_or_garbled_marker_fails(tmp_path, monkeypatch, text, says):
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    (tmp_path / "corners" / "codes").mkdir(parents=True)
+    if text is not None:
+        (tmp_path / "corners" / "codes" / "tt_27_3.3.done").write_text(text)
+    with pytest.raises(characterise.CharacteriseError, match=says):
+        characterise._marker_fields("corners/codes/tt_27_3.3")

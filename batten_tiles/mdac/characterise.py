@@ -6,6 +6,7 @@ import csv
 import datetime
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -117,7 +118,9 @@ def run(target, jobs=1):
     shutil.rmtree(folder, ignore_errors=True)
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", CONFIG, *found[target], "-j", str(jobs), "--out", str(folder)]
+    before = _children_cpu()
     done = subprocess.run(command, cwd=ROOT)
+    cpu = _children_cpu() - before
 
     # signoff sim exits with 1 where a row misses, as supply_clocked does, so every run is held to
     # its post step's figures instead
@@ -131,8 +134,28 @@ def run(target, jobs=1):
         if not read_figures(run_folder):
             raise CharacteriseError(f"{run_folder}: the post step printed no figure")
     marker = _marker(target)
-    marker.write_text(f"{_commit()} {datetime.date.today().isoformat()}\n")
+    marker.write_text(f"{_commit()} {datetime.date.today().isoformat()} {cpu:.1f}\n")
     return marker
+
+
+def _children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def _marker_fields(target):
+    """(commit, date, CPU s or None) of a target that has run; markers before the CPU field hold two fields."""
+    marker = _marker(target)
+    if not marker.is_file():
+        raise CharacteriseError(f"{target} has not run; 'make characterise' runs it")
+    fields = marker.read_text().split()
+    if len(fields) not in (2, 3):
+        raise CharacteriseError(f"{marker}: {' '.join(fields)!r} is not 'commit date [cpu_s]'")
+    try:
+        cpu = float(fields[2]) if len(fields) == 3 else None
+    except ValueError:
+        raise CharacteriseError(f"{marker}: {fields[2]!r} is not a CPU time") from None
+    return fields[0], fields[1], cpu
 
 
 # tables
@@ -194,11 +217,9 @@ def provenance():
     """The commits and dates of the runs behind the tables, from the markers."""
     found = {}
     for target in targets():
-        marker = _marker(target)
-        if not marker.is_file():
-            raise CharacteriseError(f"{target} has not run; 'make characterise' runs it")
-        found[marker.read_text().strip()] = found.get(marker.read_text().strip(), 0) + 1
-    return "; ".join(f"{count} runs of commit {text.replace(' ', ' on ')}" for text, count in sorted(found.items()))
+        commit, date, _ = _marker_fields(target)
+        found[commit, date] = found.get((commit, date), 0) + 1
+    return "; ".join(f"{count} runs of commit {commit} on {date}" for (commit, date), count in sorted(found.items()))
 
 
 def _write(name, header, rows, source):
