@@ -231,7 +231,7 @@ def _write(name, header, rows, source, command="tables"):
         writer.writerows(rows)
 
 
-def tables():
+def tables(signoff_run=None):
     source = provenance()
     for bench, names in FIGURES.items():
         rows = []
@@ -267,8 +267,9 @@ def tables():
     if not SIGNOFF_VALUES.is_file():
         raise CharacteriseError(f"{SIGNOFF_VALUES}: no such file; run signoff run {CONFIG} first")
     text = SIGNOFF_VALUES.read_text()
+    signoff_run = signoff_run or f"commit {_commit()}"
     (TABLES / "signoff_values.csv").write_text(f"# copied by python -m batten_tiles.mdac.characterise tables from "
-                                               f"the values of signoff run {CONFIG} of commit {_commit()}\n" + text)
+                                               f"the values of signoff run {CONFIG} of {signoff_run}\n" + text)
 
 
 def _pins():
@@ -334,7 +335,8 @@ def main(argv=None):
     one = commands.add_parser("run")
     one.add_argument("target")
     one.add_argument("-j", "--jobs", type=int, default=int(os.environ.get("CHARACTERISE_JOBS", "1")))
-    commands.add_parser("tables")
+    tabled = commands.add_parser("tables")
+    tabled.add_argument("--signoff-run", help="the commit and date of the sign-off run where it ran before")
     sampled = commands.add_parser("mc500")
     sampled.add_argument("folder")
     sampled.add_argument("--run", help="the commit and date of the run where the table is written later")
@@ -349,7 +351,7 @@ def main(argv=None):
         elif arguments.command == "mc500":
             mc500(arguments.folder, run=arguments.run)
         else:
-            tables()
+            tables(arguments.signoff_run)
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
