@@ -174,6 +174,8 @@ FAULTS = {
     "code_missing": ("transfer.csv", drop("64,"), "transfer.csv: no row of code 64"),
     "area_missing": ("signoff_values.csv", drop("area,"), "signoff_values.csv: no row of area"),
     "unknown_row": ("signoff_values.csv", replace(3, "dnl,", "dnl_typo,"), "signoff_values.csv:3: row 'dnl_typo'"),
+    "row_point_twice": ("signoff_values.csv", duplicate("settling,"),
+                        "row settling at ss temp=125 vdd=3.0 again, first on line 7"),
     "large_run_short": ("mc500.csv", drop("500,"), "mc500.csv: no row of sample 500"),
     "table_missing": ("impulse8.csv", None, "impulse8.csv: no such table"),
     "transfer_missing": ("transfer.csv", None, "transfer.csv: no such table"),
@@ -194,6 +196,22 @@ def test_fault_fails_naming_file_and_line_and_writes_nothing(tables, tmp_path, c
     assert not (tmp_path / "out").exists()
 
 
+# the sign-off command writes a value of a row at each of its points
+
+@pytest.mark.parametrize("row, values, worst", [
+    ("settling", (5.53, 5.54), 5.54), ("settling", (5.54, 5.53), 5.54),
+    ("make_before_break", (2.49, 2.48), 2.48), ("make_before_break", (2.48, 2.49), 2.48)])
+def test_a_row_is_quoted_at_its_worst_point_by_its_bound(tables, row, values, worst):
+    path = tables / "signoff_values.csv"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith(row + ",")]
+    wheres = ("ss temp=125 vdd=3.0", "tt temp=27 vdd=3.3")
+    lines += [f"{row},{where},{value},ns,layout" for where, value in zip(wheres, values)]
+    path.write_text("\n".join(lines) + "\n")
+    _, readings = datasheet.read_signoff(tables, datasheet.load_rows())
+    assert readings[row].value == worst
+    assert readings[row].where == wheres[values.index(worst)]
+
+
 def test_committed_datasheet_is_regenerated_from_the_committed_tables(tmp_path):
     tables = COMMITTED / "tap_mdac"
     if not (tables / "sweep.csv").exists():
@@ -204,3 +222,12 @@ def test_committed_datasheet_is_regenerated_from_the_committed_tables(tmp_path):
     assert output.read_bytes() == (COMMITTED / "tap_mdac.rst").read_bytes()
     for plot in PLOTS:
         assert (tmp_path / "tap_mdac" / f"{plot}.svg").read_bytes() == (tables / f"{plot}.svg").read_bytes(), plot
+
+
+@pytest.mark.parametrize("dnl, inl, passing", [(0.5, 0.5, 40), (0.5001, 0.1, 39), (0.1, 0.5001, 39), (-0.5001, 0.1, 39)])
+def test_weight_yield_counts_samples_within_both_limits(tables, dnl, inl, passing):
+    _, study = datasheet.read_weight(tables, 40)
+    for values in study[2][1].values():
+        values.update(dnl_full_lsb=0.1, inl_full_lsb=0.1)
+    study[2][1][7].update(dnl_full_lsb=dnl, inl_full_lsb=inl)
+    assert datasheet.weight_yield(study, datasheet.load_rows())[2] == passing

@@ -414,19 +414,25 @@ class Reading:
 
 
 def read_signoff(folder, rows):
-    """The sign-off command's value of each row, in the order of its table."""
+    """The value at which the sign-off command judged each row: the worst of its points by the row's bound."""
     table = read_table(Path(folder) / "signoff_values.csv", SIGNOFF_COLUMNS)
-    readings, lines = {}, {}
+    found, lines = {}, {}
     for number, fields in table.rows:
         where = f"{table.path}:{number}"
         name = fields["row"]
         if name not in rows:
             raise DatasheetError(f"{where}: row {name!r} has no limit in the sign-off configuration")
-        if name in lines:
-            raise DatasheetError(f"{where}: row {name} again, first on line {lines[name]}")
-        lines[name] = number
-        readings[name] = Reading(name, fields["where"], parse_number(fields["value"], where, "value"),
-                                 fields["unit"], fields["netlist"])
+        key = name, fields["where"]
+        if key in lines:
+            raise DatasheetError(f"{where}: row {name} at {fields['where']} again, first on line {lines[key]}")
+        lines[key] = number
+        found.setdefault(name, []).append(Reading(name, fields["where"], parse_number(fields["value"], where, "value"),
+                                                  fields["unit"], fields["netlist"]))
+    readings = {}
+    for name, values in found.items():
+        worst = (greatest if rows[name].bound == "max" else least)(
+            {index: reading.value for index, reading in enumerate(values)}, range(len(values)))
+        readings[name] = values[worst]
     if "area" not in readings:
         raise DatasheetError(f"{table.path}: no row of area")
     return table, readings
@@ -952,7 +958,16 @@ def clock_section(table, errors, limit, source):
                                                  f"({escape(table.source)}).")
 
 
-def weight_section(table, worst_values, samples, source):
+def weight_yield(study, rows):
+    """{weight: samples meeting both the dnl and the inl limit} of the full sweep."""
+    dnl_limit = rows_of(rows, "codes.dnl_lsb")[0].limit
+    inl_limit = rows_of(rows, "codes.inl_lsb")[0].limit
+    return {weight: sum(abs(values["dnl_full_lsb"]) <= dnl_limit and abs(values["inl_full_lsb"]) <= inl_limit
+                        for values in drawn.values())
+            for weight, (_, drawn) in study.items()}
+
+
+def weight_section(table, worst_values, passing, rows, samples, source):
     lines = section("Weight current") + paragraph(
         f"The full 128-code sweep of both signs was run with iw1 = iw2 at {', '.join(map(str, WEIGHTS[:-1]))} and "
         f"{WEIGHTS[-1]} uA, at {describe(WEIGHT_POINTS[0])}, {describe(WEIGHT_POINTS[1])} and "
@@ -965,12 +980,22 @@ def weight_section(table, worst_values, samples, source):
 
     body = [(f"{weight}", cell(weight, "dnl_full_lsb", "points"), cell(weight, "inl_full_lsb", "points"),
              cell(weight, "dnl_full_lsb", "samples"), cell(weight, "inl_full_lsb", "samples"),
-             cell(weight, "fs_error_full_pct", "points")) for weight in WEIGHTS]
+             f"{passing[weight]} of {samples}", cell(weight, "fs_error_full_pct", "points")) for weight in WEIGHTS]
     header = ("iw (uA)", "Worst DNL, three points (LSB)", "Worst INL, three points (LSB)",
               f"Worst DNL, {samples} samples (LSB)", f"Worst INL, {samples} samples (LSB)",
-              "Worst full-scale error, three points (%)")
-    return lines + list_table(header, body, f"Worst of the full sweep at each weight current "
-                                            f"({escape(table.source)})") + figure_block(
+              "Samples within both limits", "Worst full-scale error, three points (%)")
+    lines += list_table(header, body, f"Worst of the full sweep at each weight current ({escape(table.source)})")
+
+    yield_row = rows_of(rows, "codes.linear_pass")[0]
+    missed = [weight for weight in WEIGHTS if not yield_row.meets(passing[weight] / samples)]
+    if missed:
+        lines += paragraph(
+            f"The {yield_row.name} row, {yield_row.text()} of 1 where both linearity limits hold, is not met at "
+            + series([f"{weight} uA ({passing[weight]} of {samples})" for weight in missed])
+            + ". The row is set at the 8 uA weight, and the lower weights are a study, so the misses gate nothing.")
+    else:
+        lines += paragraph(f"The {yield_row.name} row, {yield_row.text()}, is met at every weight.")
+    return lines + figure_block(
         "weight", source, f"Worst \\|DNL\\| and \\|INL\\| against weight current ({escape(table.source)}).")
 
 
@@ -1067,7 +1092,7 @@ def generate(tables=TABLES, output=OUTPUT, configuration=CONFIGURATION):
     lines += supply_section(benches)
     lines += montecarlo_section(benches, rows, samples, large_table, large, source)
     lines += clock_section(clock_table, errors, clock_limit, source)
-    lines += weight_section(weight_table, worst_values, samples, source)
+    lines += weight_section(weight_table, worst_values, weight_yield(study, rows), rows, samples, source)
     lines += layout_section(signoff_table, readings, rows, pins_table, pins)
     lines += sources_section(read)
     while lines[-1] == "":
