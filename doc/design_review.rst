@@ -264,3 +264,21 @@ open, and the item stands in ``signoff/pending``.
        than 0.2 uA (311.25, 309.37, 308.91 and 308.73 uA at 200, 100, 50 and 25 ps, extracted, ff,
        125 C, 3.6 V).
      - The clocked bench in every ``signoff run``.
+   * - G1
+     - The eight-tap impulse bench at 200 MHz is within 0.5 LSB at tt, 27 C, 3.3 V (0.172 LSB) but not
+       at ss, 125 C, 3.0 V, where a tap is 1.39 LSB from its 10 MHz value. The major carry settles in
+       5.5 ns there, longer than the 5 ns period.
+     - medium
+     - None in this block. The impulse row is a stretch row judged at tt, and every binding row is met
+       at every point. The datasheet gives the highest clock at each point (200 MHz and 100 MHz), so
+       that a tile clocked at 200 MHz at the slow corner is known to need faster settling.
+     - The clock study of ``make characterise`` (2026-12-21, Tap multiplier, Clock frequency).
+   * - G2
+     - With the weight current at 2 uA and 1 uA the full sweep over the 40 samples meets both linearity
+       limits in 34 and 29 samples, below the yield row's 0.9. Relative mismatch of the units grows
+       as their overdrive falls.
+     - low
+     - None. The rows are set at the 8 uA weight, and the lower weights are a study. The datasheet
+       states both misses. The locked pending list holds no row for them, and ``signoff lock`` refuses
+       a row that it does not hold.
+     - The weight study of ``make characterise`` (2026-12-21, Tap multiplier, Weight current).

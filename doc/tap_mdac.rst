@@ -668,6 +668,106 @@ stacked diodes leaves its cascodes in triode, so a weight cell for the tile need
 cascode bias to hold 0.2% down to the 3.0 V supply. Every linearity and full-scale figure stays far
 inside its limit with either source.
 
+Characterisation
+----------------
+
+``make characterise`` ran every bench on the extracted block at the 45 points (impulse8 at the 21
+that the specification names), every bench but the pseudorandom clocked run over the 40 samples of
+the yield row, and the two studies below. ``make mc500`` ran the codes bench over 500 samples. Both
+ran on 2026-12-21, at commits that draw the same block as the sign-off run of 155102c, and the
+tables name each run. The Tap multiplier datasheet gives every figure at every point, and this
+section records what the runs showed about the design.
+
+The short form holds at every point. The largest difference between the codes bench's rebuild and
+the full sweep is 0.0012 LSB over the 45 points (ff, 27 C, 3.0 V) and 0.0014 LSB over the 40 samples,
+against the 0.05 LSB that the short_form row holds at tt. The full sweep agrees with the codes bench
+of the sign-off run. Its worst DNL is 0.025 LSB (fs, 125 C, 3.3 V), its worst INL 0.022 LSB
+(fs, 125 C, 3.0 V) and its full-scale error 0.146% (fs, -40 C, 3.6 V).
+
+Over 500 samples every sample meets both linearity limits. The worst \|DNL\| is 0.476 LSB and the
+worst \|INL\| 0.305 LSB. The standard deviation of DNL(63 to 64) is 0.145 LSB against the sizing's
+0.160 LSB (ratio 0.91), and 0.158 LSB over the first 40 samples, which are the yield row's.
+
+Clock frequency
+~~~~~~~~~~~~~~~
+
+The eight-tap impulse bench was run with its clock from 100 MHz to 1 GHz. The table gives the largest
+error of any tap against its operating point, the 10 MHz value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - tt, 27 C, 3.3 V
+     - ss, 125 C, 3.0 V
+   * - 100 MHz
+     - 0.059 LSB
+     - 0.018 LSB
+   * - 200 MHz
+     - 0.172 LSB
+     - 1.39 LSB
+   * - 300 MHz
+     - 1.78 LSB
+     - 2.32 LSB
+   * - 400 MHz
+     - 5.93 LSB
+     - 48.3 LSB
+   * - 500 MHz
+     - 12.4 LSB
+     - 44.6 LSB
+   * - 1 GHz
+     - 74.8 LSB
+     - 65.3 LSB
+
+Every tap stays within 0.5 LSB up to 200 MHz at tt and up to 100 MHz at ss, 125 C, 3.0 V, against the
+225 MHz measured and 500 MHz simulated after layout in the reference paper. At ss, 125 C, 3.0 V the
+major carry settles in 5.5 ns, longer than the 5 ns period at 200 MHz. The tile's 200 MHz clock is
+therefore met at tt only. From 400 MHz at ss and from 600 MHz at tt the error is tens of LSB, and
+the output no longer follows the code.
+
+Weight current
+~~~~~~~~~~~~~~
+
+The full sweep was run with iw1 and iw2 at 1, 2, 4 and 8 uA, at tt, 27 C, 3.3 V, at ss, 125 C, 3.0 V
+and at ff, -40 C, 3.6 V, and over the 40 samples at tt. DNL and INL are in LSB of the weight used
+(I/4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Weight
+     - Worst \|DNL\| at the three points
+     - Worst \|DNL\| of 40 samples
+     - Worst \|INL\| of 40 samples
+     - Samples within 0.5 LSB
+   * - 8 uA
+     - 0.012 LSB
+     - 0.477 LSB
+     - 0.305 LSB
+     - 40
+   * - 4 uA
+     - 0.014 LSB
+     - 0.660 LSB
+     - 0.420 LSB
+     - 37
+   * - 2 uA
+     - 0.011 LSB
+     - 0.900 LSB
+     - 0.568 LSB
+     - 34
+   * - 1 uA
+     - 0.0095 LSB
+     - 1.196 LSB
+     - 0.751 LSB
+     - 29
+
+The points themselves stay linear at every weight, so the loss is mismatch. The units run at lower
+overdrive as the weight falls, and the relative error that a threshold mismatch makes grows with
+gm/I. The yield row's 0.9 holds at 4 uA (37 of 40) but not at 2 uA (34 of 40) or 1 uA (29 of 40).
+The datasheet gives both misses. They stand in no pending row, because the locked pending list holds
+none for them and ``signoff lock`` refuses a row that it does not hold. A tap that must hold 0.5 LSB
+at a low weight needs larger units.
+
 Cost
 ----
 

@@ -20,11 +20,13 @@ and its SVG plots from the tables that the characterisation and the sign-off com
 the datasheet quotes it beside each table and plot built from that table. The limits and the kind of
 each row are read from the sign-off configuration and the locked limits it includes.
 
-A figure's least and greatest value over the 45 points are given with their point. Where two points
+The sign-off command writes a value of each row at each of its points, and the datasheet quotes the
+worst of them by the row's bound, the greatest for an upper limit and the least for a lower one. A
+figure's least and greatest value over the 45 points are given with their point. Where two points
 tie, the first in the order tt, ss, ff, sf, fs, then -40, 27, 125 C, then 3.0, 3.3, 3.6 V is named.
-A missing table, a point or sample missing or given twice, a row with the wrong number of fields
-or a value that is not a finite number stops the generator with the file and line before anything
-is written. The 500-sample table and the pin table may be absent, and the datasheet then says so.
+A missing table, a point or sample missing or given twice, a row with the wrong number of fields or
+a value that is not a finite number stops the generator with the file and line before anything is
+written. The 500-sample table and the pin table may be absent, and the datasheet then says so.
 
 The plots are drawn with a fixed SVG hash salt, no date and a pinned matplotlib, so that the page
 and its plots regenerate byte for byte from the same tables. ``tests/test_datasheet.py`` holds the

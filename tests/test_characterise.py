@@ -88,3 +88,16 @@ def test_missing_or_garbled_marker_fails(tmp_path, monkeypatch, text, says):
         (tmp_path / "corners" / "codes" / "tt_27_3.3.done").write_text(text)
     with pytest.raises(characterise.CharacteriseError, match=says):
         characterise._marker_fields("corners/codes/tt_27_3.3")
+
+
+def test_provenance_counts_each_sample_as_a_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    for target in characterise.targets():
+        marker = characterise._marker(target)
+        marker.parent.mkdir(parents=True, exist_ok=True)
+        marker.write_text("aaaaaaa 2026-12-21 1.0\n" if target == "samples/codes/tt" else "bbbbbbb 2026-12-21\n")
+    assert characterise.provenance("corners/codes/", "samples/codes/") == (
+        "40 runs of commit aaaaaaa on 2026-12-21; 45 runs of commit bbbbbbb on 2026-12-21")
+    characterise._marker("studies/sweep/samples_1ua").unlink()
+    with pytest.raises(characterise.CharacteriseError, match="studies/sweep/samples_1ua has not run"):
+        characterise.provenance("corners/codes/")

@@ -213,13 +213,19 @@ def _row(figures, names, where):
     return [f"{figures[name]:.6g}" for name in names]
 
 
-def provenance():
-    """The commits and dates of the runs behind the tables, from the markers."""
+def provenance(*prefixes):
+    """The commits and dates of the runs under the target prefixes given, from the markers; every
+    target must have run."""
     found = {}
     for target in targets():
-        commit, date, _ = _marker_fields(target)
-        found[commit, date] = found.get((commit, date), 0) + 1
-    return "; ".join(f"{count} runs of commit {commit} on {date}" for (commit, date), count in sorted(found.items()))
+        _marker_fields(target)
+    for target, arguments in targets().items():
+        if target.startswith(prefixes):
+            commit, date, _ = _marker_fields(target)
+            runs = int(arguments[arguments.index("--samples") + 1]) or 1
+            found[commit, date] = found.get((commit, date), 0) + runs
+    return "; ".join(f"{count} run{'s' if count > 1 else ''} of commit {commit} on {date}"
+                     for (commit, date), count in sorted(found.items()))
 
 
 def _write(name, header, rows, source, command="tables"):
@@ -232,8 +238,9 @@ def _write(name, header, rows, source, command="tables"):
 
 
 def tables(signoff_run=None):
-    source = provenance()
+    provenance()
     for bench, names in FIGURES.items():
+        source = provenance(f"corners/{bench}/", f"samples/{bench}/")
         rows = []
         for point in CORNER_POINTS[bench]:
             target = f"corners/{bench}/{point_name(point)}"
@@ -249,7 +256,7 @@ def tables(signoff_run=None):
             target = f"studies/impulse8/{point_name(point)}_{clock}mhz"
             rows.append([*point[:2], f"{point[2]:g}", clock,
                          *_row(read_figures(_single(target, "impulse8")), ("error_lsb",), target)])
-    _write("clock.csv", ["corner", "temp", "vdd", "clock_mhz", "error_lsb"], rows, source)
+    _write("clock.csv", ["corner", "temp", "vdd", "clock_mhz", "error_lsb"], rows, provenance("studies/impulse8/"))
 
     names = ("dnl_full_lsb", "inl_full_lsb", "fs_error_full_pct")
     rows = []
@@ -260,9 +267,9 @@ def tables(signoff_run=None):
                                                                        target)])
         for sample, folder in sorted(_samples(f"studies/sweep/samples_{weight}ua", "sweep").items()):
             rows.append([*TYPICAL[:2], f"{TYPICAL[2]:g}", sample, weight, *_row(read_figures(folder), names, folder)])
-    _write("weight.csv", ["corner", "temp", "vdd", "sample", "iw_ua", *names], rows, source)
+    _write("weight.csv", ["corner", "temp", "vdd", "sample", "iw_ua", *names], rows, provenance("studies/sweep/"))
 
-    _transfer(source)
+    _transfer(provenance("corners/sweep/"))
     _pins()
     if not SIGNOFF_VALUES.is_file():
         raise CharacteriseError(f"{SIGNOFF_VALUES}: no such file; run signoff run {CONFIG} first")

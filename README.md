@@ -15,10 +15,29 @@ never from its drawing, so LVS compares two independent descriptions.
 fits the mismatch model from a Monte Carlo run of device pairs (about two minutes on six cores),
 `make switch` measures the steering switch at the compliance point at every corner, and
 `make sizing` sizes the multiplier from both. Each rewrites a committed file under
-`batten_tiles/mdac/` that names its generator. `make mc500` holds the sizing to 500 Monte Carlo
-samples of the extracted multiplier.
-`make datasheet` writes the multiplier's datasheet, doc/datasheets/tap_mdac.rst, and its plots from
-the characterisation and sign-off tables committed beside it in doc/datasheets/tap_mdac/.
+`batten_tiles/mdac/` that names its generator.
+
+`make characterise` runs every bench of the extracted multiplier at every point and over the 40
+Monte Carlo samples of the yield row, with two studies, then writes the tables in
+doc/datasheets/tap_mdac/ and the datasheet, doc/datasheets/tap_mdac.rst. It needs a `signoff run`
+of the same commit first, whose row values the datasheet quotes. Every point is a make target of its
+own with a marker in build/characterise/, so an interrupted run resumes where it stopped, and
+`make -j` shares the cores. The whole set costs about 12 CPU hours, so it is split into three parts
+that each fit in about three hours on two cores. `make mc500` runs the codes bench on 500 Monte Carlo
+samples. `make datasheet` rewrites the datasheet alone from the committed tables.
+
+| Target | Runs | CPU h | Hours on 2 cores |
+|---|---|---|---|
+| `make -j2 characterise-corners` | every bench at the 45 points, impulse8 at 21 | 4.3 | 2.1 |
+| `make characterise-samples CHARACTERISE_JOBS=2` | every bench but clocked_stream over 40 samples at tt | 4.9 | 2.5 |
+| `make -j2 characterise-studies` | impulse8 from 100 MHz to 1 GHz at two points, the sweep at 1 to 8 uA | 3.2 | 1.6 |
+| `make mc500 CHARACTERISE_JOBS=2` | the codes bench over 500 samples | 0.8 | 0.4 |
+
+The costs are the CPU time of one run of each bench at tt, 27 C, 3.3 V, times the number of runs.
+Each marker records the CPU time of its run. The one-run times were taken during the characterisation
+of 2026-12-21 while other jobs shared the machine: codes 11.2 s, sweep 44.1 s, step 20.6 s, clocked
+18.4 s, clocked_stream 78.4 s, compliance 9.0 s, impulse8 314 s to 379 s at 200 MHz and 116 s at
+1 GHz. mc500 took 3,010 CPU s in its run of the same day.
 
 ## Tools
 
