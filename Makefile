@@ -4,7 +4,7 @@ SOURCES := $(shell find batten_tiles -name '*.py' -o -name '*.toml') pyproject.t
 
 .PHONY: all install check test mismatch switch sizing characterise mc500 datasheet lock clean
 
-all: $(BUILD)/cells.txt
+all: $(BUILD)/cells.txt $(BUILD)/lef/tap_mdac.lef
 
 # the package runs from this folder, so only its requirements are installed
 REQUIREMENTS = $(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
@@ -16,6 +16,9 @@ $(BUILD)/.installed: pyproject.toml
 
 $(BUILD)/cells.txt: $(BUILD)/.installed $(SOURCES)
 	$(PYTHON) -m batten_tiles.build $(BUILD)
+
+$(BUILD)/lef/tap_mdac.lef: $(BUILD)/cells.txt
+	$(PYTHON) -m batten_tiles.views.lef $(BUILD)/gds/tap_mdac.gds $@
 
 # common centroids and closed guard rings of every built cell that declares an array or a ring
 check: all

@@ -8,7 +8,7 @@ never from its drawing, so LVS compares two independent descriptions.
 
 ## Commands
 
-    make          # installs the Python requirements and builds every layout and netlist into build/
+    make          # installs the Python requirements and builds every layout and netlist, and the LEF, into build/
     make test     # the above, then the layout check, pytest, signoff, the Monte Carlo comparison and the open items
 
 `.ci/run` checks the tools below and runs `make test`. Three targets run outside CI: `make mismatch`
@@ -62,8 +62,9 @@ The limits files in `signoff/` are copies of the locked specification, refreshed
 | batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check |
 | batten_tiles/mdac/ | the multiplier's mismatch fit, sizing, sign logic and layout, whose subcircuit is its schematic |
 | batten_tiles/measure/ | post scripts of the benches |
-| batten_tiles/views/ | hand-over views: the datasheet generator |
+| batten_tiles/views/ | hand-over views: the LEF writer and the datasheet generator |
 | benches/ | ngspice decks, run by `signoff` |
+| lef/ | the multiplier's LEF abstract, generated from its GDS by `make` and held to a fresh one by `signoff` |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | block descriptions, the design review table and the generated datasheet with its tables |
 | tests/ | pytest tests; tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
