@@ -2,9 +2,9 @@ PYTHON ?= python3
 BUILD := build
 SOURCES := $(shell find batten_tiles -name '*.py' -o -name '*.toml') pyproject.toml
 
-.PHONY: all install check test mismatch switch sizing characterise mc500 datasheet lock clean
+.PHONY: all install check test modelcheck mismatch switch sizing characterise mc500 datasheet lock clean
 
-all: $(BUILD)/cells.txt $(BUILD)/lef/tap_mdac.lef
+all: $(BUILD)/cells.txt $(BUILD)/lef/tap_mdac.lef $(BUILD)/veriloga/tap_mdac.osdi
 
 # the package runs from this folder, so only its requirements are installed
 REQUIREMENTS = $(PYTHON) -c "import tomllib; p = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
@@ -20,6 +20,11 @@ $(BUILD)/cells.txt: $(BUILD)/.installed $(SOURCES)
 $(BUILD)/lef/tap_mdac.lef: $(BUILD)/cells.txt
 	$(PYTHON) -m batten_tiles.views.lef $(BUILD)/gds/tap_mdac.gds $@
 
+# OpenVAF compiles for the building machine's own processor unless told otherwise
+$(BUILD)/veriloga/%.osdi: veriloga/%.va
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic -o $@ $<
+
 # common centroids and closed guard rings of every built cell that declares an array or a ring
 check: all
 	$(PYTHON) -m batten_tiles.check --declared $(BUILD)/declared.txt $$(sed 's|^\([^ ]*\) .*|$(BUILD)/gds/\1.gds|' $(BUILD)/declared.txt)
@@ -27,9 +32,15 @@ check: all
 test: check
 	$(PYTHON) -m pytest -q
 	signoff run signoff/tap_mdac.toml
+	$(MAKE) modelcheck
 	$(PYTHON) -m batten_tiles.mdac.montecarlo $(BUILD)/signoff/tap_mdac/spec/codes --samples 40
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
+
+# the Verilog-A model against the extracted multiplier at every code, both signs and three weight pairs
+modelcheck: all
+	signoff extract signoff/tap_mdac.toml tap_mdac
+	$(PYTHON) -m batten_tiles.views.modelcheck build/extracted/tap_mdac.spice $(BUILD)/veriloga/tap_mdac.osdi
 
 # pair mismatch of the thick-oxide devices, run outside CI; rewrites batten_tiles/mdac/mismatch.toml
 mismatch: $(BUILD)/.installed

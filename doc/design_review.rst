@@ -87,8 +87,9 @@ open, and the item stands in ``signoff/pending``.
      - The sizing test holds the predicted sigma of DNL(63 to 64) to a hand calculation and to a
        numpy draw (``tests/test_sizing.py``). Every CI run holds it to the 40 mismatch samples of
        the schematic within 30% (``batten_tiles.mdac.montecarlo`` after ``signoff run``); the run
-       of 2026-12-20 gave 0.1594 LSB against 0.1597 LSB. Open: the model check with a 1.5 uA
-       full-scale offset (pending ``view:veriloga``).
+       of 2026-12-20 gave 0.1594 LSB against 0.1597 LSB. The model check holds Y to a quarter of the
+       weight current, 2 uA at 8 uA, and its test passes a model whose full scale is 1.5 uA off at
+       8 uA in every set (``tests/test_modelcheck.py``).
    * - R8
      - The layout step held the whole generator and several full sign-off runs.
      - medium
@@ -124,8 +125,10 @@ open, and the item stands in ``signoff/pending``.
      - medium
      - The model check runs all codes at s = 0 and s = 1, a second weight of 4 uA, and one point
        with iw1 = 8 uA and iw2 = 6 uA, with a tolerance of I/4 of the weight used.
-     - Open, not built yet: the model check with a planted model that ignores s (pending
-       ``view:veriloga``).
+     - The model check in every CI run (``make modelcheck``), at all 128 codes of both signs with
+       8 uA, 4 uA, and 8 uA with 6 uA. The planted fault model_ignores_sign fails it at s = 1 in all
+       three sets, 254.2 uA off at 8 uA (``signoff run``, 2026-12-21), and its test fails a
+       synthetic model that ignores s (``tests/test_modelcheck.py``).
    * - D1
      - In the 1.0 V dip the reference collapses and must restart. If rst is released at 1.2 V on the
        way back up, the latches cleared at the start of the dip still read 0, while the tile runs

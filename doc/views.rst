@@ -2,14 +2,151 @@ Hand-over views
 ===============
 
 The multiplier is handed over as a LEF abstract written from its GDS, a Verilog-A model compiled by
-OpenVAF, and a datasheet generated from the sign-off and characterisation runs. The model is not
-written yet and stands in ``signoff/pending``.
+OpenVAF, and a datasheet generated from the sign-off and characterisation runs.
 
-The model check runs ngspice at the same codes on the compiled model and on the netlist that
-``signoff extract`` writes, and fails when any code differs by more than 1 LSB (2 uA of Y). It runs
-both signs, at least two weight currents, and one point with iw1 and iw2 unequal, so that a model
-which ignores the sign or holds the weight at 8 uA fails. A correct model whose full scale is off by
-1.5 uA must still pass.
+Verilog-A model
+---------------
+
+``veriloga/tap_mdac.va`` is a behavioural model of the block with its ports in the same order
+(Tap multiplier, Ports). ``make`` compiles it with OpenVAF into ``build/veriloga/tap_mdac.osdi`` for
+any x86-64 processor, because OpenVAF compiles for the building machine's own processor by default.
+ngspice loads the file with ``pre_osdi`` in a control block or in ``.spiceinit``, and an instance is
+an N line on a model card of type ``tap_mdac``:
+
+.. code-block:: text
+
+   .model tap_mdac_model tap_mdac
+   ndut x0 x1 x2 x3 x4 x5 x6 s iw1 iw2 ip im vdd vss tap_mdac_model
+
+An input reads as 0 below 40% of the supply and as 1 above 60%, linear in between. Each weight pin
+takes the current driven into it at a voltage that follows a square law through the extracted
+block's pin voltages at 4 uA and 8 uA, and the model reads that pin current as the weight current of
+its segment. Bit i is steered by b_i = x_i XOR s, and the settled outputs follow equation (9) of
+A Mixed-Signal Approach to High-Performance Low-Power Linear Filters (Section IV-C), with iw1 feeding
+bits 0 to 2 and iw2 feeding bits 3 to 6:
+
+.. math::
+
+   Y = I(ip) - I(im) = \frac{g}{8} \left( I_{w1} \sum_{i=0}^{2} (-1)^{b_i} 2^i
+       + I_{w2} \sum_{i=3}^{6} (-1)^{b_i} 2^i \right)
+
+where g is the full-scale gain of the block. Each output approaches its settled current with one
+time constant, and loses current below about 1 V along an exponential knee. The supply pin draws no
+static current. Each bit charges one of two internal nodes from vdd at every transition of b_i, so
+that a transition of every bit draws the characterised charge, which scales with the supply.
+
+The figures are those of the extracted block at tt, 27 C and 3.3 V. All but the pin voltages come
+from the characterisation (``make characterise``, corners part, commit e73ffcf, 2026-12-21). The pin
+voltages were read from a DC sweep of each weight current on the extracted block at the same point,
+and the model check prints the block's and the model's pin voltages for every set
+(``make modelcheck``, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - pin1_v8, pin1_vt
+     - 1.4132 V, 0.797 V
+     - iw1 at 1.413 V with 8 uA and 1.233 V with 4 uA
+   * - pin2_v8, pin2_vt
+     - 1.7684 V, 0.749 V
+     - iw2 at 1.768 V with 8 uA and 1.470 V with 4 uA
+   * - gain
+     - 1.000683
+     - codes.fs_error_pct = 0.0685%, Y = 127.087 uA at code 0 with s = 0
+   * - tau
+     - 0.8151 ns
+     - step.sign_settle_ns = 4.514 ns for the swing of 254 LSB into 0.5 LSB, divided by ln(254)
+   * - knee_v, knee_drop_lsb
+     - 0.75 V, 0.3885 LSB
+     - compliance.vout_min_v and compliance.fs_drop_lsb
+   * - knee_slope
+     - 0.117 V
+     - the drop grows by e every 0.117 V lower, fitted to the compliance run's points from 0.5 V to
+       0.8 V
+   * - idd_static
+     - 0
+     - codes.idd_ua = 143.087 uA is the two weight currents and the 127.087 uA of the outputs
+   * - charge, charge_vdd
+     - 0.7155 pC, 3.3 V
+     - clocked.charge_pc, one transition of every bit
+
+The model is meant for the tile's own simulations, and it leaves out much of what the benches show.
+It holds the typical point only, with no dependence on corner, temperature or supply beyond the
+supply's share in the logic thresholds and the switching charge. A single time constant settles the
+full-scale swing of s in the characterised 4.514 ns, so every smaller step settles sooner than in the
+block: the major carry, which the block settles in step.settle_ns = 3.80 ns through its glitch, takes
+0.57 ns in the model. The model has no glitch, no output conductance above the knee (the block loses
+0.24 uA of full scale between 2.0 V and 1.0 V) and no mismatch.
+
+Model check
+-----------
+
+``make modelcheck`` (``python -m batten_tiles.views.modelcheck NETLIST MODEL``) runs
+``benches/tap_mdac/modelcheck.sp`` twice at tt, 27 C and 3.3 V, once on the compiled model and once
+on the netlist that ``signoff extract signoff/tap_mdac.toml tap_mdac`` writes, the same
+capacitance-only netlist that the benches of ``signoff run`` simulate. Each run sweeps the 128 codes
+at s = 0 and s = 1 for three sets of weight currents: 8 uA on both segments, 4 uA on both, and
+iw1 = 8 uA with iw2 = 6 uA. The outputs are held at 2.0 V through 50 ohm, as in the benches. For every
+point the check takes Y of the model less Y of the block, and it fails when any difference exceeds a
+quarter of the smaller weight current of its set (2 uA, 1 uA and 1.5 uA). A missing netlist or
+compiled model, a failed ngspice run, and a table that is garbled, cut short or made at other weight
+currents fail the check as well.
+
+For each set the check prints the worst difference with its code and s, and the least-squares gain
+of the model's Y against the block's. The gain is 0.50 for a model with a halved LSB, -1.00 for a
+model with ip and im swapped and 0.00 for a model that ignores s, so each planted fault fails on a
+line of its own.
+
+.. list-table:: Worst differences, model less extracted (``make modelcheck``, 2026-12-21)
+   :header-rows: 1
+
+   * - Set
+     - Worst difference
+     - At
+     - Limit
+     - Gain
+   * - iw1 = iw2 = 8 uA
+     - -0.013 uA
+     - code 112, s = 0
+     - 2 uA
+     - 1.00
+   * - iw1 = iw2 = 4 uA
+     - -0.074 uA
+     - code 0, s = 0
+     - 1 uA
+     - 1.00
+   * - iw1 = 8 uA, iw2 = 6 uA
+     - -0.038 uA
+     - code 0, s = 0
+     - 1.5 uA
+     - 1.00
+
+The largest difference lies at full scale with 4 uA, where the block's gain differs from the one that
+the model takes at 8 uA. A correct model whose full scale is 1.5 uA off at 8 uA passes, since that
+gain error gives 0.75 uA at 4 uA and 1.15 uA with 6 uA on segment 2. An offset of 1.5 uA at every
+code fails the 4 uA set.
+
+.. list-table:: Planted faults in the model (``signoff run signoff/tap_mdac.toml --only faults``, 2026-12-21)
+   :header-rows: 1
+
+   * - Fault
+     - Worst difference at 8 uA
+     - Gain
+   * - model_half_lsb, each segment's weight divided by 16
+     - -63.543 uA (31.8 LSB), code 0, s = 0
+     - 0.50
+   * - model_swapped, ip and im exchanged
+     - -254.173 uA (127.1 LSB), code 0, s = 0
+     - -1.00
+   * - model_ignores_sign, s ignored and both weights held at 8 uA
+     - -254.173 uA (127.1 LSB), code 127, s = 1
+     - 0.00
+
+Each fault fails all three sets. The model that ignores s matches the block at every code with s = 0
+and 8 uA, and fails only at s = 1 there (design review, C4).
 
 LEF abstract
 ------------

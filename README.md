@@ -8,8 +8,9 @@ never from its drawing, so LVS compares two independent descriptions.
 
 ## Commands
 
-    make          # installs the Python requirements and builds every layout and netlist, and the LEF, into build/
-    make test     # the above, then the layout check, pytest, signoff, the Monte Carlo comparison and the open items
+    make            # installs the Python requirements, builds every layout and netlist, the LEF and the compiled Verilog-A model into build/
+    make test       # the above, then the layout check, pytest, signoff, the model check, the Monte Carlo comparison and the open items
+    make modelcheck # the Verilog-A model against the extracted multiplier
 
 `.ci/run` checks the tools below and runs `make test`. Three targets run outside CI: `make mismatch`
 fits the mismatch model from a Monte Carlo run of device pairs (about two minutes on six cores),
@@ -45,7 +46,8 @@ of 2026-12-21 while other jobs shared the machine: codes 11.2 s, sweep 44.1 s, s
 |---|---|
 | Python 3.11 with pip | the library; gdstk, klayout, matplotlib, numpy, scipy and pytest are installed from PyPI by `make` |
 | `signoff` | sign-off: the kit's DRC in KLayout and Magic, LVS in Magic and netgen, parasitic extraction, benches over corners |
-| ngspice 45, Magic 8.3, netgen, KLayout 0.30, OpenVAF | run by `signoff` and by the benches |
+| ngspice 45, Magic 8.3, netgen, KLayout 0.30 | run by `signoff` and by the benches |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | sky130A under `$PDK_ROOT` | device models, DRC decks and the Magic technology |
 
 Sign-off is `signoff run signoff/tap_mdac.toml`. Only a run whose last line is SIGNOFF PASS is signed
@@ -62,9 +64,10 @@ The limits files in `signoff/` are copies of the locked specification, refreshed
 | batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check |
 | batten_tiles/mdac/ | the multiplier's mismatch fit, sizing, sign logic and layout, whose subcircuit is its schematic |
 | batten_tiles/measure/ | post scripts of the benches |
-| batten_tiles/views/ | hand-over views: the LEF writer and the datasheet generator |
-| benches/ | ngspice decks, run by `signoff` |
+| batten_tiles/views/ | hand-over views: the LEF writer, the datasheet generator and the model check |
+| benches/ | ngspice decks, run by `signoff` and by the model check |
 | lef/ | the multiplier's LEF abstract, generated from its GDS by `make` and held to a fresh one by `signoff` |
+| veriloga/ | the Verilog-A model of the multiplier |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | block descriptions, the design review table and the generated datasheet with its tables |
 | tests/ | pytest tests; tests/cases/ for inputs the project writes, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
