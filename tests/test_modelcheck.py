@@ -226,6 +226,8 @@ READ_FAULTS = {
     "header_only": (GOOD.splitlines()[0] + "\n", "holds no point"),
     "wrong_columns": (replaced(GOOD, "into_p", "into_x"), "columns"),
     "no_header": ("\n".join(GOOD.splitlines()[1:]) + "\n", "columns"),
+    "comment_only": ("# no table\n", "holds no point"),
+    "comment_inside": (replaced(GOOD, ROW_5, "# " + ROW_5), "expected 8 fields, found 9"),
     "extra_field": (replaced(GOOD, ROW_5, ROW_5 + " 0.0"), "expected 8 fields, found 9"),
     "cut_short": (GOOD[:-40], "expected 8 fields"),
     "non_numeric": (replaced(GOOD, ROW_5, ROW_5.replace("e-06", "e-O6", 1)), "not a number"),

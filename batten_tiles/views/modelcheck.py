@@ -115,6 +115,10 @@ def read_transfer(path, weights):
         raise ModelCheckError(f"{path}: cannot read: {error}") from None
 
     lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+
+    # comments may lead, as in a table kept as a test case; the deck writes none
+    while lines and lines[0][1].lstrip().startswith("#"):
+        lines = lines[1:]
     if not lines:
         raise ModelCheckError(f"{path}: holds no point")
     number, header = lines[0]
