@@ -58,7 +58,7 @@ and the model check prints the block's and the model's pin voltages for every se
      - codes.fs_error_pct = 0.0685%, Y = 127.087 uA at code 0 with s = 0
    * - tau
      - 0.8151 ns
-     - step.sign_settle_ns = 4.514 ns for the swing of 254 LSB into 0.5 LSB, divided by ln(254)
+     - step.sign_settle_ns = 4.514 ns for the swing of 127 LSB into 0.5 LSB, divided by ln(254)
    * - knee_v, knee_drop_lsb
      - 0.75 V, 0.3885 LSB
      - compliance.vout_min_v and compliance.fs_drop_lsb

@@ -39,7 +39,7 @@ module tap_mdac(x0, x1, x2, x3, x4, x5, x6, s, iw1, iw2, ip, im, vdd, vss);
     // full scale, codes.fs_error_pct = 0.0685% (Y = 127.087 uA at code 0, s = 0)
     parameter real gain = 1.000683 from (0:inf);
 
-    // settling: step.sign_settle_ns = 4.514 ns for a swing of 254 LSB into 0.5 LSB, so
+    // settling: step.sign_settle_ns = 4.514 ns for a swing of 127 LSB into 0.5 LSB, so
     // tau = 4.514 ns / ln(254)
     parameter real tau = 0.8151e-9 from (0:inf);
 
