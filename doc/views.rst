@@ -36,10 +36,10 @@ static current. Each bit charges one of two internal nodes from vdd at every tra
 that a transition of every bit draws the characterised charge, which scales with the supply.
 
 The figures are those of the extracted block at tt, 27 C and 3.3 V. All but the pin voltages come
-from the characterisation (``make characterise``, corners part, commit e73ffcf, 2026-12-21). The pin
-voltages were read from a DC sweep of each weight current on the extracted block at the same point,
-and the model check prints the block's and the model's pin voltages for every set
-(``make modelcheck``, 2026-12-21).
+from the characterisation tables of the Tap multiplier datasheet (``make characterise``,
+2026-12-21). The pin voltages were read from a DC sweep of each weight current on the extracted
+block at the same point, and the model check prints the block's and the model's pin voltages for
+every set (``make modelcheck``, 2026-12-21).
 
 .. list-table::
    :header-rows: 1

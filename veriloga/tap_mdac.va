@@ -3,8 +3,8 @@
 // Low-Power Linear Filters, Section IV-C, equation (9)).
 //
 // The figures are those of the extracted block at tt, 27 C and 3.3 V, from the characterisation
-// (make characterise, corners part, commit e73ffcf, 2026-12-21) and, for the weight pins, from the
-// model check's run of the extracted block.
+// tables doc/datasheets/tap_mdac/{codes,step,compliance,clocked}.csv (make characterise, 2026-12-21)
+// and, for the weight pins, from the model check's run of the extracted block.
 
 `include "disciplines.vams"
 
