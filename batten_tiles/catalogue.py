@@ -3,7 +3,7 @@
 from batten_tiles.mdac.layout import segment
 from batten_tiles.mdac.logic import bit_slice_cell, sign_cell
 from batten_tiles.mdac.schematic import load_sizes
-from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring
+from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring, resistor
 
 
 def components():
@@ -44,6 +44,11 @@ def components():
         diff_pair(kind="nfet", w=4.0, l=0.5, nf=4),
         diff_pair(kind="pfet", w=2.0, l=1.0, nf=2),
         diff_pair(kind="pfet", w=0.42, l=0.5, nf=2),
+        resistor(w=0.35, squares=143, segments=9),
+        resistor(w=0.35, squares=143, segments=9, taps=True),
+        resistor(w=0.35, squares=2, segments=1),
+        resistor(w=1.41, squares=10, segments=2, taps=True),
+        resistor(w=1.41, squares=4, segments=4),
         segment(1, load_sizes()["unit"]),
         segment(2, load_sizes()["unit"]),
         bit_slice_cell(load_sizes()["logic"]),

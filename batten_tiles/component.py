@@ -138,7 +138,8 @@ class Component:
             raise ValueError(f"{self.name}: ports without a pin: {' '.join(missing)}")
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for name, model, nets, w, l in self.devices:
-            lines.append(f"{name} {' '.join(nets)} {model} w={number(w)} l={number(l)}")
+            size = f"l={number(l)}" if w is None else f"w={number(w)} l={number(l)}"
+            lines.append(f"{name} {' '.join(nets)} {model} {size}")
         for name, child, nets in self.instances:
             lines.append(f"{name} {' '.join(nets[port] for port in child.ports)} {child.name}")
         lines.append(".ends")

@@ -67,3 +67,16 @@ NWELL_WIDTH = Rule("nwell.1", 0.84, "minimum n-well width")
 MODEL_W = Rule("model bin", 0.42, "narrowest g5v0d10v5 device the models hold")
 MODEL_W_MAX = Rule("model bin", 100.0, "widest g5v0d10v5 finger the models hold")
 MODEL_L_MAX = Rule("model bin", 20.0, "longest g5v0d10v5 device the models hold")
+
+# res_xhigh_po, whose models come in five widths; the drawn length is that of the poly.res marker
+RESISTOR_WIDTH = Rule("P+ poly.1a", 0.35, "narrowest P+ poly resistor")
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+# Magic reads the body as the marker less 0.08 um at each end, and holds that to poly.1a as well
+RESISTOR_LENGTH = Rule("P+ poly.1a", 0.51, "shortest poly resistor marker")
+RESISTOR_CONTACT = Rule("licon.1b", 0.19, "width of a poly resistor contact")
+RESISTOR_CONTACT_LENGTH = Rule("licon.1c", 2.0, "length of a poly resistor contact")
+RESISTOR_CONTACT_SPACE = Rule("licon.2c", 0.51, "spacing of poly resistor contacts along their long edges")
+RESISTOR_SPACE = Rule("poly.9", 0.48, "poly resistor spacing to poly and to diffusion or tap")
+RESISTOR_PSDM = Rule("rpm.4", 0.11, "psdm enclosure of a poly resistor")
+RESISTOR_NPC = Rule("rpm.5", 0.095, "npc enclosure of a poly resistor")
+RESISTOR_URPM = Rule("rpm.3", 0.20, "urpm enclosure of a poly resistor")

@@ -241,6 +241,87 @@ body tap strip is below the gate rows, and the dummy gates reach it on li.
      - met1
      - body and dummy gates: the substrate for the nfet, the device's n-well for the pfet
 
+xhigh_po resistor
+-----------------
+
+``resistor(w, squares, segments, taps=False)`` draws a string of ``segments`` identical
+res_xhigh_po bodies in series. Each body is a poly strip ``w`` wide under a poly.res marker (66/13)
+of length l = w x squares, with a contact head of 2.08 um at each end. A head holds contact slots of
+0.19 um by 2.0 um (licon.1b and licon.1c), 0.51 um apart on wider bodies (licon.2c), under li. The
+bodies stand side by side 0.48 um apart (poly.9, the spacing of the kit's own device generator), and
+li joins them at alternate ends, so that the string runs up the first segment and down the second. A
+dummy segment of the same size is placed at each end of the string. Both heads of a dummy are
+strapped on met1 to the p+ tap strip below the string, which carries ``b``. urpm (79/20), npc and
+psdm cover every body and head by 0.2, 0.095 and 0.11 um, the enclosures that rpm.3, rpm.5 and
+rpm.4 give for rpm.
+
+Magic reads the body as the marker less 0.08 um at each end, reports l as that length plus 0.16 um,
+which is the marker's length, and names the device after its width. The subcircuit therefore
+instantiates the kit's binned model of the width with ``l`` alone, and the dummies with every
+terminal on ``b``:
+
+.. code-block:: text
+
+    .subckt xhigh_po_w0p69_sq3_seg2_taps r0 t1 r1 b
+    XR1 r0 t1 b sky130_fd_pr__res_xhigh_po_0p69 l=2.07
+    XR2 t1 r1 b sky130_fd_pr__res_xhigh_po_0p69 l=2.07
+    XD1 b b b sky130_fd_pr__res_xhigh_po_0p69 l=2.07
+    XD2 b b b sky130_fd_pr__res_xhigh_po_0p69 l=2.07
+    .ends
+
+netgen merges resistors in series when their widths agree and adds their lengths. With only the ends
+as ports, LVS therefore holds the width of every segment and the length of the whole string. With
+``taps=True`` every joint is a port as well, on a met1 pad over its li, and LVS holds the length of
+each segment. This was tried while designing on a copy of the schematics of
+xhigh_po_w1p41_sq4_seg4 and xhigh_po_w1p41_sq10_seg2_taps in which two segments were 1 um longer
+and shorter than drawn. ``signoff run --only lvs`` passed the first and failed the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - r0
+     - met1
+     - end of the first segment, at its lower head
+   * - t1 to t(segments - 1)
+     - met1
+     - joints, t1 next to r0, with ``taps=True`` only
+   * - r1
+     - met1
+     - end of the last segment
+   * - b
+     - met1
+     - substrate terminal of every body, the tap strip and both dummies
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Limit
+   * - w
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um
+     - P+ poly.1a (0.35 um) and the widths of the kit's binned models
+   * - squares
+     - any number for which l = w x squares is at least 0.51 um and on the grid
+     - P+ poly.1a on the body that Magic reads, x.1b
+   * - segments
+     - 1 or more
+     -
+   * - taps
+     - False or True
+     -
+
+Besides the signed-off cells, every width was run through drc and lvs while designing with one to
+four segments, with and without taps, at l = 0.51 um, at 3 squares and at 40 squares. All 105 cells
+were clean. At l = 0.5 um Magic reports a body of 0.34 um, under P+ poly.1a, so such a length is
+refused.
+
+The extracted xhigh_po_w0p35_sq143_seg9, nine segments of the divider's size, reads 3.320 Mohm at tt,
+27 C and 1 V across it (one ngspice operating point on the netlist of the pex check).
+
 Signed-off cells
 ----------------
 
@@ -250,7 +331,10 @@ in ``signoff run signoff/tap_mdac.toml`` on 2026-12-21, and its area is the boun
 ``python -m batten_tiles.build`` prints, which is the figure CELL.area_um2 of that run. Each ring is
 signed off around a device of the catalogue, because the command refuses a schematic that holds no
 device. The mirrors at w = 0.42 um and at l = 0.5 um, the rings around a pfet and the pfet mirrors
-are the edge sets of each primitive's ranges.
+are the edge sets of each primitive's ranges. The five xhigh_po cells were added later, and they
+passed drc, lvs and pex with every other cell of the list in ``signoff run signoff/tap_mdac.toml
+--only drc,lvs,pex`` on 2026-12-21. They are listed in that configuration until the power-on reset
+has one of its own.
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +405,16 @@ are the edge sets of each primitive's ranges.
      - 43.67
    * - pfet_pair_w0p42_l0p5_nf2
      - 18.92
+   * - xhigh_po_w0p35_sq143_seg9
+     - 500.51
+   * - xhigh_po_w0p35_sq143_seg9_taps
+     - 500.51
+   * - xhigh_po_w0p35_sq2_seg1
+     - 14.35
+   * - xhigh_po_w1p41_sq10_seg2_taps
+     - 144.78
+   * - xhigh_po_w1p41_sq4_seg4
+     - 122.68
    * - tap_mdac_segment1
      - 1,922.97
    * - tap_mdac_segment2
