@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 SOURCES := $(shell find batten_tiles -name '*.py' -o -name '*.toml') pyproject.toml
 
-.PHONY: all install check test modelcheck mismatch switch sizing characterise mc500 datasheet lock clean
+.PHONY: all install check test modelcheck mismatch mismatch-mos mismatch-resistor switch sizing characterise mc500 datasheet lock clean
 
 all: $(BUILD)/cells.txt $(BUILD)/lef/tap_mdac.lef $(BUILD)/veriloga/tap_mdac.osdi
 
@@ -42,9 +42,14 @@ modelcheck: all
 	signoff extract signoff/tap_mdac.toml tap_mdac
 	$(PYTHON) -m batten_tiles.views.modelcheck build/extracted/tap_mdac.spice $(BUILD)/veriloga/tap_mdac.osdi
 
-# pair mismatch of the thick-oxide devices, run outside CI; rewrites batten_tiles/mdac/mismatch.toml
-mismatch: $(BUILD)/.installed
-	$(PYTHON) -m batten_tiles.mdac.mismatch $(BUILD)/mismatch
+# pair mismatch of the thick-oxide devices and of res_xhigh_po, run outside CI; rewrites
+# batten_tiles/mismatch.toml and batten_tiles/resistor_mismatch.toml
+MISMATCH_JOBS ?= 6
+
+mismatch: mismatch-mos mismatch-resistor
+
+mismatch-mos mismatch-resistor: $(BUILD)/.installed
+	$(PYTHON) -m batten_tiles.mismatch $(@:mismatch-%=%) $(BUILD)/mismatch --jobs $(MISMATCH_JOBS)
 
 # conduction of the steering switch at the compliance point, run outside CI; rewrites batten_tiles/mdac/switch.toml
 switch: $(BUILD)/.installed

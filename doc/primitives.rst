@@ -322,6 +322,47 @@ refused.
 The extracted xhigh_po_w0p35_sq143_seg9, nine segments of the divider's size, reads 3.320 Mohm at tt,
 27 C and 1 V across it (one ngspice operating point on the netlist of the pex check).
 
+Resistor mismatch
+-----------------
+
+The kit's Monte Carlo models draw an independent body error for every res_xhigh_po, with a sigma of
+4.64 % / sqrt(W L) (W and L in um) for one resistor, and a smaller head error. ``make mismatch``
+(``python -m batten_tiles.mismatch resistor``) simulates 1000 pairs of identical resistors at each
+of 15 points, every width at l = 10, 50 and 200 um, with 0.1 V across each resistor and its body on
+ground. It fits
+
+.. math::
+
+   \sigma(\Delta R / R) = \frac{A_R}{\sqrt{W L}}
+
+to the standard deviation of the pair difference by weighted least squares, in the same way as the
+MOS fit of the tap multiplier's mismatch model (Tap multiplier, Mismatch model). A_R is a pair value,
+and the term of one resistor is A_R / sqrt(2). Each point is one ngspice run with one seed of its
+own (201 to 215) and one thread, at tt and 27 C, and the run checks in every point that the members
+of a pair are independent. At these lengths the heads carry at most 1.5% of the resistance, so the
+body term alone describes the spread. On shorter bodies the heads dilute it. A run while designing
+at l = 2, 10 and 50 um found pairs of 5.73 um by 2 um bodies, whose heads are 7% of their
+0.74 kohm, 6% below the kit's body term. The coefficient, the points and their residuals are in
+``batten_tiles/resistor_mismatch.toml``, which the run writes.
+
+.. list-table:: Fit of the run of 2026-12-21 (``make mismatch-resistor MISMATCH_JOBS=2``)
+   :header-rows: 1
+
+   * - Device
+     - A_R, a pair (% um)
+     - A_R / sqrt(2) (% um)
+     - The kit's term of one resistor (% um)
+     - Largest residual
+   * - res_xhigh_po
+     - 6.536 +- 0.046
+     - 4.621 +- 0.032
+     - 4.64
+     - 6.1% of the fitted sigma (1.41 um by 10 um)
+
+The fit lies 0.4% below the kit's term, within its error. The largest residual is 2.7 standard
+errors of a 1000-pair sigma. A pair of the divider's 0.35 um by 50.05 um segments differs by 1.56%
+(one sigma).
+
 Signed-off cells
 ----------------
 

@@ -833,7 +833,7 @@ Mismatch model
 --------------
 
 The kit's Monte Carlo models draw an independent threshold shift for every device.
-``make mismatch`` (``python -m batten_tiles.mdac.mismatch``) simulates pairs of identical devices at a
+``make mismatch`` (``python -m batten_tiles.mismatch mos``) simulates pairs of identical devices at a
 common gate voltage in those models and fits the Pelgrom model
 
 .. math::
@@ -846,7 +846,7 @@ point is one ngspice run with 1000 pairs, one seed of its own (101 to 124) and o
 27 C and a drain voltage of 1.0 V. The run checks in every point that the two members of a pair
 are uncorrelated and that the pair spread is sqrt(2) times the spread of single devices, so that the
 1000 pairs are independent samples. The fitted coefficients, the points and their residuals are in
-``batten_tiles/mdac/mismatch.toml``, which the run writes.
+``batten_tiles/mismatch.toml``, which the run writes.
 
 .. list-table:: Fit of the run of 2026-12-20 (``make mismatch``)
    :header-rows: 1

@@ -7,7 +7,7 @@ import pytest
 
 from batten_tiles.mdac import sizing
 from batten_tiles.mdac.logic import COLUMNS
-from batten_tiles.mdac.mismatch import load_fit
+from batten_tiles.mismatch import load_fit
 
 EXACT_1 = np.zeros((1, 15))
 EXACT_2 = np.zeros((1, 32))

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 from string import Template
 
-from batten_tiles.mdac.mismatch import BenchError, kit, run_ngspice
+from batten_tiles.mismatch import BenchError, kit, run_ngspice
 from batten_tiles.mdac.sizing import COMPLIANCE_V, SWITCH_DROP_V, SWITCH, SWITCH_LENGTH
 
 ROOT = Path(__file__).resolve().parents[2]

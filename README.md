@@ -13,10 +13,11 @@ never from its drawing, so LVS compares two independent descriptions.
     make modelcheck # the Verilog-A model against the extracted multiplier
 
 `.ci/run` checks the tools below and runs `make test`. Three targets run outside CI: `make mismatch`
-fits the mismatch model from a Monte Carlo run of device pairs (about two minutes on six cores),
+fits the mismatch model from Monte Carlo runs of thick-oxide device pairs (`make mismatch-mos`, about
+two minutes on six cores) and of res_xhigh_po pairs (`make mismatch-resistor`),
 `make switch` measures the steering switch at the compliance point at every corner, and
 `make sizing` sizes the multiplier from both. Each rewrites a committed file under
-`batten_tiles/mdac/` that names its generator.
+`batten_tiles/` or `batten_tiles/mdac/` that names its generator.
 
 `make characterise` runs every bench of the extracted multiplier at every point and over the 40
 Monte Carlo samples of the yield row, with two studies, then writes the tables in
@@ -61,8 +62,8 @@ The limits files in `signoff/` are copies of the locked specification, refreshed
 
 | Path | Holds |
 |---|---|
-| batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check |
-| batten_tiles/mdac/ | the multiplier's mismatch fit, sizing, sign logic and layout, whose subcircuit is its schematic |
+| batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check, the mismatch model of the devices and the resistor |
+| batten_tiles/mdac/ | the multiplier's sizing, sign logic and layout, whose subcircuit is its schematic |
 | batten_tiles/measure/ | post scripts of the benches |
 | batten_tiles/views/ | hand-over views: the LEF writer, the datasheet generator and the model check |
 | benches/ | ngspice decks, run by `signoff` and by the model check |
