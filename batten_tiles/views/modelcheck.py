@@ -13,7 +13,7 @@ from string import Template
 
 import numpy as np
 
-from batten_tiles.mdac.mismatch import ERROR, SPICEINIT, BenchError, kit
+from batten_tiles.mismatch import ERROR, SPICEINIT, BenchError, kit
 from batten_tiles.measure.codes import MeasureError, parse_number
 
 ROOT = Path(__file__).resolve().parents[2]
