@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 SOURCES := $(shell find batten_tiles -name '*.py' -o -name '*.toml') pyproject.toml
 
-.PHONY: all install check test modelcheck mismatch mismatch-mos mismatch-resistor switch sizing characterise mc500 datasheet lock clean
+.PHONY: all install check test modelcheck mismatch mismatch-mos mismatch-resistor switch sizing por-sizing characterise mc500 datasheet lock clean
 
 all: $(BUILD)/cells.txt $(BUILD)/lef/tap_mdac.lef $(BUILD)/veriloga/tap_mdac.osdi
 
@@ -58,6 +58,11 @@ switch: $(BUILD)/.installed
 # the multiplier's unit, switches and logic from both; rewrites batten_tiles/mdac/sizes.toml
 sizing: $(BUILD)/.installed
 	$(PYTHON) -m batten_tiles.mdac.sizing
+
+# the power-on reset's devices, PTAT resistor and divider from the mismatch fit and a run of the reference at
+# every corner and temperature, run outside CI; rewrites batten_tiles/por/sizes.toml
+por-sizing: $(BUILD)/.installed
+	$(PYTHON) -m batten_tiles.por.sizing
 
 # every bench of the extracted multiplier at every point, over the 40 samples, and the two studies,
 # run outside CI; each run is a target of its own, so an interrupted part resumes. A samples target

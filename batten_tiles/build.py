@@ -1,5 +1,5 @@
-"""Writes the GDS and SPICE view of every catalogued cell and of the multiplier:
-python -m batten_tiles.build [FOLDER]."""
+"""Writes the GDS and SPICE view of every catalogued cell and of the multiplier, and the power-on reset's
+schematic: python -m batten_tiles.build [FOLDER]."""
 
 import sys
 from pathlib import Path
@@ -7,6 +7,7 @@ from pathlib import Path
 from batten_tiles.catalogue import components
 from batten_tiles.mdac.layout import tap_mdac_cell
 from batten_tiles.mdac.schematic import load_sizes, write
+from batten_tiles.por import schematic as por
 
 
 def build(folder):
@@ -18,6 +19,7 @@ def build(folder):
     for component in cells[:-1]:
         component.write_spice(folder / "spice" / f"{component.name}.spice")
     write(folder / "spice" / f"{cells[-1].name}.spice")
+    por.write(folder / "spice" / f"{por.NAME}.spice")
     for component in cells:
         component.write_gds(folder / "gds" / f"{component.name}.gds")
         print(f"{component.name:48s} {component.area_um2():10.2f} um2")

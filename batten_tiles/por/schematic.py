@@ -1,0 +1,190 @@
+"""Schematic of the power-on reset: python -m batten_tiles.por.schematic [FILE]. The subcircuit is written
+from the sizes that python -m batten_tiles.por.sizing chose, so that the layout can be held to it."""
+
+import sys
+import tomllib
+from pathlib import Path
+
+NAME = "tile_por"
+PORTS = ("vdd", "vss", "rst", "rst_n")
+SIZES = Path(__file__).with_name("sizes.toml")
+MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+
+# every device group the writer reads, with the keys it needs
+GROUPS = {
+    "pair": ("w", "l", "units"),
+    "mirror": ("w", "l", "series"),
+    "divider_diode": ("w", "l"),
+    "segment": ("l",),
+    "ptat_resistor": ("series", "parallel"),
+    "pair_resistor": ("series", "parallel"),
+    "divider": ("top", "bottom"),
+    "comparator_pair": ("w", "l"),
+    "comparator_load": ("w", "l"),
+    "comparator_tail": ("w", "l", "series"),
+    "comparator_stage": ("w", "l"),
+    "switch": ("w", "l"),
+    "leak": ("w", "l", "series"),
+    "sense": ("w", "l", "series"),
+    "kick": ("w", "l"),
+    "timer_charge": ("w", "l"),
+    "timer_capacitor": ("w", "l"),
+    "timer_reset": ("w", "l"),
+    "supply_load": ("w", "l"),
+    "supply_sense": ("w", "l", "series"),
+    "logic_nfet": ("w", "l"),
+    "logic_pfet": ("w", "l"),
+    "output_nfet": ("w", "l"),
+    "output_pfet": ("w", "l"),
+    "hold": ("w", "l"),
+    "start_hold": ("w", "l"),
+    "rst_hold": ("w", "l"),
+    "rst_n_hold": ("w", "l"),
+}
+
+
+def load_sizes(path=SIZES):
+    path = Path(path)
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the sizes {path}: {error}") from None
+    for group, keys in GROUPS.items():
+        table = sizes.get(group)
+        if not isinstance(table, dict):
+            raise ValueError(f"{path}: no [{group}]")
+        for key in keys:
+            value = table.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise ValueError(f"{path}: [{group}] {key} = {value!r} is not a size above zero")
+            if key in ("units", "series", "parallel", "top", "bottom") and not float(value).is_integer():
+                raise ValueError(f"{path}: [{group}] {key} = {value!r} is not a whole count")
+    return sizes
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+class Netlist:
+    def __init__(self):
+        self.lines = []
+
+    def mos(self, name, kind, drain, gate, source, body, size):
+        self.lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} "
+                          f"w={number(size['w'])} l={number(size['l'])}")
+
+    def stack(self, name, kind, drain, gate, source, body, size):
+        """Units of one size in series, drain first, with a shared gate."""
+        count = int(size["series"])
+        nodes = [drain] + [f"{name.lower()}_{index}" for index in range(1, count)] + [source]
+        for index in range(count):
+            self.mos(f"{name}{index + 1}", kind, nodes[index], gate, nodes[index + 1], body, size)
+
+    def resistor(self, name, first, second, length):
+        """One res_xhigh_po segment 0.35 um wide, its body on vss. Every resistor of the block is
+        written here, so the primitive's subcircuit can take the kit's in one place."""
+        self.lines.append(f"X{name} {first} {second} vss {RESISTOR} l={number(length)}")
+
+    def string(self, name, first, second, length, series, parallel=1):
+        for branch in range(int(parallel)):
+            nodes = ([first] + [f"{name.lower()}_{branch + 1}_{index}" for index in range(1, int(series))]
+                     + [second])
+            for index in range(int(series)):
+                self.resistor(f"{name}{branch + 1}_{index + 1}", nodes[index], nodes[index + 1], length)
+
+    def capacitor(self, name, node, rail, kind, size):
+        """A gate capacitor to a rail: source, drain and body on the rail."""
+        self.mos(name, kind, rail, node, rail, rail, size)
+
+    def inverter(self, name, source, output, sizes, strength="logic"):
+        self.mos(f"{name}P", "pfet", output, source, "vdd", "vdd", sizes[f"{strength}_pfet"])
+        self.mos(f"{name}N", "nfet", output, source, "vss", "vss", sizes[f"{strength}_nfet"])
+
+
+def schematic(sizes):
+    """The tile_por subcircuit as SPICE text."""
+    net = Netlist()
+    segment = sizes["segment"]["l"]
+
+    # reference: pfet pair in weak inversion, nfet mirror, PTAT resistor in the degenerated branch
+    pair = sizes["pair"]
+    net.mos("PAIR1", "pfet", "pair_gate", "pair_gate", "vdd", "vdd", pair)
+    for unit in range(int(pair["units"])):
+        net.mos(f"PAIR2_{unit + 1}", "pfet", "reference", "pair_gate", "pair_source", "vdd", pair)
+    net.string("RPAIR", "vdd", "pair_source", segment, **sizes["pair_resistor"])
+    net.string("RPTAT", "reference", "mirror", segment, **sizes["ptat_resistor"])
+    net.stack("MIRROR_A", "nfet", "mirror", "mirror", "vss", "vss", sizes["mirror"])
+    net.stack("MIRROR_B", "nfet", "pair_gate", "mirror", "vss", "vss", sizes["mirror"])
+
+    # divider, its pfet diode on top
+    divider = sizes["divider"]
+    net.mos("DIODE", "pfet", "top", "top", "vdd", "vdd", sizes["divider_diode"])
+    net.string("RTOP", "top", "tap", segment, divider["top"])
+    net.string("RBOTTOM", "tap", "vss", segment, divider["bottom"])
+
+    # hysteresis: the comparator sees the tap while below, the top of the divider once above
+    switch = sizes["switch"]
+    net.mos("SELECT_TOP_N", "nfet", "top", "above", "input", "vss", switch)
+    net.mos("SELECT_TOP_P", "pfet", "top", "above_n", "input", "vdd", switch)
+    net.mos("SELECT_TAP_N", "nfet", "tap", "above_n", "input", "vss", switch)
+    net.mos("SELECT_TAP_P", "pfet", "tap", "above", "input", "vdd", switch)
+
+    # comparator, biased from the mirror
+    net.stack("TAIL", "nfet", "tail", "mirror", "vss", "vss", sizes["comparator_tail"])
+    net.mos("INPUT_P", "nfet", "load", "input", "tail", "vss", sizes["comparator_pair"])
+    net.mos("INPUT_M", "nfet", "stage", "reference", "tail", "vss", sizes["comparator_pair"])
+    net.mos("LOAD_P", "pfet", "load", "load", "vdd", "vdd", sizes["comparator_load"])
+    net.mos("LOAD_M", "pfet", "stage", "load", "vdd", "vdd", sizes["comparator_load"])
+    net.mos("STAGE", "pfet", "below", "stage", "vdd", "vdd", sizes["comparator_stage"])
+    net.stack("SINK", "nfet", "below", "mirror", "vss", "vss", sizes["comparator_tail"])
+    net.inverter("ABOVE", "below", "above", sizes)
+    net.inverter("ABOVE_N", "above", "above_n", sizes)
+
+    # start-up: a leak from the divider's diode raises start, the mirror's copy lowers it
+    net.stack("LEAK", "pfet", "start", "top", "vdd", "vdd", sizes["leak"])
+    net.stack("SENSE", "nfet", "start", "mirror", "vss", "vss", sizes["sense"])
+    net.mos("KICK", "nfet", "pair_gate", "start", "vss", "vss", sizes["kick"])
+
+    # ready: a timer charged by a copy of the pair current, cleared while starting or while the
+    # supply is too low for the reference
+    net.mos("CHARGE", "pfet", "timer", "pair_gate", "vdd", "vdd", sizes["timer_charge"])
+    net.capacitor("TIMER", "timer", "vss", "nfet", sizes["timer_capacitor"])
+    net.mos("CLEAR_START", "nfet", "timer", "start", "vss", "vss", sizes["timer_reset"])
+    net.mos("CLEAR_SUPPLY", "nfet", "timer", "supply_low", "vss", "vss", sizes["timer_reset"])
+    net.mos("SUPPLY_LOAD", "pfet", "supply_low", "top", "vdd", "vdd", sizes["supply_load"])
+    net.stack("SUPPLY_SENSE", "nfet", "supply_low", "top", "vss", "vss", sizes["supply_sense"])
+    net.inverter("TIMER_N", "timer", "timer_n", sizes)
+    net.inverter("READY", "timer_n", "ready", sizes)
+
+    # output: rst asserted unless both above and ready
+    logic_p, logic_n = sizes["logic_pfet"], sizes["logic_nfet"]
+    net.mos("RELEASE_PA", "pfet", "release_n", "above", "vdd", "vdd", logic_p)
+    net.mos("RELEASE_PB", "pfet", "release_n", "ready", "vdd", "vdd", logic_p)
+    net.mos("RELEASE_NA", "nfet", "release_n", "above", "release_x", "vss", logic_n)
+    net.mos("RELEASE_NB", "nfet", "release_x", "ready", "vss", "vss", logic_n)
+    net.inverter("RST_N", "release_n", "rst_n", sizes, "output")
+    net.inverter("RST", "rst_n", "rst", sizes, "output")
+
+    # gate capacitors that hold every node of the reset path at its asserted level while the
+    # supply rises faster than the devices, which sit below threshold near 1 V, can follow
+    net.capacitor("HOLD_START", "start", "vdd", "pfet", sizes["start_hold"])
+    net.capacitor("HOLD_RST", "rst", "vdd", "pfet", sizes["rst_hold"])
+    net.capacitor("HOLD_RST_N", "rst_n", "vss", "nfet", sizes["rst_n_hold"])
+    for node in ("release_n", "timer_n", "below", "above_n"):
+        net.capacitor(f"HOLD_{node.upper()}", node, "vdd", "pfet", sizes["hold"])
+    for node in ("ready", "above"):
+        net.capacitor(f"HOLD_{node.upper()}", node, "vss", "nfet", sizes["hold"])
+
+    return "\n".join([f".subckt {NAME} {' '.join(PORTS)}", *net.lines, ".ends", ""])
+
+
+def write(path, sizes_path=SIZES):
+    text = f"* {NAME}, written by batten_tiles.por.schematic from {Path(sizes_path).name}\n"
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text + schematic(load_sizes(sizes_path)))
+
+
+if __name__ == "__main__":
+    write(sys.argv[1] if len(sys.argv) > 1 else f"build/spice/{NAME}.spice")

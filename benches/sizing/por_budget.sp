@@ -1,0 +1,15 @@
+power-on reset, reference against the divider tap on a slow supply ramp
+${header}
+${cells}
+xdut vdd 0 rst rst_n tile_por
+vsupply vdd 0 pwl(0 0 300u 3.3)
+
+* the comparator's inputs are gates, so the tap and the reference cross where the block trips
+.tran 0.2u 300u 0 0.2u
+.control
+run
+meas tran crossing when v(xdut.tap)=v(xdut.reference) cross=last
+meas tran threshold find v(vdd) at=$$&crossing
+meas tran reference find v(xdut.reference) at=$$&crossing
+.endc
+.end
