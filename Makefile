@@ -34,6 +34,8 @@ test: check
 	signoff run signoff/tap_mdac.toml
 	$(MAKE) modelcheck
 	$(PYTHON) -m batten_tiles.mdac.montecarlo $(BUILD)/signoff/tap_mdac/spec/codes --samples 40
+	signoff run signoff/tile_por.toml
+	$(PYTHON) -m batten_tiles.por.montecarlo $(BUILD)/signoff/tile_por/spec/ramp --samples 40
 	@echo "open items, signoff/pending:"
 	@cat signoff/pending
 

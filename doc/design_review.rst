@@ -28,8 +28,12 @@ open, and the item stands in ``signoff/pending``.
      - high
      - The ramp ends at 3.0 V and ramp.clears requires release before 3.0 V at every corner. The
        reference cancels VTH to first order within a spread of +-3%.
-     - Open: the ramp bench at fs, -40 C and sf, 125 C, and the planted threshold at 3.05 V, come
-       with the power-on reset (pending ``tile_por:*``, ``fault:por_high_threshold``).
+     - The ramp bench at every corner and temperature on the 1 ms rise (rise_threshold row,
+       ``signoff run`` of 2026-12-21 on the schematic): rst is released at 2.708 V (fs, 27 C) to
+       2.802 V (sf, -40 C). The reference's pfet and nfet terms leave 37 mV at sf and 40 mV at fs
+       against tt at 27 C, and ``batten_tiles.por.sizing`` keeps the highest point of its budget plus
+       3 sigma at 2.850 V. Open: the clears row on the layout and the planted threshold at 3.05 V
+       (pending ``tile_por:spec:clears``, ``fault:por_high_threshold``).
    * - R2
      - A latch whose reset was held off still powered up cleared at seven corners, because its drain
        capacitance makes Q lag, so the clears row could not fail at power-up.
@@ -103,22 +107,22 @@ open, and the item stands in ``signoff/pending``.
        must be released within 20 us after VDD reaches 3.0 V, and a latch biased to power up at 1
        must be found cleared.
      - Open, not built yet: the clears row at trise = 1 us at every corner and temperature (pending
-       ``tile_por:*``).
+       ``tile_por:spec:clears``).
    * - C2
      - Each millivolt of reference-pair offset moves the threshold by about 9.5 mV, so 18 mV of
        offset on top of the corner budget puts it at 3.0 V. The power-on reset had no Monte Carlo run.
      - high
      - A binding clears_mismatch row over 40 fixed-seed samples at tt, and the reference and
        comparator pairs sized as code to a 3-sigma threshold shift of 50 mV.
-     - Open, not built yet: the clears_mismatch row and the sizing test of the reference pair
-       (pending ``tile_por:*``).
+     - Open, not built yet: the clears_mismatch row (pending ``tile_por:spec:clears_mismatch``). The
+       sizing of the reference pair is in ``tests/test_por_sizing.py`` (see D2).
    * - C3
      - The latch and the register bit are set once, so the dip to 1.0 V is judged on bits that the dip
        to 2.0 V already cleared. A reset released too early at 1.2 V passes.
      - medium
      - The latch and the bit are set to 1 again, and seen at 1, just before each dip.
      - Open, not built yet: the clears row and the planted early-release fault (pending
-       ``tile_por:*``, ``fault:por_early_release``).
+       ``tile_por:spec:clears``, ``fault:por_early_release``).
    * - C4
      - A Verilog-A model that ignores s and holds I at 8 uA matches at all 128 codes with s = 0, and
        both planted model faults are still caught.
@@ -138,15 +142,18 @@ open, and the item stands in ``signoff/pending``.
        release on recovery is no lower than 50 mV below the power-up release of the same run, and
        the fast run dips and recovers at the fast slope.
      - Open, not built yet: the clears row at both rise times and the planted early-release fault
-       (pending ``tile_por:*``, ``fault:por_early_release``).
+       (pending ``tile_por:spec:clears``, ``fault:por_early_release``).
    * - D2
      - A sample fails clears only when its threshold moves by about 250 mV. A sizing that leaves out
        the reference gain of about 4 gives a true sigma near 67 mV while all 40 samples still pass.
      - high
      - A binding threshold_spread row of the project's own: the standard deviation of ramp.vrise_v
        over 40 samples at most 20 mV, and the sizing's predicted sigma within 30% of it.
-     - Open, not built yet: the threshold_spread row and the sizing comparison (pending
-       ``tile_por:*``).
+     - The threshold_spread row: 9.13 mV over the 40 samples of the ``signoff run`` of 2026-12-21 on
+       the schematic, against 11.23 mV predicted with the reference's gain of 8.1 and its loop.
+       Every CI run holds the two within 30% (``batten_tiles.por.montecarlo`` after ``signoff run``),
+       and ``tests/test_por_sizing.py`` holds the prediction to a hand calculation. Open: the row on
+       the layout (pending ``tile_por:spec:threshold_spread``).
    * - D3
      - A PTAT-plus-VGS reference cancels the temperature slope but not the process skew, so a 2.75 V
        threshold spans 2.58 V to 2.91 V before mismatch, and the divider adds about 11 mV of sigma.
@@ -154,13 +161,16 @@ open, and the item stands in ``signoff/pending``.
      - The threshold budget comes from a simulation of the chosen reference at all 15 corner and
        temperature points, the divider joins the sizing code, and the highest corner plus 3 sigma
        stays below 2.95 V.
-     - Open, not built yet: the rise_threshold stretch row at every corner and the threshold_spread
-       row (pending ``tile_por:*``, ``stretch:por``).
+     - ``python -m batten_tiles.por.sizing`` (run of 2026-12-21) takes the budget from a run of the
+       reference and divider at all 15 points, 2.722 V to 2.816 V, and sets the divider so that the
+       highest point plus 3 sigma, 2.850 V, stays below 2.95 V. Its sigma holds the pair, the
+       mirror, both resistor strings, the divider and the comparator. The rise_threshold stretch row
+       is met at every point on the schematic, 2.708 V to 2.802 V (``signoff run`` of 2026-12-21).
    * - D4
      - Every item read rst and the latches that rst clears, so rst_n tied to vdd passed everywhere.
      - medium
      - rst_n is judged with rst in every item, and the bench's register bit is cleared by rst_n.
-     - Open, not built yet: the clears row (pending ``tile_por:*``).
+     - Open, not built yet: the clears row (pending ``tile_por:spec:clears``).
    * - E1
      - Each bit's second gate waited for sn from one small inverter shared by all bits. On a falling s
        the XOR and XNOR were both 1 until sn rose, so both switches of every pair turned off. At ss,

@@ -9,7 +9,7 @@ never from its drawing, so LVS compares two independent descriptions.
 ## Commands
 
     make            # installs the Python requirements, builds every layout and netlist, the LEF and the compiled Verilog-A model into build/
-    make test       # the above, then the layout check, pytest, signoff, the model check, the Monte Carlo comparison and the open items
+    make test       # the above, then the layout check, pytest, signoff of both blocks, the model check, the Monte Carlo comparisons and the open items
     make modelcheck # the Verilog-A model against the extracted multiplier
 
 `.ci/run` checks the tools below and runs `make test`. Three targets run outside CI: `make mismatch`
@@ -17,7 +17,9 @@ fits the mismatch model from Monte Carlo runs of thick-oxide device pairs (`make
 two minutes on six cores) and of res_xhigh_po pairs (`make mismatch-resistor`),
 `make switch` measures the steering switch at the compliance point at every corner, and
 `make sizing` sizes the multiplier from both. Each rewrites a committed file under
-`batten_tiles/` or `batten_tiles/mdac/` that names its generator.
+`batten_tiles/` or `batten_tiles/mdac/` that names its generator. `make por-sizing`, also outside CI, sizes the power-on
+reset from the same fit and a run of its reference at every corner and temperature (about 15 minutes on
+two cores), and rewrites `batten_tiles/por/sizes.toml`.
 
 `make characterise` runs every bench of the extracted multiplier at every point and over the 40
 Monte Carlo samples of the yield row, with two studies, then writes the tables in
@@ -51,9 +53,9 @@ of 2026-12-21 while other jobs shared the machine: codes 11.2 s, sweep 44.1 s, s
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | sky130A under `$PDK_ROOT` | device models, DRC decks and the Magic technology |
 
-Sign-off is `signoff run signoff/tap_mdac.toml`. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test`
-prints at the end. No release is cut while that list holds a row.
+Sign-off is `signoff run signoff/tap_mdac.toml` and `signoff run signoff/tile_por.toml`. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`, which `make test` prints at the end. No release is cut while that list holds a row.
 
 The limits files in `signoff/` are copies of the locked specification, refreshed with
 `make lock LOCK=<folder of the locked files, which holds signoff/>`; the pending list is the project's own narrowed copy.
@@ -64,6 +66,7 @@ The limits files in `signoff/` are copies of the locked specification, refreshed
 |---|---|
 | batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check, the mismatch model of the devices and the resistor |
 | batten_tiles/mdac/ | the multiplier's sizing, sign logic and layout, whose subcircuit is its schematic |
+| batten_tiles/por/ | the power-on reset's sizing, its schematic writer and the comparison of its sizing with Monte Carlo |
 | batten_tiles/measure/ | post scripts of the benches |
 | batten_tiles/views/ | hand-over views: the LEF writer, the datasheet generator and the model check |
 | benches/ | ngspice decks, run by `signoff` and by the model check |
