@@ -295,3 +295,15 @@ open, and the item stands in ``signoff/pending``.
        states both misses. The locked pending list holds no row for them, and ``signoff lock`` refuses
        a row that it does not hold.
      - The weight study of ``make characterise`` (2026-12-21, Tap multiplier, Weight current).
+   * - H1
+     - The power-on reset's threshold is a pfet diode atop the divider plus 51/49 of the reference,
+       not a divider of about 2.2. On a dip to 1.0 V at 3 V/us (the clears row's 1 us run) at sf,
+       -40 C rst is not asserted during the 20 us hold and first reaches 0.9 of VDD on the recovery at
+       1.425 V. The divider's top discharges through about 7 Mohm and lags VDD, so the supply-low
+       detector never clears the timer, start is coupled below vss, and the comparator cannot switch
+       at 1.0 V. At ss, -40 C the assertion comes 19.96 us into the hold.
+     - high
+     - Open. The low-supply clear must follow VDD itself, for example a detector referenced to VDD or
+       capacitance from the divider's nodes to vdd. The fix comes with the clears rows of step 12.
+     - A fresh review of the change on the schematic with the kit's corners, no latch load (2026-12-21).
+       The clears row on the extracted block runs this dip at every corner and temperature.
