@@ -70,6 +70,13 @@ FIXED = {
     "output_nfet": {"w": 2.0, "l": 0.5},
     "output_pfet": {"w": 4.0, "l": 0.5},
     "hold": {"w": 2.0, "l": 2.0},
+    # the divider's top follows a fast fall of the supply through this gate capacitor to vdd
+    "follow": {"w": 10.0, "l": 10.0},
+    # the fall detector's reservoir: 10 segments and two 10 x 20 um gates, about 2 us
+    "reservoir_resistor": {"series": 10},
+    "reservoir": {"w": 10.0, "l": 20.0, "units": 2},
+    "fall_sense": {"w": 1.0, "l": 0.5},
+    "fall_sink": {"w": 0.42, "l": 20.0, "series": 2},
     "start_hold": {"w": 6.0, "l": 6.0},
     "rst_hold": {"w": 10.0, "l": 10.0},
     "rst_n_hold": {"w": 8.0, "l": 8.0},

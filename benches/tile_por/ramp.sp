@@ -1,20 +1,45 @@
-power-on reset, supply from 0 to 3.0 V in trise, held, then down to 2.0 V at the same slope
+power-on reset clearing a sign latch and a register bit, supply rising to 3.0 V in trise with dips to 2.0 V and 1.0 V
 xdut vdd 0 rst rst_n tile_por
-.param hold = {max(30u, trise / 10)}
-.param top_end = {trise + hold}
-.param fall_end = {top_end + trise / 3}
-.param stop = {fall_end + max(10u, trise / 20)}
-vsupply vdd 0 pwl(0 0 {trise} 3.0 {top_end} 3.0 {fall_end} 2.0 {stop} 2.0)
 
-* stand-ins for the reset inputs of the latches that rst and rst_n clear
-crst rst 0 10f
-crst_n rst_n 0 10f
+* a sign latch cleared by rst, a second one that the bench biases to power up at 1, and a register
+* bit cleared by rst_n
+xlatch d load rst latch_q latch_qn vdd 0 tile_sign_latch
+xbiased 0 0 rst biased_q biased_qn vdd 0 tile_sign_latch
+cbias biased_qn 0 100f
+xbit d clk rst_n bit_q vdd 0 tile_register_bit
 
-* at least 1000 steps over the rise, and 20 ns at the fastest; on the slow ramp a step of half this moves
-* the thresholds by less than 1 mV
+* supply: the rise, a plateau, a dip to 2.0 V held 20 us, a plateau, a dip to 1.0 V held 20 us and a
+* last plateau; every edge at the slope of the rise
+.param plateau = 30u
+.param low = 20u
+.param top1 = {trise}
+.param dip1 = {top1 + plateau}
+.param bottom1 = {dip1 + trise / 3}
+.param rise1 = {bottom1 + low}
+.param top2 = {rise1 + trise / 3}
+.param dip2 = {top2 + plateau}
+.param bottom2 = {dip2 + 2 * trise / 3}
+.param rise2 = {bottom2 + low}
+.param top3 = {rise2 + 2 * trise / 3}
+.param stop = {top3 + plateau}
+vsupply vdd 0 pwl(0 0 {top1} 3.0 {dip1} 3.0 {bottom1} 2.0 {rise1} 2.0 {top2} 3.0 {dip2} 3.0 {bottom2} 1.0
++ {rise2} 1.0 {top3} 3.0 {stop} 3.0)
+
+* the latch and the bit are written with 1 late in each of the first two plateaus: d high, one load
+* pulse and one clock pulse, then d low again with load and clk idle
+.param set1 = {dip1 - 8u}
+.param set2 = {dip2 - 8u}
+vd d 0 pwl(0 0 {set1} 0 {set1 + 0.1u} 3.0 {set1 + 6u} 3.0 {set1 + 6.1u} 0 {set2} 0 {set2 + 0.1u} 3.0
++ {set2 + 6u} 3.0 {set2 + 6.1u} 0)
+vload load 0 pwl(0 0 {set1 + 1u} 0 {set1 + 1.1u} 3.0 {set1 + 3u} 3.0 {set1 + 3.1u} 0 {set2 + 1u} 0
++ {set2 + 1.1u} 3.0 {set2 + 3u} 3.0 {set2 + 3.1u} 0)
+vclk clk 0 pwl(0 0 {set1 + 2u} 0 {set1 + 2.1u} 3.0 {set1 + 4u} 3.0 {set1 + 4.1u} 0 {set2 + 2u} 0
++ {set2 + 2.1u} 3.0 {set2 + 4u} 3.0 {set2 + 4.1u} 0)
+
+* at least 1000 steps over the rise, and 20 ns at the fastest
 .tran {max(trise / 1000, 20n)} {stop} 0 {max(trise / 1000, 20n)}
 .control
 run
-wrdata ramp.dat v(vdd) v(rst) v(rst_n)
+wrdata ramp.dat v(vdd) v(rst) v(rst_n) v(latch_q) v(biased_q) v(bit_q) v(load) v(clk)
 .endc
 .end
