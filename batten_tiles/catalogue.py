@@ -1,9 +1,11 @@
-"""Every cell signed off on its own: parameter sets of the primitives and the multiplier's arrays."""
+"""Every cell signed off on its own: parameter sets of the primitives, the multiplier's arrays and the
+tile's latches."""
 
 from batten_tiles.mdac.layout import segment
 from batten_tiles.mdac.logic import bit_slice_cell, sign_cell
 from batten_tiles.mdac.schematic import load_sizes
 from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring, resistor
+from batten_tiles.tile.latches import register_bit_cell, sign_latch_cell
 
 
 def components():
@@ -53,4 +55,6 @@ def components():
         segment(2, load_sizes()["unit"]),
         bit_slice_cell(load_sizes()["logic"]),
         sign_cell(load_sizes()["logic"]),
+        sign_latch_cell(),
+        register_bit_cell(),
     ]

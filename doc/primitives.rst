@@ -241,6 +241,29 @@ body tap strip is below the gate rows, and the dummy gates reach it on li.
      - met1
      - body and dummy gates: the substrate for the nfet, the device's n-well for the pfet
 
+Logic columns
+-------------
+
+``logic_cell(name, ports, columns, pins, sizes)`` in ``batten_tiles.primitives.logic`` draws static
+logic as a row of columns, each an nfet above a pfet, with a met1 channel between the two rows. A
+device is given as (name, size, drain, gate, source), and its size names a {w, l} entry of
+``sizes``. Either device of a column may be None, which leaves its place in that row empty, so a
+cell may hold more devices of one type than of the other. vss and vdd run on met1 along the nfet
+and the pfet body strips, across the whole cell, and each signal pin is a met3 strip on the top edge
+above the gate or the drain of the nfet that ``pins`` names for it.
+
+A device whose source is not a rail must stand to the right of a device of its row whose drain is
+on the same net. The drain meets that source through a met1 strap, so a series stack of any length
+keeps its inner nodes in the row. Every gate, and every drain whose net goes beyond its strap,
+reaches a track of the channel on met2. A pfet's gate via lies left of its own drain and of the
+drain of the nfet above it, so a long pfet below a short nfet keeps its gate wire clear of that
+nfet's drain wire. Each column stands as close to its neighbours in both rows as met1, li, diffusion
+and gate contacts allow. The generator raises ``ValueError`` for met2 wires of two nets closer than
+m2.2, for a source with no drain of its net on its left, and for a column with no device.
+
+The multiplier's bit slice and sign inverter and the tile's sign latch and register bit are drawn
+this way (Tap multiplier, Layout, and Sign latch and register bit).
+
 xhigh_po resistor
 -----------------
 
@@ -375,7 +398,9 @@ device. The mirrors at w = 0.42 um and at l = 0.5 um, the rings around a pfet an
 are the edge sets of each primitive's ranges. The five xhigh_po cells were added later, and they
 passed drc, lvs and pex with every other cell of the list in ``signoff run signoff/tap_mdac.toml
 --only drc,lvs,pex`` on 2026-12-21. They are listed in that configuration until the power-on reset
-has one of its own.
+has one of its own. The tile's sign latch and register bit are listed in ``signoff/tile_por.toml``,
+and they passed drc, lvs and pex in ``signoff run signoff/tile_por.toml --only drc,lvs,pex`` on
+2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -464,6 +489,10 @@ has one of its own.
      - 103.73
    * - tap_mdac_sign
      - 9.87
+   * - tile_sign_latch
+     - 82.59
+   * - tile_register_bit
+     - 91.43
 
 The stacked 3 um by 8 um unit with a 1 um cascode takes 53.09 um2 with its own tap strip and gate
 pads, against the 45 um2 unit site that the area budget assumes. The mirror keeps that site, because

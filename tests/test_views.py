@@ -53,5 +53,7 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(built, cell):
 
 
 def test_signoff_lists_every_catalogued_cell():
-    configuration = tomllib.loads((ROOT / "signoff" / "tap_mdac.toml").read_text())
-    assert configuration["library"]["cells"] == [cell.name for cell in CELLS]
+    listed = []
+    for name in ("tap_mdac", "tile_por"):
+        listed += tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())["library"]["cells"]
+    assert listed == [cell.name for cell in CELLS]
