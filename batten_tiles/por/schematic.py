@@ -14,7 +14,7 @@ RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
 # every device group the writer reads, with the keys it needs
 GROUPS = {
     "pair": ("w", "l", "units"),
-    "mirror": ("w", "l", "series"),
+    "mirror": ("w", "l", "series", "parallel"),
     "divider_diode": ("w", "l"),
     "segment": ("l",),
     "ptat_resistor": ("series", "parallel"),
@@ -81,11 +81,15 @@ class Netlist:
                           f"w={number(size['w'])} l={number(size['l'])}")
 
     def stack(self, name, kind, drain, gate, source, body, size):
-        """Units of one size in series, drain first, with a shared gate."""
+        """Units of one size in series, drain first, with a shared gate; with parallel, as many such
+        stacks side by side, each named by its branch first."""
         count = int(size["series"])
-        nodes = [drain] + [f"{name.lower()}_{index}" for index in range(1, count)] + [source]
-        for index in range(count):
-            self.mos(f"{name}{index + 1}", kind, nodes[index], gate, nodes[index + 1], body, size)
+        branches = int(size.get("parallel", 1))
+        for branch in range(branches):
+            prefix = name if branches == 1 else f"{name}{branch + 1}_"
+            nodes = [drain] + [f"{prefix.lower().rstrip('_')}_{index}" for index in range(1, count)] + [source]
+            for index in range(count):
+                self.mos(f"{prefix}{index + 1}", kind, nodes[index], gate, nodes[index + 1], body, size)
 
     def resistor(self, name, first, second, length):
         """One res_xhigh_po segment 0.35 um wide, its body on vss. Every resistor of the block is

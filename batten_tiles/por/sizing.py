@@ -40,9 +40,10 @@ WORKERS = 2
 
 # devices that the mismatch budget does not size, with the reason for each
 FIXED = {
-    # the mirror runs in strong inversion, 2 x 4 um by 20 um units in series, so that its gm/I, and with
-    # it the share of its offset in the reference, is small
-    "mirror": {"w": 4.0, "l": 20.0, "series": 2},
+    # the mirror runs in strong inversion, two 4 um by 20 um devices in series, so that its gm/I, and with
+    # it the share of its offset in the reference, is small; each side is drawn as two stacks 2 um wide,
+    # so that the two sides share one centroid
+    "mirror": {"w": 2.0, "l": 20.0, "series": 2, "parallel": 2},
     "divider_diode": {"w": 8.0, "l": 8.0},
     "segment": {"l": 25.0},
     # 4 x 4 segments: 185 kohm, about 0.5 uA through the pair's branch, 400 um of body for matching
@@ -138,7 +139,7 @@ def threshold_terms(point, sizes, a_nfet, a_pfet, resistor_pct_um=RESISTOR_PCT_U
     pair, mirror = sizes["pair"], sizes["mirror"]
     single = device_sigma_mv(a_pfet, pair["w"], pair["l"])
     units = device_sigma_mv(a_pfet, pair["w"], pair["l"], pair["units"])
-    mirror_sigma = device_sigma_mv(a_nfet, mirror["w"], mirror["l"] * mirror["series"])
+    mirror_sigma = device_sigma_mv(a_nfet, mirror["w"] * mirror["parallel"], mirror["l"] * mirror["series"])
 
     # a mirror offset moves the pair's current ratio, so the PTAT drop, by n kT/q per unit of ratio error
     through_ratio = gain * point.pair_slope_v * point.mirror_gm_over_i
@@ -236,9 +237,12 @@ def budget(sizes, folder):
 
 def mirror_gm_over_i(sizes, current, folder):
     mirror = sizes["mirror"]
-    nodes = ["mirror"] + [f"m{index}" for index in range(1, mirror["series"])] + ["0"]
-    stack = "\n".join(f"xm{index + 1} {nodes[index]} mirror {nodes[index + 1]} 0 sky130_fd_pr__nfet_g5v0d10v5 "
-                      f"w={mirror['w']:g} l={mirror['l']:g}" for index in range(mirror["series"]))
+    lines = []
+    for branch in range(mirror["parallel"]):
+        nodes = ["mirror"] + [f"m{branch}_{index}" for index in range(1, mirror["series"])] + ["0"]
+        lines += [f"xm{branch}_{index + 1} {nodes[index]} mirror {nodes[index + 1]} 0 sky130_fd_pr__nfet_g5v0d10v5 "
+                  f"w={mirror['w']:g} l={mirror['l']:g}" for index in range(mirror["series"])]
+    stack = "\n".join(lines)
     deck = Template((BENCHES / "por_mirror.sp").read_text()).substitute(
         header=header("tt", "typical", "typical", 27), stack=stack, current=f"{current:.6g}",
         current_up=f"{current * 1.01:.6g}")
@@ -262,7 +266,7 @@ def operating_point(sizes, folder):
         output_slope_v=number["output_current"] / number["output_gm"],
         pair_drop_v=number["pair_drop"],
         ptat_drop_v=number["ptat_drop"],
-        mirror_gm_over_i=mirror_gm_over_i(sizes, number["mirror_current"], folder),
+        mirror_gm_over_i=mirror_gm_over_i(sizes, number["mirror_current"] * sizes["mirror"]["parallel"], folder),
         load_to_input_gm=number["load_gm"] / number["input_gm"])
 
 
