@@ -81,22 +81,26 @@ class Component:
     def device(self, name, model, nets, w, l):
         self.devices.append((name, model, tuple(nets), w, l))
 
-    def reference(self, child, x, y, group=None):
-        """Draws child at (x, y) without a netlist instance; group is stored as a gds property."""
-        reference = gdstk.Reference(child.cell, (x, y))
+    def reference(self, child, x, y, group=None, mirrored=False, turns=0):
+        """Draws child at (x, y) without a netlist instance; group is stored as a gds property. A mirrored
+        child is drawn upside down, reflected about its own x axis, and turns rotates it by quarter turns
+        counterclockwise about its origin."""
+        reference = gdstk.Reference(child.cell, (x, y), rotation=turns * math.pi / 2, x_reflection=mirrored)
         if group is not None:
             reference.set_gds_property(GROUP_PROPERTY, group)
         self.cell.add(reference)
         self.children.append(child)
         return reference
 
-    def place(self, child, x, y, nets, name=None, group=None, labels=True):
+    def place(self, child, x, y, nets, name=None, group=None, labels=True, mirrored=False, turns=0):
         """Places child at (x, y); nets maps each of its ports to a net here. With labels, its pins
         are labelled again in this cell under their net names, since only top-cell labels count."""
         missing = [port for port in child.ports if port not in nets]
         if missing:
             raise ValueError(f"{self.name}: ports of {child.name} left unconnected: {' '.join(missing)}")
-        self.reference(child, x, y, group)
+        if (mirrored or turns) and labels:
+            raise ValueError(f"{self.name}: the pins of a mirrored or turned {child.name} are not labelled again")
+        self.reference(child, x, y, group, mirrored, turns)
         self.instances.append((name or f"X{len(self.instances) + 1}", child, dict(nets)))
         if not labels:
             return

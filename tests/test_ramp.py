@@ -372,6 +372,39 @@ def test_assertion_before_the_supply_leaves_3_v_fails():
     assert "vfall_v" not in verdict.figures
 
 
+@pytest.mark.parametrize("lead, clears", [(0.1, 1), (-0.1, 0)])
+@pytest.mark.parametrize("j", [0, 1])
+@pytest.mark.parametrize("trise", [FAST, SLOW])
+def test_assertion_in_the_dip_before_the_recovery(trise, j, lead, clears):
+    d = deck(trise)
+    asserted = assertions(d)
+    asserted[j] = d.lifts[j] - lead * US
+    verdict = judge(*bench(trise, asserted=asserted))
+    assert verdict.figures["clears"] == clears
+    assert said(verdict, f"item {4 + j}: rst is asserted only on the recovery") == (not clears)
+
+
+def slow_edge(t, vectors, crossing, length):
+    """rst brought from the supply to half of it in a straight line over length before a release at crossing."""
+    ramp = (t > crossing - length) & (t < crossing)
+    share = 1 - 0.5 * (t[ramp] - (crossing - length)) / length
+    vectors["rst"][ramp] = vectors["vdd"][ramp] * share
+    vectors["rst_n"] = vectors["vdd"] - vectors["rst"]
+    return t, vectors
+
+
+# a release whose edge leaves the top 10% of the supply 0.8 of the ramp before its crossing: 0.8 x 6 us and
+# 0.8 x 0.3 us just inside the limits of 5 us and 0.25 us, 0.8 x 6.5 us and 0.8 x 0.33 us just past them
+@pytest.mark.parametrize("trise, length, clears", [(SLOW, 6.0, 1), (SLOW, 6.5, 0), (FAST, 0.3, 1), (FAST, 0.33, 0)])
+def test_a_release_edge_of_bounded_length(trise, length, clears):
+    d = deck(trise)
+    t, vectors = bench(trise)
+    crossing = releases(d)[0]
+    verdict = judge(*slow_edge(t, vectors, crossing + d.step / 2, length * US))
+    assert verdict.figures["clears"] == clears
+    assert said(verdict, "item 1: rst takes") == (not clears)
+
+
 # an edge that turns back just short of half the supply passes, and one that turns back past it is chatter. The
 # edges are the release on the rise, then the assertion and the release of each dip
 

@@ -4,6 +4,7 @@ from batten_tiles.component import Component, centred, grid
 from batten_tiles.mdac.logic import bit_slice_cell, sign_cell
 from batten_tiles.mdac.sizing import SEGMENT_1, SEGMENT_2
 from batten_tiles.primitives import current_mirror, diff_pair, mos
+from batten_tiles.primitives.channel import via_stack
 from batten_tiles.primitives.mirror import PAD, RING_CLEARANCE, RING_WIDTH, TRACK, VIA2, VIA3
 from batten_tiles.primitives.mos import M1_SPACE, VIA
 
@@ -98,17 +99,6 @@ NAME = "tap_mdac"
 PORTS = [f"x{bit}" for bit in range(7)] + ["s", "iw1", "iw2", "ip", "im", "vdd", "vss"]
 
 
-def _stack(cell, x, y, bottom, top):
-    """Vias and landing pads at (x, y) from one metal to a higher one."""
-    metals = ["met1", "met2", "met3", "met4"]
-    cuts = {"met1": ("via", VIA, PAD), "met2": ("via2", VIA2, TRACK), "met3": ("via3", VIA3, TRACK)}
-    for lower, upper in zip(metals[metals.index(bottom):metals.index(top)], metals[metals.index(bottom) + 1:]):
-        cut, size, pad = cuts[lower]
-        cell.rect(cut, *centred(x, y, size))
-        cell.rect(lower, *centred(x, y, pad))
-        cell.rect(upper, *centred(x, y, pad if upper != "met3" else 2 * TRACK, TRACK))
-
-
 def _pad(cell, x, y):
     """A via1 landing on met1 at (x, y), the met1 pad grown to hold it."""
     cell.rect("via", *centred(x, y, VIA))
@@ -157,7 +147,7 @@ def tap_mdac_cell(sizes):
     for index, (first, second, inner, outer) in rings.items():
         for stack_x in (first, second):
             cell.rect("met1", stack_x - PAD // 2, inner, stack_x + PAD // 2, vss_rail + RAIL // 2 + PAD // 2)
-            _stack(cell, stack_x, vss_rail + RAIL // 2, "met1", "met3")
+            via_stack(cell, stack_x, vss_rail + RAIL // 2, "met1", "met3")
 
     # logic row: the sign inverter, then the seven bits, clear of the edge column
     logic_y = channel_top + ROW_GAP
@@ -285,7 +275,7 @@ def tap_mdac_cell(sizes):
     vdd_x, vss_x = power_x, power_x + grid(1.0, "power pitch")
     cell.rect("met1", logic_right, logic_y + bit_vdd[1], vdd_x + PAD // 2, logic_y + bit_vdd[3])
     cell.rect("met1", vdd_x - PAD // 2, vdd_rail + RAIL // 2 - PAD // 2, vdd_x + PAD // 2, logic_y + bit_vdd[3])
-    _stack(cell, vdd_x, vdd_rail + RAIL // 2, "met1", "met3")
+    via_stack(cell, vdd_x, vdd_rail + RAIL // 2, "met1", "met3")
 
     # the logic and the pairs' bodies return on their own met1 rail, which meets the vss rail only in
     # the edge columns, so that the drivers' switching current never flows past the mirror sources
@@ -298,7 +288,7 @@ def tap_mdac_cell(sizes):
     cell.rect("met1", logic_right, logic_y + bit_vss[1], right_x + PAD // 2, logic_y + bit_vss[3])
     for edge_x, top in ((EDGE // 2, logic_y + sign_vss[3]), (right_x, logic_y + bit_vss[3])):
         cell.rect("met1", edge_x - PAD // 2, vss_rail + RAIL // 2 - PAD // 2, edge_x + PAD // 2, top)
-        _stack(cell, edge_x, vss_rail + RAIL // 2, "met1", "met3")
+        via_stack(cell, edge_x, vss_rail + RAIL // 2, "met1", "met3")
     cell.rect("met1", EDGE // 2, logic_y + sign_vss[1], EDGE + sign_vss[0] + PAD, logic_y + sign_vss[3])
     cell.boundary()
     return cell

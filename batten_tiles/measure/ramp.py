@@ -34,6 +34,11 @@ FLOOR_V = 1.0
 BAND = 0.1
 FAST_WINDOW = 20e-6
 RECOVERY_MARGIN_V = 0.050
+
+# rst passes between the top 10% of the supply and its half in no longer than this share of the rise, or
+# 0.25 us on the fast one, so that a release cannot drift down from a hold that ended long before it
+EDGE_SHARE = 1 / 200
+EDGE_LEAST = 0.25e-6
 US = 1e6
 
 
@@ -53,6 +58,7 @@ class Timeline:
     tops: tuple
     leaves: tuple
     bottoms: tuple
+    lifts: tuple
     writes: tuple
 
 
@@ -176,7 +182,8 @@ def supply_timeline(t, vdd):
         if abs(duration - expected) > DURATION_TOLERANCE * expected + steps.max():
             raise not_the_deck(f"{name} lasts {duration * US:.4f} us, the deck's {expected * US:.4f} us")
 
-    return names[0], reached, tuple(leave for _, leave in tops[:2]), tuple(t[first] for first, _ in lows)
+    return (names[0], reached, tuple(leave for _, leave in tops[:2]), tuple(t[first] for first, _ in lows),
+            tuple(t[last] for _, last in lows))
 
 
 def pulse_starts(t, signal, name, tops, leaves):
@@ -199,13 +206,13 @@ def pulse_starts(t, signal, name, tops, leaves):
 
 
 def deck_timeline(t, vectors):
-    rise, tops, leaves, bottoms = supply_timeline(t, vectors["vdd"])
+    rise, tops, leaves, bottoms, lifts = supply_timeline(t, vectors["vdd"])
     loads = pulse_starts(t, vectors["load"], "load", tops, leaves)
     clocks = pulse_starts(t, vectors["clk"], "clk", tops, leaves)
     for (load, _), (clock, _) in zip(loads, clocks):
         if clock <= load:
             raise MeasureError(f"clk rises at {t[clock] * US:.3f} us, not after load at {t[load] * US:.3f} us")
-    return Timeline(rise, tops, leaves, bottoms, tuple(before for _, before in loads))
+    return Timeline(rise, tops, leaves, bottoms, lifts, tuple(before for _, before in loads))
 
 
 # crossings and holds
@@ -250,6 +257,25 @@ def held(t, vdd, short, start, end, asserted, released):
         if released:
             judged &= t <= t[band[-1]]
     return np.flatnonzero(judged)
+
+
+def edge_us(t, short, crossing, rising):
+    """Time from a crossing to the first sample in the top 10% after it, for an assertion, or from the last
+    sample in that band before it, for a release; None where rst never reaches the band on that side."""
+    band = short <= BAND
+    if rising:
+        after = np.flatnonzero(band & (t >= crossing.time))
+        return (t[after[0]] - crossing.time) * US if after.size else None
+    before = np.flatnonzero(band & (t <= crossing.time))
+    return (crossing.time - t[before[-1]]) * US if before.size else None
+
+
+def check_edge(run, item, shares, crossing, name):
+    limit = max(EDGE_SHARE * RISES[run.deck.rise], EDGE_LEAST) * US
+    length = edge_us(run.t, shares["rst"], crossing, crossing.rising)
+    if length is not None and length > limit:
+        run.fail(item, f"rst takes {length:.3f} us between the top 10% of VDD and its half at its {name} "
+                       f"({crossing}), longer than {limit:g} us")
 
 
 def worst(shares, samples):
@@ -304,6 +330,7 @@ def judge_power_up(run, found, shares):
     if release is None:
         run.fail(1, "rst is never released on the power-up", deck.leaves[0])
         return None
+    check_edge(run, 1, shares, release, "release")
     late = release.time - deck.tops[0]
     if deck.rise == SLOW and not late < 0:
         run.fail(1, f"on the {deck.rise} rise rst is released {late * US:.3f} us after VDD reaches {TOP_V} V "
@@ -355,6 +382,10 @@ def judge_dip(run, j, found, shares, power_up):
     if asserted is None:
         run.fail(item, f"rst is not asserted in {dip} after VDD leaves {TOP_V} V")
         return None
+    if asserted.time > deck.lifts[j]:
+        run.fail(item, f"rst is asserted only on the recovery from {dip} ({asserted}), after VDD has left "
+                       f"{DIPS_V[j]} V at {deck.lifts[j] * US:.3f} us")
+    check_edge(run, item, shares, asserted, "assertion")
     release = last_release(found, asserted.time)
     end = release.time if release else (t[deck.leaves[1]], t[-1])[j]
     run.holds.append((item, f"in {dip} from its assertion until release",
@@ -362,6 +393,7 @@ def judge_dip(run, j, found, shares, power_up):
     if release is None:
         run.fail(item, f"rst is not released after {dip} (asserted {asserted})")
         return None
+    check_edge(run, item, shares, release, "release")
 
     late = release.time - deck.tops[j + 1]
     if deck.rise == SLOW and power_up is None:

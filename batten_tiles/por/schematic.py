@@ -49,6 +49,25 @@ GROUPS = {
 }
 
 
+# the longest bar a string is drawn with; a branch of units is drawn as the fewest equal bars no longer than
+# this, since every bar is a device whose model costs a simulation more than a transistor does
+BAR_MAX_UM = 175.0
+
+
+def bars(name, first, second, unit, series, parallel=1):
+    """(bar length, the nets at the bars' ends in string order) of parallel branches of series units from
+    first to second. Each branch is its fewest equal bars, and the branches follow one another along the
+    string, each turned the other way, so that the joint between two branches falls on first or second."""
+    series, parallel = int(series), int(parallel)
+    count = next(count for count in range(1, series + 1)
+                 if series % count == 0 and series * unit / count <= BAR_MAX_UM + 1e-9)
+    nets = [first]
+    for branch in range(parallel):
+        start, end = (first, second) if branch % 2 == 0 else (second, first)
+        nets += [f"{name.lower()}_{branch + 1}_{index}" for index in range(1, count)] + [end]
+    return series * unit / count, nets
+
+
 def load_sizes(path=SIZES):
     path = Path(path)
     try:
@@ -92,16 +111,15 @@ class Netlist:
                 self.mos(f"{prefix}{index + 1}", kind, nodes[index], gate, nodes[index + 1], body, size)
 
     def resistor(self, name, first, second, length):
-        """One res_xhigh_po segment 0.35 um wide, its body on vss. Every resistor of the block is
-        written here, so the primitive's subcircuit can take the kit's in one place."""
+        """One res_xhigh_po bar 0.35 um wide, its body on vss."""
         self.lines.append(f"X{name} {first} {second} vss {RESISTOR} l={number(length)}")
 
-    def string(self, name, first, second, length, series, parallel=1):
-        for branch in range(int(parallel)):
-            nodes = ([first] + [f"{name.lower()}_{branch + 1}_{index}" for index in range(1, int(series))]
-                     + [second])
-            for index in range(int(series)):
-                self.resistor(f"{name}{branch + 1}_{index + 1}", nodes[index], nodes[index + 1], length)
+    def string(self, name, first, second, unit, series, parallel=1):
+        """A resistor of parallel branches, each of series units of the unit length, drawn as the bars of
+        one string (see bars)."""
+        length, nets = bars(name, first, second, unit, series, parallel)
+        for index, (a, b) in enumerate(zip(nets, nets[1:])):
+            self.resistor(f"{name}{index + 1}", a, b, length)
 
     def capacitor(self, name, node, rail, kind, size):
         """A gate capacitor to a rail: source, drain and body on the rail."""
@@ -110,6 +128,18 @@ class Netlist:
     def inverter(self, name, source, output, sizes, strength="logic"):
         self.mos(f"{name}P", "pfet", output, source, "vdd", "vdd", sizes[f"{strength}_pfet"])
         self.mos(f"{name}N", "nfet", output, source, "vss", "vss", sizes[f"{strength}_nfet"])
+
+
+def resistor_strings(sizes):
+    """(name, first, second, series, parallel) of every resistor of the block, in units of sizes' segment."""
+    divider = sizes["divider"]
+    return [
+        ("RRESERVOIR", "vdd", "reservoir", sizes["reservoir_resistor"]["series"], 1),
+        ("RPAIR", "vdd", "pair_source", sizes["pair_resistor"]["series"], sizes["pair_resistor"]["parallel"]),
+        ("RPTAT", "reference", "mirror", sizes["ptat_resistor"]["series"], sizes["ptat_resistor"]["parallel"]),
+        ("RTOP", "top", "tap", divider["top"], 1),
+        ("RBOTTOM", "tap", "vss", divider["bottom"], 1),
+    ]
 
 
 def schematic(sizes):
@@ -122,16 +152,22 @@ def schematic(sizes):
     net.mos("PAIR1", "pfet", "pair_gate", "pair_gate", "vdd", "vdd", pair)
     for unit in range(int(pair["units"])):
         net.mos(f"PAIR2_{unit + 1}", "pfet", "reference", "pair_gate", "pair_source", "vdd", pair)
-    net.string("RPAIR", "vdd", "pair_source", segment, **sizes["pair_resistor"])
-    net.string("RPTAT", "reference", "mirror", segment, **sizes["ptat_resistor"])
+    strings = {name: (first, second, series, parallel)
+               for name, first, second, series, parallel in resistor_strings(sizes)}
+
+    def string(name):
+        first, second, series, parallel = strings[name]
+        net.string(name, first, second, segment, series, parallel)
+
+    string("RPAIR")
+    string("RPTAT")
     net.stack("MIRROR_A", "nfet", "mirror", "mirror", "vss", "vss", sizes["mirror"])
     net.stack("MIRROR_B", "nfet", "pair_gate", "mirror", "vss", "vss", sizes["mirror"])
 
     # divider, its pfet diode on top
-    divider = sizes["divider"]
     net.mos("DIODE", "pfet", "top", "top", "vdd", "vdd", sizes["divider_diode"])
-    net.string("RTOP", "top", "tap", segment, divider["top"])
-    net.string("RBOTTOM", "tap", "vss", segment, divider["bottom"])
+    string("RTOP")
+    string("RBOTTOM")
 
     # hysteresis: the comparator sees the tap while below, the top of the divider once above
     switch = sizes["switch"]
@@ -159,7 +195,7 @@ def schematic(sizes):
     # fall detector: a reservoir charged from vdd through a long resistor keeps the level of the supply
     # before a fast fall, and a pfet fed from it raises fall once the supply has dropped a threshold
     # below that level; a slow fall leaves the reservoir with the supply and fall low
-    net.string("RRESERVOIR", "vdd", "reservoir", segment, sizes["reservoir_resistor"]["series"])
+    string("RRESERVOIR")
     for unit in range(int(sizes["reservoir"]["units"])):
         net.capacitor(f"RESERVOIR{unit + 1}", "reservoir", "vss", "nfet", sizes["reservoir"])
     net.mos("FALL", "pfet", "fall", "vdd", "reservoir", "reservoir", sizes["fall_sense"])

@@ -1,0 +1,140 @@
+"""Layout of the power-on reset, drawn from the same sizes as its schematic: the matched arrays, the
+resistor strings and the fall detector below one channel of tracks, and the bias and logic columns
+above it."""
+
+from batten_tiles.component import Component, centred, grid
+from batten_tiles.primitives import current_mirror, mos, resistor
+from batten_tiles.primitives.channel import Channel
+from batten_tiles.primitives.mirror import PAD, TRACK, VIA2
+from batten_tiles.primitives.mos import M1_SPACE, VIA
+from batten_tiles.por.schematic import NAME, PORTS, bars, resistor_strings
+
+RESISTOR_WIDTH = 0.35
+PIN_LENGTH = grid(0.8, "pin length")
+
+# met3 runs from a string's terminals to its top edge clear the string's own met1 by this much
+RISE = grid(0.5, "rise above the string")
+BODY_REACH = grid(1.0, "body strip reach")
+
+# the bank's strings, each set this much further right than the one below so that their ends lie apart,
+# and the pitch of the runs up from their terminals
+STAGGER = grid(4.0, "string stagger")
+STRING_SPACE = grid(1.0, "string space")
+RUN_PITCH = TRACK + grid(0.3, "m3.2")
+LANDING = VIA // 2 + grid(0.055, "via.4a")
+
+
+def _run(block, net, x, y, top, layer="met1"):
+    """A terminal's met1 or met2 at (x, y) up to met3, and met3 from there to top, pinned at its end."""
+    if layer == "met1":
+        block.rect("via", *centred(x, y, VIA))
+        block.rect("met1", *centred(x, y, PAD))
+    block.rect("met2", *centred(x, y, TRACK))
+    block.rect("via2", *centred(x, y, VIA2))
+    block.rect("met3", x - TRACK // 2, y - TRACK // 2, x - TRACK // 2 + TRACK, top - PIN_LENGTH)
+    block.pin(net, "met3", x - TRACK // 2, top - PIN_LENGTH, x - TRACK // 2 + TRACK, top)
+
+
+def _centre(box):
+    x0, y0, x1, y1 = box
+    return (x0 + x1) // 2, (y0 + y1) // 2
+
+
+def turned(box, x, y):
+    """A child's box after a quarter turn counterclockwise about its origin and a move to (x, y)."""
+    x0, y0, x1, y1 = box
+    return x - y1, y + x0, x - y0, y + x1
+
+
+def resistor_bank(sizes):
+    """Every resistor of the block as a string of bars turned on its side, the strings stacked and each one
+    set further right, so that each terminal that leaves the bank, and each string's body tap, is run up to
+    a met3 pin on the top edge at an x of its own."""
+    unit = sizes["segment"]["l"]
+    strings = []
+    for name, first, second, series, parallel in resistor_strings(sizes):
+        length, nets = bars(name, first, second, unit, series, parallel)
+        string = resistor(w=RESISTOR_WIDTH, squares=length / RESISTOR_WIDTH, segments=len(nets) - 1,
+                          taps=len(nets) > 2)
+        terminals = ["r0"] + [f"t{index}" for index in range(1, len(nets) - 1)] + ["r1"]
+        strings.append((name, string, dict(zip(terminals, nets))))
+    external = sorted({net for _, _, nets in strings for net in nets.values() if "_" not in net or net in PORTS
+                       or not net.startswith(tuple(f"{name.lower()}_" for name, _, _ in strings))})
+    bank = Component("tile_por_resistors", external + (["vss"] if "vss" not in external else []))
+
+    # strings bottom up, each turned and set right of the one below
+    runs = []
+    y = 0
+    for index, (name, string, nets) in enumerate(strings):
+        x0, y0, x1, y1 = string.bbox()
+        x = index * STAGGER - y0
+        y += -x0
+        bank.place(string, x, y, nets | {"b": "vss"}, name=f"X{name}", labels=False, turns=1)
+        for port, net in nets.items():
+            if net in external:
+                (_, box), = string.pins[port]
+                runs.append((net, turned(box, x, y)))
+        (_, strip), = string.pins["b"]
+        runs.append(("vss", turned(strip, x, y)))
+        y += x1 + STRING_SPACE
+
+    # runs up to the top edge, each at the first x of its terminal that keeps the pitch to the others
+    top = bank.bbox()[3] + RISE + PIN_LENGTH
+    taken = []
+    for net, (x0, y0, x1, y1) in runs:
+        for x in range(x0 + LANDING, x1 - LANDING + 1):
+            if all(abs(x - other) >= RUN_PITCH for other in taken):
+                break
+        else:
+            raise ValueError(f"no room for the run of {net} from x = {x0} to {x1} in {bank.name}")
+        taken.append(x)
+        _run(bank, net, x, (y0 + y1) // 2, top)
+    bank.boundary()
+    return bank
+
+
+def fall_block(size):
+    """The fall detector's pfet in an n-well of its own on the reservoir: d fall, g vdd, s and body on
+    the reservoir."""
+    unit = mos(kind="pfet", w=size["w"], l=size["l"])
+    block = Component("tile_por_fall", ["fall", "vdd", "reservoir"])
+    block.place(unit, 0, 0, {"d": "fall", "g": "vdd", "s": "reservoir", "b": "reservoir"}, labels=False)
+    top = unit.bbox()[3] + RISE + PIN_LENGTH
+
+    # source column down to the body strip, so that one pin serves both
+    (_, source), = unit.pins["s"]
+    (_, body), = unit.pins["b"]
+    (_, drain), = unit.pins["d"]
+    (_, gate), = unit.pins["g"]
+    column = min(box for box in unit.boxes("met1") if box[0] < (source[0] + source[2]) // 2 < box[2]
+                 and box not in (body, gate))
+    block.rect("met1", column[0], body[3] - 1, column[2], column[1] + 1)
+    _run(block, "fall", drain[2] - TRACK // 2, (drain[1] + drain[3]) // 2, top, "met2")
+    _run(block, "vdd", gate[0] + PAD // 2, (gate[1] + gate[3]) // 2, top)
+
+    # the body strip carried left of the gate pad for the reservoir's pin
+    reach = body[0] - BODY_REACH
+    block.rect("met1", reach, body[1], body[0] + 1, body[3])
+    _run(block, "reservoir", reach + TRACK // 2, (body[1] + body[3]) // 2, top)
+    block.boundary()
+    return block
+
+
+def tile_por_cell(sizes):
+    """The whole power-on reset. Its schematic is written apart from it, by batten_tiles.por.schematic."""
+    cell = Component(NAME, list(PORTS))
+    channel = Channel(cell)
+
+    # lower row: resistors, reference mirror and the fall detector
+    bank = resistor_bank(sizes)
+    channel.add("lower", bank, {net: net for net in bank.ports}, "XRESISTORS")
+    mirror = sizes["mirror"]
+    array = current_mirror(w=mirror["w"], l=mirror["l"], lc=mirror["l"], reference=int(mirror["parallel"]),
+                           outputs={"b": int(mirror["parallel"])}, rows=2, name="tile_por_mirror")
+    channel.add("lower", array, {"ref": "mirror", "gc": "mirror", "b": "pair_gate", "vss": "vss"}, "XMIRROR")
+    fall = fall_block(sizes["fall_sense"])
+    channel.add("lower", fall, {net: net for net in fall.ports}, "XFALL")
+
+    channel.route(ports=PORTS)
+    cell.boundary()
+    return cell
