@@ -33,7 +33,7 @@ def deck(trise, dips=DIPS, low=20 * US):
               [0, TOP, TOP, dips[0], dips[0], TOP, TOP, dips[1], dips[1], TOP, TOP])
     return SimpleNamespace(trise=trise, dips=dips, supply=supply, tops=(top1, top2, top3), leaves=(dip1, dip2),
                            bottoms=(bottom1, bottom2), lifts=(rise1, rise2), sets=(dip1 - 8 * US, dip2 - 8 * US),
-                           stop=stop, step=max(trise / 1000, 20e-9))
+                           stop=stop, step=max(trise / 500, 100e-9))
 
 
 # where the supply passes a level
@@ -104,7 +104,7 @@ def grid(d, corners):
 def bench(trise=SLOW, released=None, asserted=None, bounce=None, d=None):
     """Time and vectors of the ramp bench from a reset with straight edges and ideal latches."""
     d = d or deck(trise)
-    width = d.step / 2
+    width = min(d.step / 2, 0.02 * d.trise)
     released = released or releases(d)
     asserted = asserted or assertions(d)
     cleared = [(at + 2 * width, 0.0) for at in asserted]
@@ -393,9 +393,10 @@ def slow_edge(t, vectors, crossing, length):
     return t, vectors
 
 
-# a release whose edge leaves the top 10% of the supply 0.8 of the ramp before its crossing: 0.8 x 6 us and
-# 0.8 x 0.3 us just inside the limits of 5 us and 0.25 us, 0.8 x 6.5 us and 0.8 x 0.33 us just past them
-@pytest.mark.parametrize("trise, length, clears", [(SLOW, 6.0, 1), (SLOW, 6.5, 0), (FAST, 0.3, 1), (FAST, 0.33, 0)])
+# a release whose edge leaves the top 10% of the supply 0.8 of the ramp before its crossing, read on samples
+# half the deck's step apart: 0.8 x 5.5 us and 0.8 x 0.25 us inside the limits of 5 us and 0.25 us, 0.8 x 7.5 us
+# and 0.8 x 0.4 us past them by more than a sample
+@pytest.mark.parametrize("trise, length, clears", [(SLOW, 5.5, 1), (SLOW, 7.5, 0), (FAST, 0.25, 1), (FAST, 0.4, 0)])
 def test_a_release_edge_of_bounded_length(trise, length, clears):
     d = deck(trise)
     t, vectors = bench(trise)

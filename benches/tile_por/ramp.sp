@@ -36,8 +36,11 @@ vload load 0 pwl(0 0 {set1 + 1u} 0 {set1 + 1.1u} 3.0 {set1 + 3u} 3.0 {set1 + 3.1
 vclk clk 0 pwl(0 0 {set1 + 2u} 0 {set1 + 2.1u} 3.0 {set1 + 4u} 3.0 {set1 + 4.1u} 0 {set2 + 2u} 0
 + {set2 + 2.1u} 3.0 {set2 + 4u} 3.0 {set2 + 4.1u} 0)
 
-* at least 1000 steps over the rise, and 20 ns at the fastest
-.tran {max(trise / 1000, 20n)} {stop} 0 {max(trise / 1000, 20n)}
+* at least 500 steps over the slow rise, where halving the step moves the thresholds by about 1 mV, and
+* 100 ns on the fast one. Trapezoidal integration rang from step to step on the output stage near 1.1 V with
+* a 1 us step (fs, -40 C), and xmu below 0.5 damps it
+.option xmu=0.4
+.tran {max(trise / 500, 100n)} {stop} 0 {max(trise / 500, 100n)}
 .control
 run
 wrdata ramp.dat v(vdd) v(rst) v(rst_n) v(latch_q) v(biased_q) v(bit_q) v(load) v(clk)
