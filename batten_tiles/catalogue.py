@@ -1,10 +1,10 @@
-"""Every cell signed off on its own: parameter sets of the primitives, the multiplier's arrays and the
-tile's latches."""
+"""Every cell signed off on its own: parameter sets of the primitives, the multiplier's arrays, the
+tile's latches and the unit arrays of the power-on reset."""
 
 from batten_tiles.mdac.layout import segment
 from batten_tiles.mdac.logic import bit_slice_cell, sign_cell
 from batten_tiles.mdac.schematic import load_sizes
-from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring, resistor
+from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring, resistor, unit_array
 from batten_tiles.tile.latches import register_bit_cell, sign_latch_cell
 
 
@@ -57,4 +57,23 @@ def components():
         sign_cell(load_sizes()["logic"]),
         sign_latch_cell(),
         register_bit_cell(),
+        unit_array(kind="pfet", w=12.0, l=12.0, rows=3, groups={
+            "a": {"units": 1, "d": "pair_gate", "g": "pair_gate", "s": "vdd"},
+            "b": {"units": 8, "d": "reference", "g": "pair_gate", "s": "pair_source"}}),
+        unit_array(kind="nfet", w=4.0, l=8.0, rows=2, groups={
+            "p": {"units": 2, "d": "load", "g": "input", "s": "tail"},
+            "m": {"units": 2, "d": "stage", "g": "reference", "s": "tail"}}),
+        unit_array(kind="pfet", w=1.0, l=20.0, rows=2, groups={
+            "p": {"units": 2, "d": "load", "g": "load", "s": "vdd"},
+            "m": {"units": 2, "d": "stage", "g": "load", "s": "vdd"}}),
+        unit_array(kind="nfet", w=2.0, l=1.0, rows=2, groups={
+            "a": {"units": 2, "d": "bias", "g": "bias", "s": "vss"},
+            "b": {"units": 2, "d": "out_b", "g": "bias", "s": "vss"},
+            "c": {"units": 4, "d": "out_c", "g": "bias", "s": "vss"}}),
+        unit_array(kind="pfet", w=0.42, l=0.5, rows=2, groups={
+            "p": {"units": 2, "d": "da", "g": "da", "s": "tail"},
+            "m": {"units": 2, "d": "db", "g": "da", "s": "tail"}}),
+        unit_array(kind="nfet", w=0.42, l=0.5, rows=2, groups={
+            "p": {"units": 2, "d": "da", "g": "da", "s": "tail"},
+            "m": {"units": 2, "d": "db", "g": "da", "s": "tail"}}),
     ]

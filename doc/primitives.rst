@@ -241,6 +241,97 @@ body tap strip is below the gate rows, and the dummy gates reach it on li.
      - met1
      - body and dummy gates: the substrate for the nfet, the device's n-well for the pfet
 
+Unit array
+----------
+
+``unit_array(kind, w, l, groups, rows, name=None)`` places parallel identical single units (``mos``
+with one finger) in one common-centroid array, for matched devices whose groups each have nets of
+their own. ``groups`` maps a group name to its unit count and its drain, gate and source nets, as
+the power-on reset's pfet pair does:
+
+.. code-block:: python
+
+    unit_array(kind="pfet", w=12.0, l=12.0, rows=3, groups={
+        "a": {"units": 1, "d": "pair_gate", "g": "pair_gate", "s": "vdd"},
+        "b": {"units": 8, "d": "reference", "g": "pair_gate", "s": "pair_source"}})
+
+The placer, the dummy ring, the group property on each unit reference and the guard ring are those
+of the current mirror. nfet units sit in a p-tap ring with their bodies on vss, and pfet units share
+one n-well with an n-well ring on vdd. That body net is the rail. A dummy has its gate pad and both
+diffusion columns strapped to its body strip on met1, and it is written into the subcircuit with
+every terminal on the rail, so that netgen drops it as a shorted device. The default name is the
+kind, the sizes, the unit count of each group and the rows, so two arrays that differ only in their
+nets need a ``name`` each.
+
+Each active row carries one met3 track for every net but the rail. A unit reaches the tracks through
+met2 stubs from its drain bus, from its source bus and from a via landing on its gate pad. The gate
+and source stubs of one unit stand 0.4 um apart centre to centre, which leaves 0.02 um between
+them, far less than m2.2, so they must not overlap in height. The tracks are therefore ordered with
+sources lowest and gates highest, and every group's source track lies below its gate track. A
+source on the rail gets no track, and its column is strapped on met1 to the body rail of its row. The tracks of each net are joined by met4 trunks over
+the left and right dummy columns, and row pitch grows when the tracks need more room than a unit.
+
+Every port has a met3 pin on the top edge of the cell above each trunk, two in all, each 0.38 um
+wide. The top of a trunk reaches its pin through via3, and the rail's pins, the outermost on each
+side, are joined to the top side of the ring's met1 through via2 and via. Pins stand 0.68 um apart
+centre to centre, which leaves the 0.3 um of m3.2 between them, and each is at least 0.8 um tall.
+The top of every pin is the top of the cell's bounding box, so nothing is drawn above the pins, and
+met4 ends inside the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Limit
+   * - kind
+     - nfet, pfet
+     - the two g5v0d10v5 devices
+   * - w
+     - 0.42 um to 100 um
+     - model bins
+   * - l
+     - 0.5 um to 20 um
+     - poly.13 and the model bins
+   * - units
+     - whole unit counts, at most one odd group, and that only in an array with a centre site
+     - common centroid
+   * - d
+     - a net of its own in each group, not the rail
+     - the layout check's one drain net a group, apart from the dummies'
+   * - g
+     - not the rail, nor the group's source
+     - a unit that is always off
+   * - s
+     - the rail or any net but the group's drain and gate
+     - a shorted unit
+   * - nets
+     - two trunks a net and two for the rail at 0.68 um pitch across the array's width
+     - m3.2 between the pins
+   * - track order
+     - no source below a gate that is in turn below that source, and each source track clear of the
+       gate stubs of its units
+     - m2.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Description
+   * - every net the groups name, in the order given
+     - met3
+     - drains, gates and sources other than the rail
+   * - vss or vdd
+     - met3
+     - rail: bodies, dummies, the guard ring and any source on it
+
+Besides the signed-off cells, a run while designing took nfet and pfet units at w by l of 0.42 by
+0.5, 0.6 by 0.55, 1 by 2, 3 by 1, 12 by 0.5 and 2 by 20 um, each with five patterns of nets: a diode
+with its sources on the rail, a pair with a common source, an odd group in the centre, a chain of
+three groups in one row, and three groups on seven nets. Of these 60 sets, 15 were refused, by the
+width of the trunks or by m2.2, and the other 45 passed drc, lvs and pex and the layout check.
+
 Logic columns
 -------------
 
@@ -400,7 +491,9 @@ passed drc, lvs and pex with every other cell of the list in ``signoff run signo
 --only drc,lvs,pex`` on 2026-12-21. They are listed in that configuration until the power-on reset
 has one of its own. The tile's sign latch and register bit are listed in ``signoff/tile_por.toml``,
 and they passed drc, lvs and pex in ``signoff run signoff/tile_por.toml --only drc,lvs,pex`` on
-2026-12-21.
+2026-12-21. The six unit arrays that follow them are listed there too, the first three being the
+arrays that the power-on reset places, and they passed drc, lvs and pex with the latches in the same
+command on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -493,6 +586,18 @@ and they passed drc, lvs and pex in ``signoff run signoff/tile_por.toml --only d
      - 82.59
    * - tile_register_bit
      - 91.43
+   * - pfet_units_w12_l12_ax1_bx8_rows3
+     - 5,063.69
+   * - nfet_units_w4_l8_px2_mx2_rows2
+     - 984.65
+   * - pfet_units_w1_l20_px2_mx2_rows2
+     - 1,217.78
+   * - nfet_units_w2_l1_ax2_bx2_cx4_rows2
+     - 276.54
+   * - pfet_units_w0p42_l0p5_px2_mx2_rows2
+     - 127.69
+   * - nfet_units_w0p42_l0p5_px2_mx2_rows2
+     - 103.10
 
 The stacked 3 um by 8 um unit with a 1 um cascode takes 53.09 um2 with its own tap strip and gate
 pads, against the 45 um2 unit site that the area budget assumes. The mirror keeps that site, because
