@@ -1,5 +1,6 @@
-"""Writes the GDS and SPICE view of every catalogued cell and of the multiplier, and the power-on reset's
-schematic: python -m batten_tiles.build [FOLDER]."""
+"""Writes the GDS and SPICE view of every catalogued cell and of both blocks: python -m batten_tiles.build
+[FOLDER]. A block's SPICE view is its schematic, which for the power-on reset is written apart from its
+layout."""
 
 import sys
 from pathlib import Path
@@ -8,17 +9,19 @@ from batten_tiles.catalogue import components
 from batten_tiles.mdac.layout import tap_mdac_cell
 from batten_tiles.mdac.schematic import load_sizes, write
 from batten_tiles.por import schematic as por
+from batten_tiles.por.layout import tile_por_cell
 
 
 def build(folder):
     folder = Path(folder)
-    cells = components() + [tap_mdac_cell(load_sizes())]
+    catalogued = components()
+    cells = catalogued + [tap_mdac_cell(load_sizes()), tile_por_cell(por.load_sizes())]
     names = [component.name for component in cells]
     if len(set(names)) != len(names):
         raise SystemExit("two catalogued cells share a name")
-    for component in cells[:-1]:
+    for component in catalogued:
         component.write_spice(folder / "spice" / f"{component.name}.spice")
-    write(folder / "spice" / f"{cells[-1].name}.spice")
+    write(folder / "spice" / f"{cells[-2].name}.spice")
     por.write(folder / "spice" / f"{por.NAME}.spice")
     for component in cells:
         component.write_gds(folder / "gds" / f"{component.name}.gds")

@@ -24,13 +24,19 @@ def test_every_element_is_a_kit_device():
         assert model in kit, fields
 
 
-def test_every_resistor_is_a_segment_with_its_body_on_vss():
-    resistors = [fields for fields in LINES if schematic.RESISTOR in fields]
-    assert resistors
-    for fields in resistors:
-        assert fields[3] == "vss" and fields[5] == "l=25", fields
-    # 4 x 4 pair, 7 x 2 PTAT, 2 + 38 divider
-    assert len(resistors) == 16 + 14 + 40
+def test_every_resistor_is_a_bar_with_its_body_on_vss():
+    resistors = {fields[0]: fields[1:] for fields in LINES if schematic.RESISTOR in fields}
+    for fields in resistors.values():
+        assert fields[2] == "vss", fields
+    # four branches of 4 x 25 um, each one bar of 100 um, turned alternately so that they join on vdd and
+    # pair_source; two PTAT branches of 7 x 25 um; the divider's 2 x 25 um as one bar and its 38 x 25 um as
+    # eight bars of 118.75 um, the fewest that keep each bar at 175 um or less; 10 x 25 um of reservoir as two
+    assert [resistors[f"XRPAIR{index}"][:2] for index in range(1, 5)] == [["vdd", "pair_source"],
+                                                                          ["pair_source", "vdd"]] * 2
+    assert {name: fields[-1] for name, fields in resistors.items()} == (
+        {f"XRPAIR{index}": "l=100" for index in range(1, 5)} | {"XRPTAT1": "l=175", "XRPTAT2": "l=175"}
+        | {"XRTOP1": "l=50"} | {f"XRBOTTOM{index}": "l=118.75" for index in range(1, 9)}
+        | {"XRRESERVOIR1": "l=125", "XRRESERVOIR2": "l=125"})
 
 
 def test_reference_pair_and_mirror():
@@ -39,14 +45,16 @@ def test_reference_pair_and_mirror():
     assert len(outputs) == 8
     for name in outputs:
         assert BY_NAME[name][:4] == ["reference", "pair_gate", "pair_source", "vdd"]
-    assert BY_NAME["XMIRROR_A1"][:2] == ["mirror", "mirror"] and BY_NAME["XMIRROR_A2"][2] == "vss"
-    assert BY_NAME["XMIRROR_B1"][:2] == ["pair_gate", "mirror"]
+    for branch in (1, 2):
+        assert BY_NAME[f"XMIRROR_A{branch}_1"][:3] == ["mirror", "mirror", f"mirror_a{branch}_1"]
+        assert BY_NAME[f"XMIRROR_A{branch}_2"][:3] == [f"mirror_a{branch}_1", "mirror", "vss"]
+        assert BY_NAME[f"XMIRROR_B{branch}_1"][:2] == ["pair_gate", "mirror"]
 
 
 def test_divider_taps_and_the_comparator():
     assert BY_NAME["XDIODE"][:3] == ["top", "top", "vdd"]
-    assert BY_NAME["XRTOP1_1"][0] == "top" and BY_NAME["XRTOP1_2"][1] == "tap"
-    assert BY_NAME["XRBOTTOM1_1"][0] == "tap" and BY_NAME["XRBOTTOM1_38"][1] == "vss"
+    assert BY_NAME["XRTOP1"][:2] == ["top", "tap"]
+    assert BY_NAME["XRBOTTOM1"][0] == "tap" and BY_NAME["XRBOTTOM8"][1] == "vss"
     assert BY_NAME["XINPUT_P"][:3] == ["load", "input", "tail"]
     assert BY_NAME["XINPUT_M"][:3] == ["stage", "reference", "tail"]
     # the tap while below, the top once above

@@ -3,7 +3,7 @@ resistor strings and the fall detector below one channel of tracks, and the bias
 above it."""
 
 from batten_tiles.component import Component, centred, grid
-from batten_tiles.primitives import current_mirror, mos, resistor
+from batten_tiles.primitives import current_mirror, mos, resistor, unit_array
 from batten_tiles.primitives.channel import Channel
 from batten_tiles.primitives.mirror import PAD, TRACK, VIA2
 from batten_tiles.primitives.mos import M1_SPACE, VIA
@@ -128,6 +128,21 @@ def tile_por_cell(sizes):
     # lower row: resistors, reference mirror and the fall detector
     bank = resistor_bank(sizes)
     channel.add("lower", bank, {net: net for net in bank.ports}, "XRESISTORS")
+    # matched pairs: the reference pair with its single device at the centre, the comparator's input pair
+    # and its load, each side split into two units where it is one device
+    pair = sizes["pair"]
+    reference = unit_array(kind="pfet", w=pair["w"], l=pair["l"], rows=3, name="tile_por_pair", groups={
+        "a": {"units": 1, "d": "pair_gate", "g": "pair_gate", "s": "vdd"},
+        "b": {"units": int(pair["units"]), "d": "reference", "g": "pair_gate", "s": "pair_source"}})
+    channel.add("lower", reference, {net: net for net in reference.ports}, "XPAIR")
+    for group, kind, nets in (("comparator_pair", "nfet", {"p": ("load", "input", "tail"),
+                                                           "m": ("stage", "reference", "tail")}),
+                              ("comparator_load", "pfet", {"p": ("load", "load", "vdd"), "m": ("stage", "load", "vdd")})):
+        size = sizes[group]
+        array = unit_array(kind=kind, w=size["w"] / 2, l=size["l"], rows=2, name=f"tile_por_{group}", groups={
+            side: {"units": 2, "d": d, "g": g, "s": source} for side, (d, g, source) in nets.items()})
+        channel.add("lower", array, {net: net for net in array.ports}, f"X{group.upper()}")
+
     mirror = sizes["mirror"]
     array = current_mirror(w=mirror["w"], l=mirror["l"], lc=mirror["l"], reference=int(mirror["parallel"]),
                            outputs={"b": int(mirror["parallel"])}, rows=2, name="tile_por_mirror")

@@ -1,6 +1,7 @@
 """Schematic of the power-on reset: python -m batten_tiles.por.schematic [FILE]. The subcircuit is written
 from the sizes that python -m batten_tiles.por.sizing chose, so that the layout can be held to it."""
 
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -50,8 +51,10 @@ GROUPS = {
 
 
 # the longest bar a string is drawn with; a branch of units is drawn as the fewest equal bars no longer than
-# this, since every bar is a device whose model costs a simulation more than a transistor does
+# this whose length lies on the 0.005 um grid, since every bar is a device whose model costs a simulation
+# more than a transistor does
 BAR_MAX_UM = 175.0
+GRID_UM = 0.005
 
 
 def bars(name, first, second, unit, series, parallel=1):
@@ -59,13 +62,15 @@ def bars(name, first, second, unit, series, parallel=1):
     first to second. Each branch is its fewest equal bars, and the branches follow one another along the
     string, each turned the other way, so that the joint between two branches falls on first or second."""
     series, parallel = int(series), int(parallel)
-    count = next(count for count in range(1, series + 1)
-                 if series % count == 0 and series * unit / count <= BAR_MAX_UM + 1e-9)
+    steps = round(series * unit / GRID_UM)
+    count = math.ceil(series * unit / BAR_MAX_UM - 1e-9)
+    while steps % count:
+        count += 1
     nets = [first]
     for branch in range(parallel):
-        start, end = (first, second) if branch % 2 == 0 else (second, first)
+        end = second if branch % 2 == 0 else first
         nets += [f"{name.lower()}_{branch + 1}_{index}" for index in range(1, count)] + [end]
-    return series * unit / count, nets
+    return steps // count * GRID_UM, nets
 
 
 def load_sizes(path=SIZES):

@@ -5,7 +5,7 @@ crst rst 0 10f
 crst_n rst_n 0 10f
 
 * the current is averaged over the last 20 us, long after the reference and the timer have settled
-.tran 0.5u 150u 0 0.5u
+.tran 0.5u 150u 0 0.5u uic
 .control
 run
 meas tran supply avg i(vsupply) from=130u to=150u

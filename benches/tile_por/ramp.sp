@@ -38,9 +38,10 @@ vclk clk 0 pwl(0 0 {set1 + 2u} 0 {set1 + 2.1u} 3.0 {set1 + 4u} 3.0 {set1 + 4.1u}
 
 * at least 500 steps over the slow rise, where halving the step moves the thresholds by about 1 mV, and
 * 100 ns on the fast one. Trapezoidal integration rang from step to step on the output stage near 1.1 V with
-* a 1 us step (fs, -40 C), and xmu below 0.5 damps it
+* a 1 us step (fs, -40 C), and xmu below 0.5 damps it. Every node starts at 0 V with the supply, since an
+* operating point at 0 V converged on a divider tap below vss at fs, 125 C
 .option xmu=0.4
-.tran {max(trise / 500, 100n)} {stop} 0 {max(trise / 500, 100n)}
+.tran {max(trise / 500, 100n)} {stop} 0 {max(trise / 500, 100n)} uic
 .control
 run
 wrdata ramp.dat v(vdd) v(rst) v(rst_n) v(latch_q) v(biased_q) v(bit_q) v(load) v(clk)
