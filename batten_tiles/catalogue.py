@@ -1,9 +1,11 @@
-"""Every cell signed off on its own: parameter sets of the primitives, the multiplier's arrays and the
-tile's latches."""
+"""Every cell signed off on its own: parameter sets of the primitives, the multiplier's arrays, the
+tile's latches and the power-on reset's blocks."""
 
 from batten_tiles.mdac.layout import segment
 from batten_tiles.mdac.logic import bit_slice_cell, sign_cell
 from batten_tiles.mdac.schematic import load_sizes
+from batten_tiles.por import schematic as por
+from batten_tiles.por.blocks import bias_cell, logic_block_cell
 from batten_tiles.primitives import current_mirror, diff_pair, mos, nwell_ring, ptap_ring, resistor
 from batten_tiles.tile.latches import register_bit_cell, sign_latch_cell
 
@@ -13,6 +15,7 @@ def components():
     small_pfet = mos(kind="pfet", w=0.42, l=0.5)
     fingers = mos(kind="nfet", w=2.0, l=1.0, nf=4)
     unit = mos(kind="nfet", w=3.0, l=8.0, lc=1.0)
+    reset = por.load_sizes()
     return [
         small,
         small_pfet,
@@ -57,4 +60,6 @@ def components():
         sign_cell(load_sizes()["logic"]),
         sign_latch_cell(),
         register_bit_cell(),
+        bias_cell(reset),
+        logic_block_cell(reset),
     ]

@@ -38,6 +38,7 @@ MET1_MCON_END = Rule("m1.5", 0.06, "met1 enclosure of mcon on two adjacent edges
 MET1_SPACE = Rule("m1.2", 0.14, "met1 spacing")
 MET1_AREA = Rule("m1.6", 0.083, "minimum met1 area")
 VIA = Rule("via.1a", 0.15, "via size")
+VIA_SPACE = Rule("via.2", 0.17, "via spacing")
 MET1_VIA_ENCLOSURE = Rule("via.4a", 0.055, "met1 enclosure of via")
 MET1_VIA_END = Rule("via.5a", 0.085, "met1 enclosure of via on two adjacent edges")
 MET2_SPACE = Rule("m2.2", 0.14, "met2 spacing")
@@ -56,6 +57,10 @@ IMPLANT_ENCLOSURE = Rule("nsd.5a", 0.125, "implant enclosure of diffusion and ta
 NWELL_PDIFF_ENCLOSURE = Rule("diff/tap.17", 0.33, "n-well overlap of thick-oxide p-diffusion")
 NWELL_NTAP_ENCLOSURE = Rule("diff/tap.19", 0.33, "n-well overlap of a thick-oxide n-tap")
 NWELL_SPACE = Rule("nwell.8", 2.0, "spacing of thick-oxide n-well to n-well")
+# LU.2 and LU.3 hold diffusion within 15 um of a tap of the other type. Magic checks them by growing
+# the tap's contacts by 14.915 um in steps and flags any diffusion left outside
+TAP_REACH = {"nfet": Rule("LU.2", 14.915, "reach of p-tap contacts over n-diffusion in Magic"),
+             "pfet": Rule("LU.3", 14.915, "reach of n-tap contacts over p-diffusion in Magic")}
 
 # minimum widths, which also set the narrowest joint that closes a guard ring's loop; diff/tap.14
 # holds thick-oxide diffusion to 0.29 um but not tap, which keeps diff/tap.1 inside hvi as well

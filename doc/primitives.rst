@@ -250,19 +250,34 @@ device is given as (name, size, drain, gate, source), and its size names a {w, l
 ``sizes``. Either device of a column may be None, which leaves its place in that row empty, so a
 cell may hold more devices of one type than of the other. vss and vdd run on met1 along the nfet
 and the pfet body strips, across the whole cell, and each signal pin is a met3 strip on the top edge
-above the gate or the drain of the nfet that ``pins`` names for it.
+above the gate or the drain of the nfet that ``pins`` names for it. A port that ``pins`` maps to
+None is pinned from the channel instead. A via stack on its track takes it to met3, which runs
+straight up to the top edge. vdd and vss mapped to None get such a pin from a via stack on their
+body strip.
 
-A device whose source is not a rail must stand to the right of a device of its row whose drain is
-on the same net. The drain meets that source through a met1 strap, so a series stack of any length
-keeps its inner nodes in the row. Every gate, and every drain whose net goes beyond its strap,
-reaches a track of the channel on met2. A pfet's gate via lies left of its own drain and of the
-drain of the nfet above it, so a long pfet below a short nfet keeps its gate wire clear of that
-nfet's drain wire. Each column stands as close to its neighbours in both rows as met1, li, diffusion
-and gate contacts allow. The generator raises ``ValueError`` for met2 wires of two nets closer than
-m2.2, for a source with no drain of its net on its left, and for a column with no device.
+A source on the net of the drain of the device on its left in the same row meets that drain through
+a met1 strap, so a series stack of any length keeps its inner nodes in the row. A source on the
+row's rail is strapped to the body strip, and so is a drain on it, which makes a gate capacitor a
+device with drain and source on its rail. Every gate, every other source, and every drain whose net
+goes beyond its strap reaches a track of the channel on met2. A pfet's source wire keeps left of its
+own gate wire. A pfet's gate via lies left of its own drain and of the drain of the nfet above it,
+so a long pfet below a short nfet keeps its gate wire clear of that nfet's drain wire. A terminal on
+the other row's rail, such as a gate tied to vdd, reaches a track of that rail, and the rail's pin
+stack joins the track to the body strip. Each column stands as close to its neighbours in both rows
+as met1, li, diffusion and gate contacts allow.
 
-The multiplier's bit slice and sign inverter and the tile's sign latch and register bit are drawn
-this way (Tap multiplier, Layout, and Sign latch and register bit).
+Where an nfet wire would pass a pfet wire of another net, the nfet's net takes a track at least
+0.46 um above the other, so that their landings keep m2.2. A pin from the channel stands nearest
+the middle of its track where its pads keep m2.2 from the wires of other nets at any height of the
+channel. The pins keep m3.2 between them, so their centres are at least 0.68 um apart. The generator
+raises ``ValueError`` for met2 wires of two nets closer than m2.2, for wires that would have to cross
+in a loop, for a pin with no such place, for a column with no device, and for a device too wide for
+its body tap. LU.2 and LU.3 hold diffusion within 15 um of a tap of the other type, and Magic checks
+them by growing the tap's contacts by 14.915 um, so a device is at most 14.235 um wide.
+
+The multiplier's bit slice and sign inverter, the tile's sign latch and register bit, and the power-on
+reset's two blocks are drawn this way (Tap multiplier, Layout, Sign latch and register bit, and
+Power-on reset, Layout).
 
 xhigh_po resistor
 -----------------

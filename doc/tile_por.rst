@@ -245,6 +245,28 @@ The budget spans 2.722 V to 2.816 V, and its highest point plus 3 sigma is 2.850
 threshold sits 37 mV above tt at sf and 40 mV below it at fs, where a reference of nfet terms alone
 would move by about 6%, some 165 mV.
 
+Layout
+------
+
+The devices outside the matched arrays are drawn as two cells by the logic column generator
+(Primitives, Logic columns). ``batten_tiles.por.blocks`` reads each device's name, type, nets and
+size from the schematic writer, so a new ``sizes.toml`` redraws both cells. ``tile_por_bias`` holds the
+divider's diode and its follow capacitor, the start-up leak, sense and kick with the capacitor on
+start, the comparator's tail, second stage and sink, the timer with its charge and clears, the supply
+and fall sensing, and the reservoir. ``tile_por_logic`` holds the select switches, the comparator's
+output inverters, the timer's Schmitt inverter, the clear NOR, the ready latch, the release NAND, the
+output inverters and the hold capacitors on their nodes. The capacitors on rst and rst_n stand in the
+bias cell. At the present sizes they are 10 and 8 um wide and would have set the height of the logic
+cell, whose other devices are 4 um wide at most. The pfet array of the pair, the nfet arrays of the mirror and the comparator's
+input, the comparator's pfet loads, XFALL in its own n-well and the resistors are drawn elsewhere.
+
+Each port of the two cells is a net that also reaches a device outside the cell or is a port of the
+block, and each has a met3 pin at the top edge, vdd and vss included, for vertical met4 from a
+channel above. The series stacks run left to right from their rail, and the select switches on top
+are drawn with drain and source exchanged, so that input is the node that the tap's switches take
+from their left. ``tests/test_por_blocks.py`` holds the two cells to the schematic's devices and
+nets and their pins to the top edge.
+
 Benches
 -------
 

@@ -2,9 +2,12 @@ import re
 from collections import Counter
 
 import klayout.db as db
-from batten_tiles.component import microns
+import pytest
+
+from batten_tiles.component import grid, microns
 from batten_tiles.mdac.logic import bit_slice_cell
 from batten_tiles.mdac.schematic import load_sizes
+from batten_tiles.primitives.logic import logic_cell
 
 LOGIC = load_sizes()["logic"]
 CELL = bit_slice_cell(LOGIC)
@@ -122,3 +125,37 @@ def test_size_rails_and_pins():
         "gp": ("met3", [11.18, 5.38, 11.56, 6.18]),
         "gm": ("met3", [14.42, 5.38, 14.8, 6.18]),
     }
+
+
+# an inverter, a transmission gate whose sources the channel joins, a capacitor on each rail and a
+# gate tied to vdd, every port pinned from the channel or its rail
+CHANNEL_COLUMNS = [
+    (("XNA", "n", "y", "a", "vss"), ("XPA", "p", "y", "a", "vdd")),
+    (("XNT", "n", "z", "y", "x"), ("XPT", "p", "z", "yn", "x")),
+    (("XNC", "c", "vss", "z", "vss"), ("XPC", "c", "vdd", "y", "vdd")),
+    (("XNV", "n", "x", "vdd", "vss"), None),
+]
+CHANNEL_PORTS = ["a", "y", "yn", "z", "x", "vdd", "vss"]
+CHANNEL_SIZES = {"n": {"w": 0.42, "l": 0.5}, "p": {"w": 0.42, "l": 0.5}, "c": {"w": 2.0, "l": 6.0}}
+
+
+def test_every_port_can_be_pinned_from_the_channel():
+    cell = logic_cell("channel", CHANNEL_PORTS, CHANNEL_COLUMNS, dict.fromkeys(CHANNEL_PORTS), CHANNEL_SIZES)
+    top = cell.bbox()[3]
+    tops = {}
+    for port in CHANNEL_PORTS:
+        (box,) = [box for layer, box in cell.pins[port] if layer == "met3"]
+        assert box[3] == top and box[2] - box[0] == grid(0.38) and box[3] - box[1] == grid(0.8)
+        tops[port] = box
+    for port in ("vdd", "vss"):
+        assert [layer for layer, _ in cell.pins[port]] == ["met3", "met1"]
+    edges = sorted(tops.values())
+    assert all(right[0] - left[2] >= grid(0.3) for left, right in zip(edges, edges[1:]))
+    assert "XNV x vdd vss vss" in cell.spice()
+    assert "XPC vdd y vdd vdd" in cell.spice()
+
+
+def test_pins_that_do_not_fit_are_refused():
+    ports = ["a", "y", "vdd", "vss"]
+    with pytest.raises(ValueError, match=re.escape("m3.2, met3 spacing 0.3 um")):
+        logic_cell("crowded", ports, CHANNEL_COLUMNS[:1], dict.fromkeys(ports), CHANNEL_SIZES)
