@@ -7,6 +7,7 @@ from batten_tiles.primitives import current_mirror, mos, resistor, unit_array
 from batten_tiles.primitives.channel import Channel
 from batten_tiles.primitives.mirror import PAD, TRACK, VIA2
 from batten_tiles.primitives.mos import M1_SPACE, VIA
+from batten_tiles.por.blocks import bias_cell, logic_block_cell
 from batten_tiles.por.schematic import NAME, PORTS, bars, resistor_strings
 
 RESISTOR_WIDTH = 0.35
@@ -120,35 +121,67 @@ def fall_block(size):
     return block
 
 
+def mirror_block(mirror):
+    """The mirror array with its met4 pins carried over its guard ring to a new top edge, and a met3 pin
+    there for the ring's vss, so that it meets the channel as the unit arrays do."""
+    block = Component(f"{mirror.name}_pinned", list(mirror.ports))
+    block.place(mirror, 0, 0, {port: port for port in mirror.ports}, labels=False)
+    top = mirror.bbox()[3] + RISE + PIN_LENGTH
+    for net, shapes in mirror.pins.items():
+        for layer, (x0, _, x1, y1) in shapes:
+            if layer == "met4":
+                block.rect("met4", x0, y1 - PIN_LENGTH, x1, top - PIN_LENGTH)
+                block.pin(net, "met4", x0, top - PIN_LENGTH, x1, top)
+
+    # the ring's top side, beside the last trunk on the left
+    trunks = [box for shapes in mirror.pins.values() for layer, box in shapes if layer == "met4"]
+    inner = max(box[2] for box in trunks if box[0] < mirror.bbox()[2] // 2)
+    (reference,) = [item for item in mirror.cell.references if item.cell.name.endswith("_ring")]
+    (ring,) = [child for child in mirror.children if child.cell is reference.cell]
+    x, y = (round(value) for value in reference.origin)
+    _, y0, _, y1 = max(ring.boxes("met1"), key=lambda box: box[3])
+    _run(block, "vss", inner + RUN_PITCH, y + (y0 + y1) // 2, top)
+    block.boundary()
+    return block
+
+
+def reset_arrays(sizes):
+    """The matched arrays: the reference pair with its single device at the centre, the comparator's input
+    pair and its load, each side split into two units where the schematic has one device, and the mirror
+    of two stacks a side."""
+    pair, mirror = sizes["pair"], sizes["mirror"]
+    arrays = [unit_array(kind="pfet", w=pair["w"], l=pair["l"], rows=3, groups={
+        "a": {"units": 1, "d": "pair_gate", "g": "pair_gate", "s": "vdd"},
+        "b": {"units": int(pair["units"]), "d": "reference", "g": "pair_gate", "s": "pair_source"}})]
+    for group, kind, nets in (("comparator_pair", "nfet", {"p": ("load", "input", "tail"),
+                                                           "m": ("stage", "reference", "tail")}),
+                              ("comparator_load", "pfet", {"p": ("load", "load", "vdd"), "m": ("stage", "load", "vdd")})):
+        size = sizes[group]
+        arrays.append(unit_array(kind=kind, w=size["w"] / 2, l=size["l"], rows=2, groups={
+            side: {"units": 2, "d": d, "g": g, "s": source} for side, (d, g, source) in nets.items()}))
+    arrays.append(current_mirror(w=mirror["w"], l=mirror["l"], lc=mirror["l"], reference=int(mirror["parallel"]),
+                                 outputs={"b": int(mirror["parallel"])}, rows=2))
+    return arrays
+
+
 def tile_por_cell(sizes):
     """The whole power-on reset. Its schematic is written apart from it, by batten_tiles.por.schematic."""
     cell = Component(NAME, list(PORTS))
     channel = Channel(cell)
 
-    # lower row: resistors, reference mirror and the fall detector
-    bank = resistor_bank(sizes)
-    channel.add("lower", bank, {net: net for net in bank.ports}, "XRESISTORS")
-    # matched pairs: the reference pair with its single device at the centre, the comparator's input pair
-    # and its load, each side split into two units where it is one device
-    pair = sizes["pair"]
-    reference = unit_array(kind="pfet", w=pair["w"], l=pair["l"], rows=3, name="tile_por_pair", groups={
-        "a": {"units": 1, "d": "pair_gate", "g": "pair_gate", "s": "vdd"},
-        "b": {"units": int(pair["units"]), "d": "reference", "g": "pair_gate", "s": "pair_source"}})
-    channel.add("lower", reference, {net: net for net in reference.ports}, "XPAIR")
-    for group, kind, nets in (("comparator_pair", "nfet", {"p": ("load", "input", "tail"),
-                                                           "m": ("stage", "reference", "tail")}),
-                              ("comparator_load", "pfet", {"p": ("load", "load", "vdd"), "m": ("stage", "load", "vdd")})):
-        size = sizes[group]
-        array = unit_array(kind=kind, w=size["w"] / 2, l=size["l"], rows=2, name=f"tile_por_{group}", groups={
-            side: {"units": 2, "d": d, "g": g, "s": source} for side, (d, g, source) in nets.items()})
-        channel.add("lower", array, {net: net for net in array.ports}, f"X{group.upper()}")
-
-    mirror = sizes["mirror"]
-    array = current_mirror(w=mirror["w"], l=mirror["l"], lc=mirror["l"], reference=int(mirror["parallel"]),
-                           outputs={"b": int(mirror["parallel"])}, rows=2, name="tile_por_mirror")
-    channel.add("lower", array, {"ref": "mirror", "gc": "mirror", "b": "pair_gate", "vss": "vss"}, "XMIRROR")
+    # lower row: the matched arrays and the fall detector; the mirror's cascode gate is its own gate
+    *units, mirror = reset_arrays(sizes)
+    for index, array in enumerate(units):
+        channel.add("lower", array, {net: net for net in array.ports}, f"XARRAY{index + 1}")
+    channel.add("lower", mirror_block(mirror), {"ref": "mirror", "gc": "mirror", "b": "pair_gate", "vss": "vss"},
+                "XMIRROR")
     fall = fall_block(sizes["fall_sense"])
     channel.add("lower", fall, {net: net for net in fall.ports}, "XFALL")
+
+    # upper row: the resistors, then the bias and logic columns
+    for block, name in ((resistor_bank(sizes), "XRESISTORS"), (bias_cell(sizes), "XBIAS"),
+                        (logic_block_cell(sizes), "XLOGIC")):
+        channel.add("upper", block, {net: net for net in block.ports}, name)
 
     channel.route(ports=PORTS)
     cell.boundary()

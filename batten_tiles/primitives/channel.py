@@ -80,15 +80,19 @@ class Channel:
         return spans, index, len(ends)
 
     def route(self, ports=()):
-        """Places both rows about one channel and draws it. Returns the y of every net's track."""
+        """Places both rows about one channel and draws it. Returns the y of every net's track. Each pin is
+        carried on met3 past its block's edge by CLEARANCE, where the via down to met2 or up to met4 lands,
+        so that no wire of the channel comes near a block's own shapes."""
         cell = self.cell
         lower_top = max(entry["block"].bbox()[3] - entry["block"].bbox()[1] for entry in self.lower)
         stubs_low = self._stubs(self.lower, ("met3", "met4"))
         stubs_high = self._stubs(self.upper, ("met3",))
         spans, index, count = self._tracks(stubs_low + stubs_high)
-        bottom = lower_top + TRACK + TRACK_SPACE
+        landing = lower_top + CLEARANCE
+        bottom = landing + TRACK + TRACK_SPACE
         track_y = {net: bottom + TRACK // 2 + track * TRACK_PITCH for net, track in index.items()}
         top = bottom + count * TRACK_PITCH + TRACK
+        edge = top + CLEARANCE
 
         # lower row, top edges level
         for entry in self.lower:
@@ -99,20 +103,23 @@ class Channel:
                 x = entry["x"] + centre
                 net = entry["nets"][port]
                 if layer == "met3":
-                    cell.rect("met3", box[0] + entry["x"], lower_top - TRACK, box[2] + entry["x"], lower_top + TRACK)
-                    cell.rect("via3", *centred(x, lower_top + TRACK // 2, VIA3))
-                cell.rect("met4", x - TRACK // 2, lower_top - TRACK, x - TRACK // 2 + TRACK, track_y[net] + TRACK // 2)
+                    cell.rect("met3", box[0] + entry["x"], lower_top - TRACK, box[2] + entry["x"], landing + TRACK)
+                    cell.rect("via3", *centred(x, landing + TRACK // 2, VIA3))
+                    low = landing
+                else:
+                    low = lower_top - TRACK
+                cell.rect("met4", x - TRACK // 2, low, x - TRACK // 2 + TRACK, track_y[net] + TRACK // 2)
                 cell.rect("via3", *centred(x, track_y[net], VIA3))
 
         # upper row, upside down, pin edges level
         for entry in self.upper:
             block = entry["block"]
             _, _, _, y1 = block.bbox()
-            cell.place(block, entry["x"], top + y1, entry["nets"], name=entry["name"], labels=False, mirrored=True)
+            cell.place(block, entry["x"], edge + y1, entry["nets"], name=entry["name"], labels=False, mirrored=True)
             for port, centre, _, box in edge_pins(block, ("met3",)):
                 x = entry["x"] + centre
                 net = entry["nets"][port]
-                cell.rect("met3", entry["x"] + box[0], top - TRACK, entry["x"] + box[2], top + TRACK)
+                cell.rect("met3", entry["x"] + box[0], top - TRACK, entry["x"] + box[2], edge + TRACK)
                 cell.rect("met2", x - TRACK // 2, track_y[net] - TRACK // 2, x - TRACK // 2 + TRACK, top)
                 cell.rect("via2", *centred(x, top - TRACK // 2, VIA2))
                 cell.rect("via2", *centred(x, track_y[net], VIA2))
