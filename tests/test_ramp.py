@@ -524,6 +524,30 @@ def test_unreadable_waveform_fails_without_figures(tmp_path, capsys, fault, says
     fails_without_figures(main, [path], capsys, says)
 
 
+def test_a_time_written_twice_keeps_the_later_sample(tmp_path):
+    path = write(tmp_path / "ramp.dat", *bench(SLOW))
+    lines = path.read_text().splitlines()
+    k = len(lines) // 2
+    fields = lines[k].split()
+    repeated = lines[k + 1].split()
+    repeated[0::2] = fields[0::2]
+    lines.insert(k + 1, " ".join(repeated))
+    path.write_text("\n".join(lines) + "\n")
+    figures = run_module("batten_tiles.measure.ramp", path)
+    assert figures["clears"] == 1
+
+
+# rst_n switches an inverter's delay before rst at every edge; each output is held up to its own edge, and an
+# edge of rst_n that lingers away from its level before rst's crossing is held to the same limit as rst's
+@pytest.mark.parametrize("trise, lead, clears", [(FAST, 0.02, 1), (FAST, 0.3, 0), (SLOW, 1.0, 1), (SLOW, 6.3, 0)])
+def test_rst_n_switching_ahead_of_rst(trise, lead, clears):
+    t, vectors = bench(trise)
+    vectors["rst_n"] = np.interp(t + lead * US, t, vectors["rst_n"])
+    verdict = judge(t, vectors)
+    assert verdict.figures["clears"] == clears
+    assert said(verdict, "rst_n takes") == (not clears)
+
+
 def test_a_failed_item_keeps_the_thresholds(tmp_path, capsys):
     d = deck(SLOW)
     t, vectors = bench(SLOW)

@@ -101,10 +101,14 @@ def checked(t, vectors):
     if not all(np.isfinite(values).all() for values in (t, *vectors.values())):
         raise MeasureError("the waveform holds a value that is not finite")
     steps = np.diff(t)
-    if np.any(steps <= 0):
-        k = int(np.argmax(steps <= 0))
+    if np.any(steps < 0):
+        k = int(np.argmax(steps < 0))
         raise MeasureError(f"time does not increase after {t[k] * US:.6f} us")
-    return t, vectors
+
+    # ngspice writes times to a fixed number of digits, so two steps a few attoseconds apart can read as
+    # one time; the later sample is kept
+    kept = np.append(steps > 0, True)
+    return t[kept], {name: values[kept] for name, values in vectors.items()}
 
 
 # the deck's supply
@@ -246,9 +250,10 @@ def shortfalls(vdd, rst, rst_n):
 
 
 def held(t, vdd, short, start, end, asserted, released):
-    """Samples over which rst must be held: from start to end where the supply is at 1.0 V or more, the
-    assertion edge cut off where rst first enters the top 10% of the supply and the release edge where it
-    last leaves it."""
+    """Samples over which one output must be held: from start to end where the supply is at 1.0 V or more,
+    the assertion edge cut off where the output first comes within 10% of its asserted level and the release
+    edge where it last leaves that band. Each output is cut at its own edges, since rst_n switches an
+    inverter's delay before rst."""
     judged = (vdd >= FLOOR_V) & (t >= start) & (t <= end)
     band = np.flatnonzero(judged & (short <= BAND))
     if band.size:
@@ -271,20 +276,26 @@ def edge_us(t, short, crossing, rising):
 
 
 def check_edge(run, item, shares, crossing, name):
+    """Each output's time between its asserted band and rst's crossing at an edge, held to the limit."""
     limit = max(EDGE_SHARE * RISES[run.deck.rise], EDGE_LEAST) * US
-    length = edge_us(run.t, shares["rst"], crossing, crossing.rising)
-    if length is not None and length > limit:
-        run.fail(item, f"rst takes {length:.3f} us between the top 10% of VDD and its half at its {name} "
-                       f"({crossing}), longer than {limit:g} us")
+    for signal, short in shares.items():
+        length = edge_us(run.t, short, crossing, crossing.rising)
+        if length is not None and length > limit:
+            run.fail(item, f"{signal} takes {length:.3f} us between 10% of VDD from its asserted level and rst's "
+                           f"half at its {name} ({crossing}), longer than {limit:g} us")
+
+
+def hold_samples(run, shares, start, end, asserted, released):
+    return {signal: held(run.t, run.vectors["vdd"], short, start, end, asserted, released)
+            for signal, short in shares.items()}
 
 
 def worst(shares, samples):
-    """(share, sample, name) of the largest shortfall over the samples, or None where there is no sample."""
-    if not samples.size:
-        return None
-    name = max(shares, key=lambda key: shares[key][samples].max())
-    k = int(samples[np.argmax(shares[name][samples])])
-    return float(shares[name][k]), k, name
+    """(share, sample, name) of the largest shortfall over each output's samples, or None where there is
+    no sample."""
+    found = [(float(shares[name][k]), int(k), name) for name, indices in samples.items() if indices.size
+             for k in [indices[np.argmax(shares[name][indices])]]]
+    return max(found) if found else None
 
 
 def pattern(found):
@@ -326,7 +337,7 @@ def judge_power_up(run, found, shares):
                     f"released once")
     end = release.time if release else t[deck.leaves[0]]
     run.holds.append((1, "from 1.0 V on the rise until release",
-                      held(t, run.vectors["vdd"], shares["rst"], t[0], end, False, release is not None)))
+                      hold_samples(run, shares, t[0], end, False, release is not None)))
     if release is None:
         run.fail(1, "rst is never released on the power-up", deck.leaves[0])
         return None
@@ -389,7 +400,7 @@ def judge_dip(run, j, found, shares, power_up):
     release = last_release(found, asserted.time)
     end = release.time if release else (t[deck.leaves[1]], t[-1])[j]
     run.holds.append((item, f"in {dip} from its assertion until release",
-                      held(t, run.vectors["vdd"], shares["rst"], asserted.time, end, True, release is not None)))
+                      hold_samples(run, shares, asserted.time, end, True, release is not None)))
     if release is None:
         run.fail(item, f"rst is not released after {dip} (asserted {asserted})")
         return None

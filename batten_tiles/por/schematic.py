@@ -206,13 +206,9 @@ def schematic(sizes):
     net.mos("FALL", "pfet", "fall", "vdd", "reservoir", "reservoir", sizes["fall_sense"])
     net.stack("FALL_SINK", "nfet", "fall", "vdd", "vss", "vss", sizes["fall_sink"])
 
-    # ready: a timer charged by a copy of the pair current, cleared while starting, while the supply is
-    # too low for the reference and after a fast fall
+    # ready: a timer charged by a copy of the pair current
     net.mos("CHARGE", "pfet", "timer", "pair_gate", "vdd", "vdd", sizes["timer_charge"])
     net.capacitor("TIMER", "timer", "vss", "nfet", sizes["timer_capacitor"])
-    net.mos("CLEAR_START", "nfet", "timer", "start", "vss", "vss", sizes["timer_reset"])
-    net.mos("CLEAR_SUPPLY", "nfet", "timer", "supply_low", "vss", "vss", sizes["timer_reset"])
-    net.mos("CLEAR_FALL", "nfet", "timer", "fall", "vss", "vss", sizes["timer_reset"])
     net.mos("SUPPLY_LOAD", "pfet", "supply_low", "top", "vdd", "vdd", sizes["supply_load"])
     net.stack("SUPPLY_SENSE", "nfet", "supply_low", "top", "vss", "vss", sizes["supply_sense"])
 
@@ -241,6 +237,11 @@ def schematic(sizes):
     net.mos("LATCH_NC", "nfet", "latch_x", "ready", "vss", "vss", logic_n)
     net.inverter("READY", "ready_n", "ready", sizes)
 
+    # the timer is discharged by the clear that the latch sees, so that a clear the latch takes is never
+    # one the timer misses, as a partial rise of fall could be
+    net.inverter("CLEAR", "clear_n", "clear", sizes)
+    net.mos("CLEAR_TIMER", "nfet", "timer", "clear", "vss", "vss", sizes["timer_reset"])
+
     # output: rst asserted unless both above and ready
     net.mos("RELEASE_PA", "pfet", "release_n", "above", "vdd", "vdd", logic_p)
     net.mos("RELEASE_PB", "pfet", "release_n", "ready", "vdd", "vdd", logic_p)
@@ -255,7 +256,7 @@ def schematic(sizes):
     net.capacitor("FOLLOW_TOP", "top", "vdd", "pfet", sizes["follow"])
     net.capacitor("HOLD_RST", "rst", "vdd", "pfet", sizes["rst_hold"])
     net.capacitor("HOLD_RST_N", "rst_n", "vss", "nfet", sizes["rst_n_hold"])
-    for node in ("release_n", "timer_n", "below", "above_n", "ready_n"):
+    for node in ("release_n", "timer_n", "below", "above_n", "ready_n", "clear"):
         net.capacitor(f"HOLD_{node.upper()}", node, "vdd", "pfet", sizes["hold"])
     for node in ("ready", "above", "set", "clear_n"):
         net.capacitor(f"HOLD_{node.upper()}", node, "vss", "nfet", sizes["hold"])

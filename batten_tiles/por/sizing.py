@@ -79,8 +79,10 @@ FIXED = {
     "fall_sense": {"w": 1.0, "l": 0.5},
     "fall_sink": {"w": 0.42, "l": 20.0, "series": 2},
     "start_hold": {"w": 6.0, "l": 6.0},
-    "rst_hold": {"w": 10.0, "l": 10.0},
-    "rst_n_hold": {"w": 8.0, "l": 8.0},
+    # rst and rst_n follow the supply by division against their wiring until the devices conduct, about
+    # 1.2 V at ss, -40 C, which took these to keep both within 10% of the supply on the 1 us rise
+    "rst_hold": {"w": 10.0, "l": 20.0},
+    "rst_n_hold": {"w": 8.0, "l": 16.0},
 }
 
 # pfet pair units, smallest first: (w, l); M2 is always eight of them

@@ -9,7 +9,8 @@ vsupply vdd 0 pwl(0 0 200u ${supply} 300u ${supply})
 .save @m.xdut.xmirror_a1_1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[id]
 .save @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 .save @m.xdut.xinput_p.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xload_p.msky130_fd_pr__pfet_g5v0d10v5[gm]
-.tran 1u 300u 0 1u uic
+* a step of 1 us let the start-up kick leave the divider tap below vss, a state that a finer step never reaches
+.tran 0.1u 300u 0 0.1u uic
 .control
 run
 let pair_drop = v(vdd) - v(xdut.pair_source)

@@ -37,10 +37,12 @@ vclk clk 0 pwl(0 0 {set1 + 2u} 0 {set1 + 2.1u} 3.0 {set1 + 4u} 3.0 {set1 + 4.1u}
 + {set2 + 2.1u} 3.0 {set2 + 4u} 3.0 {set2 + 4.1u} 0)
 
 * at least 500 steps over the slow rise, where halving the step moves the thresholds by about 1 mV, and
-* 100 ns on the fast one. Trapezoidal integration rang from step to step on the output stage near 1.1 V with
-* a 1 us step (fs, -40 C), and xmu below 0.5 damps it. Every node starts at 0 V with the supply, since an
-* operating point at 0 V converged on a divider tap below vss at fs, 125 C
-.option xmu=0.4
+* 100 ns on the fast one. At these steps plain trapezoidal integration rang from step to step on the output
+* stage at low supply, damping it with xmu alone let the sign latch flip as load fell, and the gear method
+* left the register bit balanced between its states after one long step at a release in 3 of 40 samples;
+* xmu with a tighter truncation error did none of these at those points. Every node starts at 0 V with the
+* supply, since an operating point at 0 V converged on a divider tap below vss at fs, 125 C
+.option xmu=0.4 trtol=3
 .tran {max(trise / 500, 100n)} {stop} 0 {max(trise / 500, 100n)} uic
 .control
 run
