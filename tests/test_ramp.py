@@ -33,7 +33,7 @@ def deck(trise, dips=DIPS, low=20 * US):
               [0, TOP, TOP, dips[0], dips[0], TOP, TOP, dips[1], dips[1], TOP, TOP])
     return SimpleNamespace(trise=trise, dips=dips, supply=supply, tops=(top1, top2, top3), leaves=(dip1, dip2),
                            bottoms=(bottom1, bottom2), lifts=(rise1, rise2), sets=(dip1 - 8 * US, dip2 - 8 * US),
-                           stop=stop, step=max(trise / 500, 100e-9))
+                           stop=stop, step=max(trise / 1000, 100e-9))
 
 
 # where the supply passes a level

@@ -169,7 +169,7 @@ def supply_timeline(t, vdd):
     nominal = RISES[names[0]]
 
     steps = np.diff(t)
-    limit = max(nominal / 500, 100e-9)
+    limit = max(nominal / 1000, 100e-9)
     if steps.max() > STEP_ROUNDING * limit:
         k = int(np.argmax(steps))
         raise MeasureError(f"too few samples: a step of {steps[k] * US:.4f} us after {t[k] * US:.3f} us, where the "

@@ -36,14 +36,14 @@ vload load 0 pwl(0 0 {set1 + 1u} 0 {set1 + 1.1u} 3.0 {set1 + 3u} 3.0 {set1 + 3.1
 vclk clk 0 pwl(0 0 {set1 + 2u} 0 {set1 + 2.1u} 3.0 {set1 + 4u} 3.0 {set1 + 4.1u} 0 {set2 + 2u} 0
 + {set2 + 2.1u} 3.0 {set2 + 4u} 3.0 {set2 + 4.1u} 0)
 
-* at least 500 steps over the slow rise, where halving the step moves the thresholds by about 1 mV, and
-* 100 ns on the fast one. At these steps plain trapezoidal integration rang from step to step on the output
-* stage at low supply, damping it with xmu alone let the sign latch flip as load fell, and the gear method
-* left the register bit balanced between its states after one long step at a release in 3 of 40 samples;
-* xmu with a tighter truncation error did none of these at those points. Every node starts at 0 V with the
-* supply, since an operating point at 0 V converged on a divider tap below vss at fs, 125 C
-.option xmu=0.4 trtol=3
-.tran {max(trise / 500, 100n)} {stop} 0 {max(trise / 500, 100n)} uic
+* at least 1000 steps over the slow rise and 100 ns on the fast one. At these steps plain trapezoidal
+* integration rang from step to step on the output stage at low supply, and damping it with xmu let one
+* long step across a fast edge flip the sign latch as load fell, or the register bit as rst_n rose; a
+* tighter truncation error keeps such steps short, and at twice this step the register bit still flipped
+* at a release in 4 of 40 samples. Every node starts at 0 V with the supply, since an operating point at
+* 0 V converged on a divider tap below vss at fs, 125 C
+.option xmu=0.4 trtol=2
+.tran {max(trise / 1000, 100n)} {stop} 0 {max(trise / 1000, 100n)} uic
 .control
 run
 wrdata ramp.dat v(vdd) v(rst) v(rst_n) v(latch_q) v(biased_q) v(bit_q) v(load) v(clk)
