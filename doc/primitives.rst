@@ -370,6 +370,20 @@ The multiplier's bit slice and sign inverter, the tile's sign latch and register
 reset's two blocks are drawn this way (Tap multiplier, Layout, Sign latch and register bit, and
 Power-on reset, Layout).
 
+Channel
+-------
+
+``Channel`` in ``batten_tiles.primitives.channel`` joins two rows of blocks over one channel of met3
+tracks. Blocks are added left to right to each row, 3 um apart, and every block brings each net that
+leaves it to a met3 pin that touches its top edge, or a met4 pin there in the lower row. The upper row is
+drawn upside down, so its pins face the channel. Each pin is carried 0.5 um past its block's edge on
+met3, where a via3 takes a lower-row pin to a met4 stub and a via2 takes an upper-row pin to a met2
+stub, so the two rows' stubs never meet and no wire of the channel comes near a block's own shapes.
+Each net's track spans its stubs, and the nets are packed onto tracks 0.68 um apart by the left-edge
+rule, so nets whose spans lie apart share a track. Pins of two nets closer than 0.68 um in one row are
+refused with an error that names m4.2. ``tests/test_channel.py`` holds the packing in both orders of the
+nets, the refusal just past the pitch, and the two stub layers.
+
 xhigh_po resistor
 -----------------
 

@@ -12,10 +12,11 @@ the reference, and the tap it sees is switched by its own output, so the hystere
 times a resistor ratio. rst is asserted unless the comparator reports VDD above the threshold and the
 reference reports itself ready.
 
-The block is drawn on the schematic only. Its subcircuit is written by ``batten_tiles.por.schematic``
-from ``batten_tiles/por/sizes.toml``, which ``python -m batten_tiles.por.sizing`` (``make por-sizing``)
-writes. The latches, the clocked register bit and the dips of the clears bench come with the layout,
-and their rows stand in ``signoff/pending``.
+The block is drawn whole by ``batten_tiles.por.layout`` from ``batten_tiles/por/sizes.toml``, which
+``python -m batten_tiles.por.sizing`` (``make por-sizing``) writes. Its schematic is written apart
+from the layout, by ``batten_tiles.por.schematic`` from the same file, so LVS holds one description
+to the other. The tile's sign latch and register bit, which the block clears, are cells of their
+own (Sign latch and register bit).
 
 Ports
 -----
@@ -58,14 +59,18 @@ inversion at about 0.6 uA a branch and the mirror in strong inversion.
 Divider and hysteresis
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The divider is a pfet diode (``XDIODE``) from vdd to the node ``top``, then 2 segments to ``tap`` and 49
-segments to vss. Every resistor of the block is a string of identical 0.35 um by 25 um segments of
-sky130_fd_pr__res_xhigh_po_0p35, written by one function of the schematic writer. While the comparator
-reports VDD below the threshold it sees ``tap``, so the rising threshold is the diode's drop plus
-K = 51/49 times the reference. Once it reports VDD above, a transmission gate gives it ``top`` instead,
-so the falling threshold is the diode's drop plus the reference. The divider's share of the hysteresis
-is the reference times 2/49, at least 60 mV at the lowest reference of the budget below. The
-comparator's delay adds to it on both edges.
+The divider is a pfet diode (``XDIODE``) from vdd to the node ``top``, then 2 units of resistor to
+``tap`` and 49 units to vss. A unit is 25 um of 0.35 um wide sky130_fd_pr__res_xhigh_po_0p35. Each
+resistor of the block is drawn as the fewest equal bars no longer than 175 um whose length lies on the
+manufacturing grid, because every bar is a device whose model costs a simulation more than a
+transistor does, so the divider's 49 units are seven bars of 175 um and its 2 units one bar of 50 um.
+While the comparator reports VDD below the threshold it sees ``tap``, so the rising threshold is the
+diode's drop plus K = 51/49 times the reference. Once it reports VDD above, a transmission gate gives
+it ``top`` instead, so the falling threshold is the diode's drop plus the reference. The divider's
+share of the hysteresis is the reference times 2/49, at least 60 mV at the lowest reference of the
+budget below. The comparator's delay adds to it on both edges. A 10 um by 10 um pfet gate capacitor
+from ``top`` to vdd (``XFOLLOW_TOP``) makes ``top`` follow a fast fall of the supply, which the
+divider's 7 Mohm alone lets it lag by microseconds.
 
 Comparator
 ~~~~~~~~~~
@@ -83,12 +88,28 @@ about 1/10 of the branch current. While the mirror carries less than a few perce
 ``start`` is high and ``XKICK`` pulls the pair's gates down, which starts both branches. A gate
 capacitor from ``start`` to vdd holds it high while the supply rises faster than the leak can follow.
 
-``ready`` is a timer. A copy of the pair's current, 1/8 of it, charges the gate capacitor ``XTIMER``,
-and two inverters give ``ready``. The timer is cleared while ``start`` is high and while a detector on
-the divider's top reports a supply below roughly 2 V to 2.5 V, where the reference loses its headroom.
-Because the timer runs on the reference's own current, its length follows the reference's settling
-time at every corner, and on the fastest rise it ends 5 us to 8 us after VDD reaches 3.0 V (table
-below).
+``ready`` is a latch set by a timer. A copy of the pair's current, 1/8 of it, charges the gate
+capacitor ``XTIMER``, and a Schmitt inverter on the timer gives ``set``, so a timer node that moves
+slowly crosses its threshold once. The latch, ``ready_n`` = NOT(``clear_n`` AND (``set`` OR ``ready``)),
+is cleared while ``start``, ``supply_low`` or ``fall`` is high, and its clear dominates. The same clear,
+inverted, discharges the timer (``XCLEAR_TIMER``), so a clear that the latch takes is never one that
+the timer misses. ``supply_low`` comes from a detector on the divider's top that reports a supply below
+roughly 2 V to 2.5 V, where the reference loses its headroom. Because the timer runs on the
+reference's own current, its length follows the reference's settling time at every corner. Once set,
+``ready`` stays set through any motion of the timer, so rst changes state once at each release.
+
+Fall detector
+~~~~~~~~~~~~~
+
+A supply that falls at 3 V/us to 1.0 V leaves the comparator, the supply detector and the logic below
+their thresholds before they can act, most of all at ss, -40 C. The node ``reservoir`` is charged from
+vdd through 250 um of res_xhigh_po (two bars, about 1.4 Mohm) onto two 10 um by 20 um nfet gate
+capacitors, so it keeps the level of the supply before a fall for about 2 us. ``XFALL``, a 1 um by
+0.5 um pfet with its source and well on the reservoir and its gate on vdd, raises ``fall`` once the
+supply has dropped a pfet threshold below the reservoir, and it is powered from the reservoir's charge,
+so it drives the latch's clear at full strength while the supply is still falling. A long nfet stack
+with its gate on vdd holds ``fall`` low otherwise. A slow fall keeps the reservoir with the supply, so
+``fall`` stays low and the comparator and ``supply_low`` assert rst as before.
 
 Output
 ~~~~~~
@@ -112,35 +133,44 @@ Device sizes
      - pfet, 1 diode-connected and 8 units
      - 12 x 12 each
    * - mirror
-     - nfet, 2 per side, each 2 units in series
-     - 4 x 20 each unit
+     - nfet, each side 2 stacks in parallel of 2 devices in series
+     - 2 x 20 each device
    * - pair resistor
-     - 4 strings of 4 segments in parallel, 185 kohm
-     - 0.35 x 25 each segment
+     - 4 branches of 4 units in parallel, one bar a branch
+     - 0.35 x 100 each bar
    * - PTAT resistor
-     - 2 strings of 7 segments in parallel
-     - 0.35 x 25 each segment
+     - 2 branches of 7 units in parallel, one bar a branch
+     - 0.35 x 175 each bar
    * - divider
-     - pfet diode, then 2 and 49 segments
-     - 8 x 8, 0.35 x 25
+     - pfet diode, then 2 units (one bar) and 49 units (seven bars)
+     - 8 x 8, 0.35 x 50, 0.35 x 175
    * - comparator
-     - nfet input pair, pfet load, pfet stage, nfet tail and sink of 2 units in series
+     - nfet input pair, pfet load, pfet stage, nfet tail and sink of 2 devices in series
      - 8 x 8, 2 x 20, 1 x 2, 2 x 20
    * - tap select
      - two transmission gates
      - 0.42 x 0.5
    * - start-up
-     - pfet leak and nfet sense of 2 units in series, nfet kick
+     - pfet leak and nfet sense of 2 devices in series, nfet kick
      - 0.42 x 20, 1 x 10
    * - ready
-     - pfet charge, nfet capacitor, nfet clears; supply detector pfet and 2 nfets in series
+     - pfet charge, nfet capacitor, nfet clear; supply detector pfet and 2 nfets in series
      - 2 x 16, 10 x 20, 1 x 0.5; 2 x 8, 0.42 x 20
+   * - fall detector
+     - reservoir resistor (10 units, two bars), 2 nfet capacitors, pfet sense, nfet sink of 2 in series
+     - 0.35 x 125, 10 x 20, 1 x 0.5, 0.42 x 20
    * - logic and output
-     - NAND and inverters; output inverters
+     - Schmitt inverter, NOR, latch, NAND and inverters; output inverters
      - 0.42 x 0.5; nfet 2 x 0.5, pfet 4 x 0.5
-   * - hold capacitors
-     - rst, rst_n, start, and 2 x 2 on each other node
-     - 10 x 10, 8 x 8, 6 x 6
+   * - hold and follow capacitors
+     - rst, rst_n, start, top, and 2 x 2 on each other node of the reset path
+     - 10 x 20, 10 x 20, 6 x 6, 10 x 10
+
+The mirror is drawn as two stacks a side, 2 um wide, where the sizing's figure is one stack 4 um wide, so
+that both sides share one centroid in the array. The capacitors on rst and rst_n keep both within 10% of
+the supply on the 1 us rise. Until the devices conduct, near 1.2 V at ss, -40 C, each follows the
+supply by division against its wiring, and at 10 um by 10 um and 8 um by 8 um rst fell 13% short of the
+supply at 1.14 V on the extracted block at that corner.
 
 Sizing
 ------
@@ -176,30 +206,30 @@ effect on the threshold.
      - Effect on the threshold
      - Sigma (mV)
    * - pair, 1 device and 8 units
-     - K G, with G = 8.14 (loop 1.57)
-     - 9.06
+     - K G, with G = 8.20
+     - 9.13
    * - mirror, both sides
      - K (1 + G (I/gm_1) gm/I) for the diode, K G (I/gm_1) gm/I for the copy; I/gm_1 = 99.9 mV,
-       gm/I = 5.16 /V
-     - 4.53
+       gm/I = 5.04 /V
+     - 4.47
    * - PTAT resistor, 350 um of body
      - K times its drop, 404 mV
      - 1.76
    * - pair resistor, 400 um of body
      - K (404 mV + 1/gm_mirror) times the loop
-     - 3.83
+     - 3.86
    * - divider diode
      - 1
      - 1.51
    * - divider ratio
-     - K times the reference (1.575 V) times 2/51
+     - K times the reference (1.585 V) times 2/51
      - 0.73
    * - comparator pair and load
      - K, with the load referred by its gm ratio, 0.27
      - 1.70
    * - total
      -
-     - 11.23
+     - 11.27
 
 ``tests/test_por_sizing.py`` holds these terms to a hand calculation at one point. The threshold_spread
 row measures the standard deviation of the rising threshold over 40 fixed-seed samples at tt, 27 C on
@@ -221,51 +251,83 @@ Threshold budget
      - 27 C (V)
      - 125 C (V)
    * - tt
-     - 2.7780
-     - 2.7623
-     - 2.7629
+     - 2.7865
+     - 2.7717
+     - 2.7785
    * - ss
-     - 2.7937
-     - 2.7636
-     - 2.7428
+     - 2.8046
+     - 2.7770
+     - 2.7627
    * - ff
-     - 2.7767
-     - 2.7802
-     - 2.8142
+     - 2.7822
+     - 2.7874
+     - 2.8246
    * - sf
-     - 2.8158
-     - 2.7992
-     - 2.8033
+     - 2.8216
+     - 2.8084
+     - 2.8152
    * - fs
-     - 2.7380
-     - 2.7221
-     - 2.7230
+     - 2.7514
+     - 2.7357
+     - 2.7413
 
-The budget spans 2.722 V to 2.816 V, and its highest point plus 3 sigma is 2.850 V. At 27 C the
-threshold sits 37 mV above tt at sf and 40 mV below it at fs, where a reference of nfet terms alone
+The budget spans 2.736 V to 2.825 V, and its highest point plus 3 sigma is 2.858 V. At 27 C the
+threshold sits 37 mV above tt at sf and 36 mV below it at fs, where a reference of nfet terms alone
 would move by about 6%, some 165 mV.
 
 Layout
 ------
 
-The devices outside the matched arrays are drawn as two cells by the logic column generator
-(Primitives, Logic columns). ``batten_tiles.por.blocks`` reads each device's name, type, nets and
-size from the schematic writer, so a new ``sizes.toml`` redraws both cells. ``tile_por_bias`` holds the
-divider's diode and its follow capacitor, the start-up leak, sense and kick with the capacitor on
-start, the comparator's tail, second stage and sink, the timer with its charge and clears, the supply
-and fall sensing, and the reservoir. ``tile_por_logic`` holds the select switches, the comparator's
-output inverters, the timer's Schmitt inverter, the clear NOR, the ready latch, the release NAND, the
-output inverters and the hold capacitors on their nodes. The capacitors on rst and rst_n stand in the
-bias cell. At the present sizes they are 10 and 8 um wide and would have set the height of the logic
-cell, whose other devices are 4 um wide at most. The pfet array of the pair, the nfet arrays of the mirror and the comparator's
-input, the comparator's pfet loads, XFALL in its own n-well and the resistors are drawn elsewhere.
+``tile_por_cell`` places every block of the reset in two rows about one channel of met3 tracks. Each
+block brings every net that leaves it to a met3 pin on one edge, and the channel router
+(``batten_tiles.primitives.channel``, Primitives, Channel) turns the upper row upside down, carries each
+pin 0.5 um past its block's edge, reaches the lower row's pins on met4 and the upper row's on met2, and
+packs the nets onto tracks by their spans. vdd, vss, rst and rst_n are labelled on their tracks.
 
-Each port of the two cells is a net that also reaches a device outside the cell or is a port of the
-block, and each has a met3 pin at the top edge, vdd and vss included, for vertical met4 from a
-channel above. The series stacks run left to right from their rail, and the select switches on top
-are drawn with drain and source exchanged, so that input is the node that the tap's switches take
-from their left. ``tests/test_por_blocks.py`` holds the two cells to the schematic's devices and
-nets and their pins to the top edge.
+.. list-table:: Floor plan, lower row left to right, then the upper row
+   :header-rows: 1
+
+   * - Block
+     - Holds
+     - Size (um)
+   * - ``pfet_units_w12_l12_ax1_bx8_rows3``
+     - the reference pair, its single device at the centre of a 3 by 3 array, in an n-well ring
+     - 70.9 x 71.4
+   * - ``nfet_units_w4_l8_px2_mx2_rows2``
+     - the comparator's input pair, each side two 4 um units, in a p-tap ring
+     - 39.8 x 24.7
+   * - ``pfet_units_w1_l20_px2_mx2_rows2``
+     - the comparator's load, each side two 1 um units, in an n-well ring
+     - 89.3 x 13.6
+   * - ``mirror_w2_l20_lc20_ref2_bx2_rows2``
+     - the reference mirror, each side two stacks, in a p-tap ring, its pins carried over the ring
+     - 168.9 x 19.6
+   * - ``tile_por_fall``
+     - XFALL in an n-well of its own on the reservoir
+     - 2.8 x 4.0
+   * - ``tile_por_resistors``
+     - every resistor, each as a string of bars turned on its side with a dummy bar at each end
+     - 188.3 x 26.5
+   * - ``tile_por_bias``
+     - the devices of the bias, start-up, timer, supply and fall detectors, and the large capacitors
+     - 304.9 x 24.5
+   * - ``tile_por_logic``
+     - the select switches, the comparator's inverters, the Schmitt inverter, the clear NOR, the latch,
+       the release NAND and the output inverters with their hold capacitors
+     - 52.0 x 10.3
+
+The four arrays are placed by the unit-array placer with one ring of dummies, so the reference pair,
+the comparator's pair and load and the two sides of the mirror each share one centroid, and the
+layout check finds all four centroids within one grid step and all four guard rings closed. The
+resistor bank stacks the divider's top and bottom, the PTAT and pair resistors and the reservoir's
+resistor, each string set 4 um further right than the one below, so that the ends of all strings lie
+apart and each terminal runs up to its own pin. The parallel branches of one resistor are the bars of
+one string, turned alternately, so that their joints fall on the resistor's two nets. The bias and logic
+cells are drawn by the logic column generator from the schematic's names, nets and sizes
+(``batten_tiles.por.blocks``), so a new ``sizes.toml`` redraws them.
+
+The block is 551.1 um by 108.8 um, 59,937 um2. The specification sets no area for it. The lower row
+is narrower than the upper, and most of its height is that of the reference pair's array.
 
 Benches
 -------
@@ -277,24 +339,39 @@ Benches
      - What it runs
      - Figures
    * - ramp
-     - VDD from 0 to 3.0 V in trise, held for the longer of 30 us and trise/10, then down to 2.0 V at the
-       same slope; 10 fF on rst and on rst_n
-     - vrise_v, vfall_v, hyst_mv, release_us, hold_error_pct
+     - VDD from 0 to 3.0 V in trise (1 us or 1 ms), a 30 us plateau, a dip to 2.0 V held 20 us, a
+       plateau, a dip to 1.0 V held 20 us and a last plateau, every edge at the slope of the rise; a sign
+       latch cleared by rst, a second one that 100 fF on its qn makes power up at 1, and a register bit
+       cleared by rst_n, the latch and the bit written with 1 by one load pulse and one clock pulse late
+       in each of the first two plateaus
+     - clears, vrise_v, vfall_v, hyst_mv, release_us, vrelease1_v, release1_us, vrelease2_v,
+       release2_us, hold_error_pct
    * - quiescent
      - VDD ramped to the corner's supply in 50 us and held; the supply current averaged from 130 us to
        150 us
      - iq_ua, released
 
-``batten_tiles.measure.ramp`` reads the thresholds from rst. A crossing is where rst passes half the
-supply, above VDD = 1.0 V. vrise_v is the supply at the one release while the supply rises or is held
-after rising, and vfall_v the supply at the one assertion while it falls or is held after falling, so
-the order of the two does not matter. A waveform with no such release or assertion, or with more than
-one, gives no figure. release_us is the time of the release after VDD first reaches its top, negative
-when the release comes first. hold_error_pct is the largest shortfall of rst below VDD, or of rst_n
-above vss, as a share of VDD from 1.0 V until rst leaves the top 1% of VDD before its release.
-``tests/test_ramp.py`` holds the figures to waveforms with known crossings. The quiescent bench prints
-released = 1 when rst is below a tenth of VDD at the end, so that a figure from a block still in reset
-can be seen.
+``batten_tiles.measure.ramp`` judges clears on the five items of the plan's ramp.clears. A release or
+an assertion is where rst crosses half the supply at a supply of 1.0 V or more. rst is held within 10%
+of VDD below VDD, and rst_n within 10% of VDD above vss, from 1.0 V on the rise until release and from
+its assertion in each dip until its release, each output up to its own edge. An edge may not take
+longer than 1/200 of the rise, or 0.25 us on the fast one, between an output's band and rst's crossing,
+so that a release cannot drift down from a hold that ended long before it. rst must be asserted in each
+dip before the supply starts to recover, must change state exactly once at each release and each
+assertion, and must be released before VDD reaches 3.0 V on the slow rise, within 20 us after it on the
+fast one, and on the slow recovery no lower than 50 mV below the power-up release. The biased latch must
+read at most 10% of VDD before the first write, the latch and the bit at least 90% before each dip and
+at most 10% after each dip, with rst released by then. vrise_v is the supply at the power-up release and
+vfall_v the supply at the assertion on the fall into the first dip, both on the slow rise for the
+rise_threshold and hysteresis rows. The supply's shape, both rise times, the plateaus, the holds and the
+write pulses are checked against the deck, and a waveform of another shape, or one cut short or garbled,
+gives no figure. ``tests/test_ramp.py`` holds every item to synthetic waveforms just inside and just
+past each limit.
+
+The deck steps at most trise/1000 on the slow rise and 100 ns on the fast one, with damped trapezoidal
+integration (xmu 0.4) at a truncation error of 2. The deck's comment gives the numerical faults that
+plain trapezoids, damping alone and the gear method showed on the extracted block, each a flip or a
+ringing that a run at a shorter step did not reproduce.
 
 Results
 -------

@@ -1,3 +1,4 @@
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -138,6 +139,8 @@ def said(verdict, text):
 def test_a_reset_that_clears_passes(trise):
     verdict = judge(*bench(trise))
     assert verdict.failures == [] and verdict.unmeasured == []
+    # the edges alone, which leave the band within a sample, read as no hold error
+    assert verdict.figures["hold_error_pct"] < 1.0
     assert verdict.figures["clears"] == 1
     assert list(verdict.figures) == ["clears", "vrise_v", "vfall_v", "hyst_mv", "release_us", "vrelease1_v",
                                      "release1_us", "vrelease2_v", "release2_us", "hold_error_pct"]
@@ -581,18 +584,50 @@ def test_command_prints_the_figures(tmp_path):
     assert figures["hyst_mv"] == pytest.approx(340.0, abs=1e3 * VOLTS)
 
 
-# a second reading of the committed case, against the supply at the times its generator moves rst
+# a second reading of a file in the deck's own format, against the supply at the times its generator
+# moves rst
 
-def test_case_file_is_its_generator_s():
-    assert ramp_slow.PATH.read_text() == ramp_slow.text()
-
-
-def test_case_file_releases_where_it_was_built_to():
+def test_a_written_file_releases_where_it_was_built_to(tmp_path):
     d = deck(ramp_slow.TRISE)
-    figures = run_module("batten_tiles.measure.ramp", ramp_slow.PATH)
+    path = tmp_path / "ramp.dat"
+    path.write_text(ramp_slow.text())
+    figures = run_module("batten_tiles.measure.ramp", path)
     assert figures["clears"] == 1
     assert figures["vrise_v"] == pytest.approx(supply_at(d, ramp_slow.RELEASES[0]), abs=1e-5)
     assert figures["vrise_v"] == pytest.approx(TOP * 912.3 / 1000, abs=1e-5)
     assert figures["vrelease1_v"] == pytest.approx(supply_at(d, ramp_slow.RELEASES[1]), abs=1e-5)
     assert figures["vrelease2_v"] == pytest.approx(supply_at(d, ramp_slow.RELEASES[2]), abs=1e-5)
     assert figures["vfall_v"] == pytest.approx(supply_at(d, ramp_slow.ASSERTIONS[0]), abs=1e-5)
+
+
+# a second reading of one extracted run: its samples around the power-up release, set into the deck's
+# waveform, read by the judge and by a straight line between the two samples that rst crosses half the
+# supply between
+
+EXCERPT = Path(__file__).parent / "cases" / "ramp_release_excerpt.txt"
+EXCERPT_VRISE_V = 2.7697684359379005
+
+
+def test_an_extracted_release_read_twice():
+    t_cut, vdd_cut, rst_cut, rst_n_cut = np.loadtxt(EXCERPT, unpack=True)
+    k = int(np.flatnonzero((rst_cut[:-1] > vdd_cut[:-1] / 2) & (rst_cut[1:] < vdd_cut[1:] / 2))[0])
+    above, below = rst_cut[k] - vdd_cut[k] / 2, rst_cut[k + 1] - vdd_cut[k + 1] / 2
+    by_line = vdd_cut[k] + above / (above - below) * (vdd_cut[k + 1] - vdd_cut[k])
+
+    d = deck(SLOW)
+    released = releases(d)
+    released[0] = float(t_cut[k])
+    t, vectors = bench(SLOW, released=released)
+    keep = (t < t_cut[0]) | (t > t_cut[-1])
+    merged = np.concatenate([t[keep], t_cut])
+    order = np.argsort(merged)
+    t_new = merged[order]
+    cut = {"vdd": vdd_cut, "rst": rst_cut, "rst_n": rst_n_cut}
+    for name, values in vectors.items():
+        inserted = cut.get(name, np.interp(t_cut, t, values))
+        vectors[name] = np.concatenate([values[keep], inserted])[order]
+    verdict = judge(t_new, vectors)
+    assert verdict.figures["clears"] == 1
+    assert np.allclose(vdd_cut, np.interp(t_cut, *d.supply), atol=VOLTS)
+    assert verdict.figures["vrise_v"] == pytest.approx(by_line, abs=VOLTS)
+    assert verdict.figures["vrise_v"] == pytest.approx(EXCERPT_VRISE_V, abs=VOLTS)

@@ -32,6 +32,10 @@ STEP_ROUNDING = 1.01
 
 FLOOR_V = 1.0
 BAND = 0.1
+
+# hold_error_pct reads the holds cut at the edges where an output leaves 1% of the supply from its level,
+# since cut at 10% every hold would read up to 10% from its edges alone
+FIGURE_BAND = 0.01
 FAST_WINDOW = 20e-6
 RECOVERY_MARGIN_V = 0.050
 
@@ -249,18 +253,18 @@ def shortfalls(vdd, rst, rst_n):
             for name, value in (("rst", vdd - rst), ("rst_n", rst_n))}
 
 
-def held(t, vdd, short, start, end, asserted, released):
+def held(t, vdd, short, start, end, asserted, released, band=BAND):
     """Samples over which one output must be held: from start to end where the supply is at 1.0 V or more,
     the assertion edge cut off where the output first comes within 10% of its asserted level and the release
     edge where it last leaves that band. Each output is cut at its own edges, since rst_n switches an
     inverter's delay before rst."""
     judged = (vdd >= FLOOR_V) & (t >= start) & (t <= end)
-    band = np.flatnonzero(judged & (short <= BAND))
-    if band.size:
+    inside = np.flatnonzero(judged & (short <= band))
+    if inside.size:
         if asserted:
-            judged &= t >= t[band[0]]
+            judged &= t >= t[inside[0]]
         if released:
-            judged &= t <= t[band[-1]]
+            judged &= t <= t[inside[-1]]
     return np.flatnonzero(judged)
 
 
@@ -285,8 +289,8 @@ def check_edge(run, item, shares, crossing, name):
                            f"half at its {name} ({crossing}), longer than {limit:g} us")
 
 
-def hold_samples(run, shares, start, end, asserted, released):
-    return {signal: held(run.t, run.vectors["vdd"], short, start, end, asserted, released)
+def hold_samples(run, shares, start, end, asserted, released, band=BAND):
+    return {signal: held(run.t, run.vectors["vdd"], short, start, end, asserted, released, band)
             for signal, short in shares.items()}
 
 
@@ -337,7 +341,8 @@ def judge_power_up(run, found, shares):
                     f"released once")
     end = release.time if release else t[deck.leaves[0]]
     run.holds.append((1, "from 1.0 V on the rise until release",
-                      hold_samples(run, shares, t[0], end, False, release is not None)))
+                      *(hold_samples(run, shares, t[0], end, False, release is not None, band)
+                        for band in (BAND, FIGURE_BAND))))
     if release is None:
         run.fail(1, "rst is never released on the power-up", deck.leaves[0])
         return None
@@ -400,7 +405,8 @@ def judge_dip(run, j, found, shares, power_up):
     release = last_release(found, asserted.time)
     end = release.time if release else (t[deck.leaves[1]], t[-1])[j]
     run.holds.append((item, f"in {dip} from its assertion until release",
-                      hold_samples(run, shares, asserted.time, end, True, release is not None)))
+                      *(hold_samples(run, shares, asserted.time, end, True, release is not None, band)
+                        for band in (BAND, FIGURE_BAND))))
     if release is None:
         run.fail(item, f"rst is not released after {dip} (asserted {asserted})")
         return None
@@ -441,13 +447,15 @@ def judge(t, vectors):
 
     # holds
     largest = []
-    for item, name, samples in run.holds:
+    for item, name, samples, inner in run.holds:
         found = worst(shares, samples)
         if found is not None:
             share, k, signal = found
-            largest.append(share)
             if share > BAND:
                 run.fail(item, f"{signal} is {share:.2%} of VDD off its level while held {name}", k)
+        found = worst(shares, inner)
+        if found is not None:
+            largest.append(found[0])
 
     # figures
     unmeasured = []

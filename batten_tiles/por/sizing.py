@@ -80,9 +80,9 @@ FIXED = {
     "fall_sink": {"w": 0.42, "l": 20.0, "series": 2},
     "start_hold": {"w": 6.0, "l": 6.0},
     # rst and rst_n follow the supply by division against their wiring until the devices conduct, about
-    # 1.2 V at ss, -40 C, which took these to keep both within 10% of the supply on the 1 us rise
+    # 1.2 V at ss, -40 C; these keep both within about 6% of the supply there on the 1 us rise
     "rst_hold": {"w": 10.0, "l": 20.0},
-    "rst_n_hold": {"w": 8.0, "l": 16.0},
+    "rst_n_hold": {"w": 10.0, "l": 20.0},
 }
 
 # pfet pair units, smallest first: (w, l); M2 is always eight of them

@@ -1,13 +1,9 @@
-"""Writes tests/cases/ramp_slow.dat, a synthetic ramp bench waveform on the 1 ms rise in the columns of the
-deck's wrdata line: python -m tests.cases.ramp_slow"""
-
-from pathlib import Path
+"""A synthetic ramp bench waveform on the 1 ms rise in the columns of the deck's wrdata line, which the
+tests write where they need it."""
 
 import numpy as np
 
-PATH = Path(__file__).resolve().with_suffix(".dat")
-HEADER = ("# synthetic ramp bench waveform on the 1 ms rise, written by python -m tests.cases.ramp_slow with no "
-          "simulation run")
+HEADER = "# synthetic ramp bench waveform on the 1 ms rise, written by tests.cases.ramp_slow with no simulation run"
 
 US = 1e-6
 TRISE = 1000 * US
@@ -87,7 +83,3 @@ def text():
     for k, time in enumerate(t):
         lines.append(" ".join(f"{time:.9g} {vectors[name][k]:.9g}" for name in order))
     return "\n".join(lines) + "\n"
-
-
-if __name__ == "__main__":
-    PATH.write_text(text())

@@ -67,7 +67,7 @@ The limits files in `signoff/` are copies of the locked specification, refreshed
 | batten_tiles/ | layer map, rule values, components, primitives, the catalogue of signed-off cells, the layout check, the mismatch model of the devices and the resistor |
 | batten_tiles/mdac/ | the multiplier's sizing, sign logic and layout, whose subcircuit is its schematic |
 | batten_tiles/tile/ | the tile's sign latch and clocked register bit, drawn from their sizes by the logic column generator |
-| batten_tiles/por/ | the power-on reset's sizing, its schematic writer, the comparison of its sizing with Monte Carlo and the two cells of its devices outside the matched arrays |
+| batten_tiles/por/ | the power-on reset's sizing, its schematic writer, its layout with the resistor bank and the two cells of its devices outside the matched arrays, and the comparison of its sizing with Monte Carlo |
 | batten_tiles/measure/ | post scripts of the benches |
 | batten_tiles/views/ | hand-over views: the LEF writer, the datasheet generator and the model check |
 | benches/ | ngspice decks, run by `signoff` and by the model check |
