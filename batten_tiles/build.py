@@ -25,7 +25,7 @@ def build(folder):
     por.write(folder / "spice" / f"{por.NAME}.spice")
     for component in cells:
         component.write_gds(folder / "gds" / f"{component.name}.gds")
-        print(f"{component.name:48s} {component.area_um2():10.2f} um2")
+        print(f"{component.name:52s} {component.area_um2():10.2f} um2")
 
     # only cells with an array or a ring are checked, since the check fails a file with neither
     declared = []

@@ -72,6 +72,22 @@ def components():
         unit_array(kind="nfet", w=0.42, l=0.5, rows=2, groups={
             "p": {"units": 2, "d": "da", "g": "da", "s": "tail"},
             "m": {"units": 2, "d": "db", "g": "da", "s": "tail"}}),
+
+        # arrays without dummies
+        unit_array(kind="nfet", w=2.0, l=1.0, rows=2, dummies=False, groups={
+            "a": {"units": 2, "d": "bias", "g": "bias", "s": "vss"},
+            "b": {"units": 2, "d": "out_b", "g": "bias", "s": "vss"},
+            "c": {"units": 4, "d": "out_c", "g": "bias", "s": "vss"}}),
+        unit_array(kind="pfet", w=1.0, l=2.0, rows=2, dummies=False, groups={
+            "p": {"units": 2, "d": "da", "g": "da", "s": "tail"},
+            "m": {"units": 2, "d": "db", "g": "da", "s": "tail"}}),
+        unit_array(kind="pfet", w=0.42, l=0.5, rows=3, dummies=False, groups={
+            "a": {"units": 1, "d": "x", "g": "x", "s": "vdd"},
+            "b": {"units": 8, "d": "y", "g": "x", "s": "z"}}),
+        current_mirror(reference=2, outputs={"out": 2}, rows=2, dummies=False),
+        current_mirror(w=1.5, l=2.0, lc=0.5, reference=4, outputs={"a": 2, "b": 2}, rows=2, dummies=False),
+        current_mirror(kind="pfet", w=0.42, l=0.5, lc=0.5, reference=2, outputs={"o": 2}, rows=2, dummies=False),
+
         bias_cell(reset),
         logic_block_cell(reset),
     ]

@@ -107,10 +107,11 @@ that names the group, and two or more odd groups are refused as well. An empty m
 that is not a whole number of 1 or more, a name that is not lower-case letters, digits and ``_``,
 and a unit total that does not fill the rows are refused too.
 
-``place_units(component, unit, order, pitch)`` places the unit cell at every site of the order and
-of one ring of dummy sites around it. Each placed unit is a reference to the unit cell that carries
-its group name, or ``dummy``, as GDS property 1. The orders of the two multiplier arrays, top row
-first, are printed by ``common_centroid``:
+``place_units(component, unit, order, pitch, dummies=True)`` places the unit cell at every site of the
+order and of one ring of dummy sites around it. With ``dummies=False`` it places the sites of the
+order alone. Each placed unit is a reference to the unit cell that carries its group name, or
+``dummy``, as GDS property 1. The orders of the two multiplier arrays, top row first, are printed by
+``common_centroid``:
 
 .. code-block:: text
 
@@ -148,6 +149,15 @@ cascode gate bar is joined to its mirror gate bar in poly. Both devices of a dum
 the subcircuit with every terminal on the rail, and netgen drops them as shorted devices on both
 sides.
 
+``dummies=False`` draws the mirror without its ring of dummy units and adds ``_nodummy`` to the
+default name. The trunks then stand over the outer columns of active units, and the tracks run out to
+the stubs of those units, which lie beyond the outermost trunks. The implants, body rails and guard
+ring follow the smaller array. In a 2 x 2 array every unit stands at the edge in the same way, so a
+dummy ring does not improve its matching, and its dummies only cost simulation time. A run while
+designing drew nine nfet and nine pfet mirrors without dummies, with w from 0.42 um to 12 um, l from
+0.5 um to 20 um and one to four rows. Two nfet sets were refused because their trunks did not fit at
+m3.2 pitch, and the other 16 passed drc, lvs and the layout check.
+
 .. list-table::
    :header-rows: 1
 
@@ -169,6 +179,9 @@ sides.
    * - output names
      - any but ref, gc, vss and vdd
      - port names
+   * - dummies
+     - True, or False for no ring of dummy units
+     - two trunks a net across the columns at m3.2 pitch
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +276,13 @@ every terminal on the rail, so that netgen drops it as a shorted device. The def
 kind, the sizes, the unit count of each group and the rows, so two arrays that differ only in their
 nets need a ``name`` each.
 
+``dummies=False`` places the groups' units without the dummy ring, as in the mirror, and the default
+name ends in ``_nodummy``. The trunks and pins then stand over the outer columns of active units. The
+top row carries tracks as well, so the cell grows above it where needed to keep m3.2 between those
+tracks and the lower ends of the pins. The power-on reset draws its comparator's two 2 x 2 arrays this
+way, and its 3 x 3 pair array keeps the ring so that the single centre unit has the same surroundings
+as the eight around it.
+
 Each active row carries one met3 track for every net but the rail. A unit reaches the tracks through
 met2 stubs from its drain bus, from its source bus and from a via landing on its gate pad. The gate
 and source stubs of one unit stand 0.4 um apart centre to centre, which leaves 0.02 um between
@@ -330,7 +350,11 @@ Besides the signed-off cells, a run while designing took nfet and pfet units at 
 0.5, 0.6 by 0.55, 1 by 2, 3 by 1, 12 by 0.5 and 2 by 20 um, each with five patterns of nets: a diode
 with its sources on the rail, a pair with a common source, an odd group in the centre, a chain of
 three groups in one row, and three groups on seven nets. Of these 60 sets, 15 were refused, by the
-width of the trunks or by m2.2, and the other 45 passed drc, lvs and pex and the layout check.
+width of the trunks or by m2.2, and the other 45 passed drc, lvs and pex and the layout check. A
+later run took the same six sizes and both kinds with ``dummies=False``, each with a diode, a
+common-source pair, an odd group in the centre, a chain of three groups in one row and three groups
+on seven nets. Without the dummy columns fewer trunks fit, and 34 of these 60 sets were refused, by
+the width of the trunks or by m2.2. The other 26 passed drc, lvs and the layout check.
 
 Logic columns
 -------------
@@ -506,9 +530,14 @@ passed drc, lvs and pex with every other cell of the list in ``signoff run signo
 --only drc,lvs,pex`` on 2026-12-21. They are listed in that configuration until the power-on reset
 has one of its own. The tile's sign latch and register bit are listed in ``signoff/tile_por.toml``,
 and they passed drc, lvs and pex in ``signoff run signoff/tile_por.toml --only drc,lvs,pex`` on
-2026-12-21. The six unit arrays that follow them are listed there too, the first three being the
-arrays that the power-on reset places, and they passed drc, lvs and pex with the latches in the same
-command on 2026-12-21.
+2026-12-21. The arrays that follow them are listed there too. The first four are those that the
+power-on reset places, where the pair array keeps its dummy ring and the comparator's two arrays and
+the mirror are drawn without one. Three more unit arrays with dummies follow, and then three unit
+arrays and three mirrors without dummies. Every cell of that list, the reset's two blocks and the
+whole reset included, passed drc, lvs and pex in ``signoff run signoff/tile_por.toml --only
+drc,lvs,pex``. Without dummies the comparator's nfet array takes 285.63 um2 instead of 984.65 um2,
+its pfet load 384.08 um2 instead of 1,217.78 um2 and the reset's mirror 884.87 um2 instead of
+3,091.97 um2.
 
 .. list-table::
    :header-rows: 1
@@ -603,16 +632,30 @@ command on 2026-12-21.
      - 91.43
    * - pfet_units_w12_l12_ax1_bx8_rows3
      - 5,063.69
-   * - nfet_units_w4_l8_px2_mx2_rows2
-     - 984.65
-   * - pfet_units_w1_l20_px2_mx2_rows2
-     - 1,217.78
+   * - nfet_units_w4_l8_px2_mx2_rows2_nodummy
+     - 285.63
+   * - pfet_units_w1_l20_px2_mx2_rows2_nodummy
+     - 384.08
+   * - mirror_w2_l20_lc20_ref2_bx2_rows2_nodummy
+     - 884.87
    * - nfet_units_w2_l1_ax2_bx2_cx4_rows2
      - 276.54
    * - pfet_units_w0p42_l0p5_px2_mx2_rows2
      - 127.69
    * - nfet_units_w0p42_l0p5_px2_mx2_rows2
      - 103.10
+   * - nfet_units_w2_l1_ax2_bx2_cx4_rows2_nodummy
+     - 113.22
+   * - pfet_units_w1_l2_px2_mx2_rows2_nodummy
+     - 86.54
+   * - pfet_units_w0p42_l0p5_ax1_bx8_rows3_nodummy
+     - 88.38
+   * - mirror_w3_l8_lc1_ref2_outx2_rows2_nodummy
+     - 291.73
+   * - mirror_w1p5_l2_lc0p5_ref4_ax2_bx2_rows2_nodummy
+     - 176.90
+   * - pfet_mirror_w0p42_l0p5_lc0p5_ref2_ox2_rows2_nodummy
+     - 66.43
 
 The stacked 3 um by 8 um unit with a 1 um cascode takes 53.09 um2 with its own tap strip and gate
 pads, against the 45 um2 unit site that the area budget assumes. The mirror keeps that site, because

@@ -260,6 +260,11 @@ bias cell. At the present sizes they are 10 and 8 um wide and would have set the
 cell, whose other devices are 4 um wide at most. The pfet array of the pair, the nfet arrays of the mirror and the comparator's
 input, the comparator's pfet loads, XFALL in its own n-well and the resistors are drawn elsewhere.
 
+The pair array keeps its ring of 16 dummy units, so that its centre unit has the surroundings of the
+eight around it. The comparator's two 2 x 2 arrays and the mirror are drawn without dummies
+(Primitives, Unit array), and the netlist that ``signoff extract signoff/tile_por.toml tile_por``
+writes holds 16 dummy transistors, all of them in the pair array.
+
 Each port of the two cells is a net that also reaches a device outside the cell or is a port of the
 block, and each has a met3 pin at the top edge, vdd and vss included, for vertical met4 from a
 channel above. The series stacks run left to right from their rail, and the select switches on top

@@ -112,3 +112,16 @@ def test_placed_units_carry_their_group(tmp_path):
             sites.append(tuple(reference.origin))
     assert groups == {"ref": 2, "b3": 2, "b4": 4, "b5": 8, "b6": 16, DUMMY: 6 * 10 - 32}
     assert len(set(sites)) == len(sites)
+
+
+def test_placed_units_without_dummies(tmp_path):
+    mirror = current_mirror(reference=2, outputs={"b3": 2, "b4": 4, "b5": 8, "b6": 16}, rows=4, dummies=False)
+    mirror.write_gds(tmp_path / "array.gds")
+    top = gdstk.read_gds(str(tmp_path / "array.gds")).top_level()[0]
+    groups = {}
+    for reference in top.references:
+        group = reference.get_gds_property(GROUP_PROPERTY)
+        if group is not None:
+            group = group.rstrip("\x00")
+            groups[group] = groups.get(group, 0) + 1
+    assert groups == {"ref": 2, "b3": 2, "b4": 4, "b5": 8, "b6": 16}

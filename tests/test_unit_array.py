@@ -13,8 +13,8 @@ SMALL = {"p": {"units": 2, "d": "da", "g": "ga", "s": "tail"},
          "m": {"units": 2, "d": "db", "g": "gb", "s": "vss"}}
 
 
-def small():
-    return unit_array(kind="nfet", w=1.0, l=2.0, groups=SMALL, rows=2)
+def small(**changes):
+    return unit_array(**(dict(kind="nfet", w=1.0, l=2.0, groups=SMALL, rows=2) | changes))
 
 
 def test_netlist_of_a_small_array():
@@ -33,6 +33,21 @@ def test_netlist_of_a_small_array():
     dummies = [line for line in body if line.startswith("XD")]
     assert len(dummies) == 4 * 4 - 4
     assert {line.split(" ", 1)[1] for line in dummies} == {f"vss vss vss vss {NFET} w=1 l=2"}
+
+
+def test_netlist_without_dummies():
+    array = small(l=4.0, dummies=False)
+    assert array.name == "nfet_units_w1_l4_px2_mx2_rows2_nodummy"
+    assert array.order == (("m", "p"), ("p", "m"))
+    lines = array.netlist.splitlines()
+    body = lines[lines.index(".subckt nfet_units_w1_l4_px2_mx2_rows2_nodummy da ga tail db gb vss") + 1:-1]
+    assert body == [
+        "XU0_0 db gb vss vss nfet_w1_l4",
+        "XU0_1 da ga tail vss nfet_w1_l4",
+        "XU1_0 da ga tail vss nfet_w1_l4",
+        "XU1_1 db gb vss vss nfet_w1_l4",
+    ]
+    assert not array.devices
 
 
 def test_pfet_units_sit_on_vdd():
@@ -65,6 +80,7 @@ CROSSED = {"p": {"units": 2, "d": "da", "g": "x", "s": "y"}, "m": {"units": 2, "
     (refused(groups={"a": {"units": 1, "d": "x", "g": "g", "s": "vss"},
                      "b": {"units": 2, "d": "y", "g": "g", "s": "vss"}}), r"odd unit count \(1\).*no centre site"),
     (refused(w=0.42, l=0.5, groups=NARROW), "need 6 trunks and pins a side at m3.2 pitch"),
+    (refused(dummies=False), "need 6 trunks and pins a side at m3.2 pitch, more than fit across 2 columns"),
     (refused(w=0.4), r"below 0.42 um \(model bin"),
     (refused(l=0.45), r"poly\.13"),
     (refused(l=25.0), "model bin"),
@@ -83,10 +99,14 @@ def test_refused(parameters, message):
         unit_array(**parameters)
 
 
+CENTRE = {"a": {"units": 1, "d": "x", "g": "x", "s": "vdd"}, "b": {"units": 8, "d": "y", "g": "x", "s": "z"}}
+
+
 @pytest.mark.parametrize("array", [
     small(),
-    unit_array(kind="pfet", w=0.42, l=0.5, rows=3, groups={
-        "a": {"units": 1, "d": "x", "g": "x", "s": "vdd"}, "b": {"units": 8, "d": "y", "g": "x", "s": "z"}}),
+    unit_array(kind="pfet", w=0.42, l=0.5, rows=3, groups=CENTRE),
+    small(l=4.0, dummies=False),
+    unit_array(kind="pfet", w=0.42, l=0.5, rows=3, groups=CENTRE, dummies=False),
 ], ids=lambda array: array.name)
 def test_pins_on_met3_at_the_top_edge(array):
     top = array.bbox()[3]
@@ -102,17 +122,20 @@ def test_pins_on_met3_at_the_top_edge(array):
             assert abs(microns(box[0] + box[2] - found[0] - found[2]) / 2) >= 0.68
             assert max(microns(found[0] - box[2]), microns(box[0] - found[2])) >= 0.3
 
+    # every pin stands clear of the tracks below it, those of an active top row included
+    tracks = [box for box in array.boxes("met3") if box not in [found for _, found in pins]]
+    for _, (x0, y0, x1, _) in pins:
+        for track_x0, _, track_x1, track_y1 in tracks:
+            if track_x0 < x1 and x0 < track_x1:
+                assert microns(y0 - track_y1) >= 0.3
 
-def test_every_centroid_is_the_array_centre(tmp_path):
-    # 2 x 2 array in a 4 x 4 ring of sites, 3.36 um apart in x and 3.4 um in y (five tracks of 0.68 um
-    # outgrow the 2.595 um unit); group p holds sites (1, 2) and (2, 1), so its gates centre on
-    # x = 1.5 x 3.36 + 0.595 + 0.29 + 2 / 2 = 6.925 um and y = 1.5 x 3.4 + 1.09 + 1 / 2 = 6.69 um,
-    # where 0.595 and 1.09 um put the unit's corner on the site's and the gate starts 0.29 um into it
-    array = small()
+
+def gate_centres(array, tmp_path):
+    """Gate centre of every placed unit from the written GDS, in grid steps, by group."""
     array.write_gds(tmp_path / "array.gds")
     library = gdstk.read_gds(str(tmp_path / "array.gds"))
     (cell,) = [found for found in library.cells if found.name == array.name]
-    unit = next(found for found in library.cells if found.name == "nfet_w1_l2")
+    unit = next(reference.cell for reference in cell.references if reference.get_gds_property(GROUP_PROPERTY))
     diff = next(polygon for polygon in unit.polygons if (polygon.layer, polygon.datatype) == (65, 20))
     poly = gdstk.boolean(diff, [polygon for polygon in unit.polygons if (polygon.layer, polygon.datatype) == (66, 20)],
                          "and")
@@ -125,6 +148,15 @@ def test_every_centroid_is_the_array_centre(tmp_path):
             x, y = reference.origin
             centre = (Fraction(round(2 * x + gx0 + gx1), 2), Fraction(round(2 * y + gy0 + gy1), 2))
             sites.setdefault(group.rstrip("\0"), []).append(centre)
+    return sites
+
+
+def test_every_centroid_is_the_array_centre(tmp_path):
+    # 2 x 2 array in a 4 x 4 ring of sites, 3.36 um apart in x and 3.4 um in y (five tracks of 0.68 um
+    # outgrow the 2.595 um unit); group p holds sites (1, 2) and (2, 1), so its gates centre on
+    # x = 1.5 x 3.36 + 0.595 + 0.29 + 2 / 2 = 6.925 um and y = 1.5 x 3.4 + 1.09 + 1 / 2 = 6.69 um,
+    # where 0.595 and 1.09 um put the unit's corner on the site's and the gate starts 0.29 um into it
+    sites = gate_centres(small(), tmp_path)
     assert sorted(len(found) for found in sites.values()) == [2, 2, 12]
     every = [centre for found in sites.values() for centre in found]
     middle = (sum(x for x, _ in every) / len(every), sum(y for _, y in every) / len(every))
@@ -135,8 +167,23 @@ def test_every_centroid_is_the_array_centre(tmp_path):
     assert DUMMY in sites
 
 
-def test_layout_check_passes(tmp_path):
-    array = small()
+def test_every_centroid_is_the_centre_without_dummies(tmp_path):
+    # 2 x 2 array of 4 um gates with no ring, since five trunks a side need more than two 3.36 um
+    # columns; sites are 5.36 um apart in x and 3.4 um in y, and group p holds sites (0, 1) and (1, 0),
+    # so its gates centre on x = 0.5 x 5.36 + 0.595 + 0.29 + 4 / 2 = 5.565 um and
+    # y = 0.5 x 3.4 + 1.09 + 1 / 2 = 3.29 um
+    sites = gate_centres(small(l=4.0, dummies=False), tmp_path)
+    assert sorted(sites) == ["m", "p"]
+    for found in sites.values():
+        assert len(found) == 2
+        x = sum(x for x, _ in found) / 2
+        y = sum(y for _, y in found) / 2
+        assert (float(x) * 0.005, float(y) * 0.005) == pytest.approx((5.565, 3.29), abs=1e-9)
+
+
+@pytest.mark.parametrize("changes", [{}, {"l": 4.0, "dummies": False}], ids=["dummies", "no_dummies"])
+def test_layout_check_passes(tmp_path, changes):
+    array = small(**changes)
     path = tmp_path / f"{array.name}.gds"
     array.write_gds(path)
     assert array.declared() == (1, 1)

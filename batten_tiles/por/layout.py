@@ -148,7 +148,9 @@ def mirror_block(mirror):
 def reset_arrays(sizes):
     """The matched arrays: the reference pair with its single device at the centre, the comparator's input
     pair and its load, each side split into two units where the schematic has one device, and the mirror
-    of two stacks a side."""
+    of two stacks a side. Only the pair array keeps its ring of dummies, which gives its centre unit the
+    surroundings of the eight around it. In a 2 x 2 array every unit is an edge unit alike, so the others
+    are drawn without one."""
     pair, mirror = sizes["pair"], sizes["mirror"]
     arrays = [unit_array(kind="pfet", w=pair["w"], l=pair["l"], rows=3, groups={
         "a": {"units": 1, "d": "pair_gate", "g": "pair_gate", "s": "vdd"},
@@ -157,10 +159,10 @@ def reset_arrays(sizes):
                                                            "m": ("stage", "reference", "tail")}),
                               ("comparator_load", "pfet", {"p": ("load", "load", "vdd"), "m": ("stage", "load", "vdd")})):
         size = sizes[group]
-        arrays.append(unit_array(kind=kind, w=size["w"] / 2, l=size["l"], rows=2, groups={
+        arrays.append(unit_array(kind=kind, w=size["w"] / 2, l=size["l"], rows=2, dummies=False, groups={
             side: {"units": 2, "d": d, "g": g, "s": source} for side, (d, g, source) in nets.items()}))
     arrays.append(current_mirror(w=mirror["w"], l=mirror["l"], lc=mirror["l"], reference=int(mirror["parallel"]),
-                                 outputs={"b": int(mirror["parallel"])}, rows=2))
+                                 outputs={"b": int(mirror["parallel"])}, rows=2, dummies=False))
     return arrays
 
 

@@ -1,4 +1,5 @@
-"""Unit-array placer: a point-symmetric common-centroid order, placed with one ring of dummy units."""
+"""Unit-array placer: a point-symmetric common-centroid order, placed with or without one ring of dummy
+units."""
 
 import re
 
@@ -68,15 +69,15 @@ def with_dummies(order):
     return (edge,) + tuple((DUMMY,) + tuple(row) + (DUMMY,) for row in order) + (edge,)
 
 
-def place_units(component, unit, order, pitch, origin=(0, 0)):
-    """Places unit at every site of order and of its dummy ring, each reference carrying its group
-    as a gds property. Returns {(row, column): (x, y, group)} over the ringed array, row 0 at the
-    bottom, (x, y) the unit's origin."""
+def place_units(component, unit, order, pitch, origin=(0, 0), dummies=True):
+    """Places unit at every site of order and, with dummies, of its dummy ring, each reference carrying
+    its group as a gds property. Returns {(row, column): (x, y, group)} over the placed sites, row 0 at
+    the bottom, (x, y) the unit's origin."""
     pitch_x, pitch_y = pitch
     x0, y0 = origin
     component.arrays += 1
     sites = {}
-    for row, names in enumerate(with_dummies(order)):
+    for row, names in enumerate(with_dummies(order) if dummies else order):
         for column, group in enumerate(names):
             x, y = x0 + column * pitch_x, y0 + row * pitch_y
             component.reference(unit, x, y, group)

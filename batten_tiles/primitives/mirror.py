@@ -22,10 +22,11 @@ PAD = VIA + 2 * grid(rules.MET1_VIA_END.value, rules.MET1_VIA_END.name)
 PIN_LENGTH = grid(1.0, "pin length")
 
 
-def mirror_name(w, l, lc, reference, outputs, rows, kind="nfet"):
+def mirror_name(w, l, lc, reference, outputs, rows, kind="nfet", dummies=True):
     parts = [f"ref{reference}"] + [f"{name}x{count}" for name, count in outputs.items()]
     prefix = "mirror" if kind == "nfet" else f"{kind}_mirror"
-    return f"{prefix}_w{name_part(w)}_l{name_part(l)}_lc{name_part(lc)}_{'_'.join(parts)}_rows{rows}"
+    suffix = "" if dummies else "_nodummy"
+    return f"{prefix}_w{name_part(w)}_l{name_part(l)}_lc{name_part(lc)}_{'_'.join(parts)}_rows{rows}{suffix}"
 
 
 def _check(reference, outputs, lc, kind):
@@ -123,19 +124,20 @@ def _columns(unit, geometry):
     return [box for box in unit.boxes("met1") if box[0] < x1 and x0 < box[2] and box[1] < y1 and y0 < box[3]]
 
 
-def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name=None, kind="nfet"):
+def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name=None, kind="nfet", dummies=True):
     """A cascoded mirror of parallel identical units in one common-centroid array. The reference
     group is cascoded like the outputs and diode-connected at its cascode drain, so its mirror devices
     sit at the same drain voltage as those of every output. Ports: ref (input and mirror gate), gc
     (cascode gate), one per output group, and the rail of sources, body and dummies: vss for nfet
-    units in a p-tap ring, vdd for pfet units in one n-well inside an n-well ring."""
+    units in a p-tap ring, vdd for pfet units in one n-well inside an n-well ring. With dummies=False
+    the array has no ring of dummy units, and the trunks and the guard ring follow its outer units."""
     outputs = {"out": 8} if outputs is None else outputs
     groups = _check(reference, outputs, lc, kind)
     rail = RAILS[kind]
     unit = mos(kind=kind, w=w, l=l, lc=lc)
     order = common_centroid(groups, rows)
     nets = ["ref", "gc"] + list(outputs)
-    array = Component(name or mirror_name(w, l, lc, reference, outputs, rows, kind), nets + [rail])
+    array = Component(name or mirror_name(w, l, lc, reference, outputs, rows, kind, dummies), nets + [rail])
     geometry = _unit_geometry(unit)
 
     # site pitch: units abut at their hvi edge, and rows grow where the tracks need room
@@ -144,7 +146,7 @@ def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name
     gc_x, gc_y = geometry["gc"]
     pitch_x = ux1 - ux0
     pitch_y = max(uy1 - uy0, len(nets) * TRACK_PITCH)
-    sites = place_units(array, unit, order, (pitch_x, pitch_y), (-ux0, -uy0))
+    sites = place_units(array, unit, order, (pitch_x, pitch_y), (-ux0, -uy0), dummies)
 
     # one met3 track a net in every active row, g lowest and gc highest, inside the row
     span = (len(nets) - 1) * TRACK_PITCH
@@ -153,12 +155,14 @@ def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name
     offsets = {net: first + index * TRACK_PITCH for index, net in enumerate(["ref"] + list(outputs) + ["gc"])}
 
     # implants and body rails a row, over units and dummies alike
-    columns = len(order[0]) + 2
-    rows_ringed = len(order) + 2
+    border = 1 if dummies else 0
+    columns = len(order[0]) + 2 * border
+    placed_rows = len(order) + 2 * border
+    active_rows = range(border, placed_rows - border)
     left, right = 0, columns * pitch_x
     implants = {name: list(unit.boxes(name)) for name in ("nsdm", "hvntm", "psdm")}
     _, body_bottom, _, body_top = geometry["body"]
-    for row in range(rows_ringed):
+    for row in range(placed_rows):
         y = row * pitch_y - uy0
         for layer_name, boxes in implants.items():
             for x0, y0, x1, y1 in boxes:
@@ -166,6 +170,7 @@ def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name
         array.rect("met1", left, y + body_bottom, right, y + body_top)
 
     # ties and taps of every unit
+    stubs = []
     for (row, column), (x, y, group) in sites.items():
         for x0, y0, x1, _ in geometry["sources"]:
             array.rect("met1", x + x0, y + body_top, x + x1, y + y0)
@@ -182,21 +187,26 @@ def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name
         _stack(array, x + gc_x, y + gc_y, with_mcon=False)
         _stub(array, x + gc_x, y + gc_y, y + offsets["gc"])
         _stub(array, x + geometry["d"], y + geometry["d_top"] - TRACK // 2, y + offsets[group])
+        stubs += [x + g_x, x + gc_x, x + geometry["d"]]
 
-    # tracks across the array, trunks on met4 over both dummy columns, pins at the top
-    top = rows_ringed * pitch_y
+    # tracks across the array, trunks on met4 over both outer columns, pins at the top
+    top = placed_rows * pitch_y
     trunk_first = grid(0.5, "trunk") + TRACK // 2
     if 2 * (trunk_first + len(nets) * TRACK_PITCH) > right:
-        raise ValueError(f"{len(nets)} nets need more trunks than fit beside {columns} columns of {unit.name}")
+        raise ValueError(f"{len(nets)} nets need more trunks at {rules.MET3_SPACE.name} pitch than fit beside "
+                         f"{columns} columns of {unit.name}")
+
+    # without dummies the outer units' stubs stand beyond the outer trunks, and the tracks reach them
+    track_left = min(left + trunk_first - TRACK, min(stubs) - TRACK // 2)
+    track_right = max(right - trunk_first + TRACK, max(stubs) + TRACK // 2)
     for index, net in enumerate(nets):
-        for row in range(1, rows_ringed - 1):
+        for row in active_rows:
             y = row * pitch_y - uy0 + offsets[net]
-            array.rect("met3", left + trunk_first - TRACK, y - TRACK // 2, right - trunk_first + TRACK,
-                       y - TRACK // 2 + TRACK)
+            array.rect("met3", track_left, y - TRACK // 2, track_right, y - TRACK // 2 + TRACK)
         for trunk_x in (left + trunk_first + index * TRACK_PITCH, right - trunk_first - index * TRACK_PITCH):
-            bottom = pitch_y - uy0 + offsets[net] - TRACK // 2
+            bottom = border * pitch_y - uy0 + offsets[net] - TRACK // 2
             array.rect("met4", trunk_x - TRACK // 2, bottom, trunk_x - TRACK // 2 + TRACK, top)
-            for row in range(1, rows_ringed - 1):
+            for row in active_rows:
                 array.rect("via3", *centred(trunk_x, row * pitch_y - uy0 + offsets[net], VIA3))
             array.pin(net, "met4", trunk_x - TRACK // 2, top - PIN_LENGTH, trunk_x - TRACK // 2 + TRACK, top)
 
@@ -211,7 +221,7 @@ def current_mirror(w=3.0, l=8.0, lc=1.0, reference=8, outputs=None, rows=4, name
     if kind == "pfet":
         for layer_name in ("nwell", "hvi"):
             array.rect(layer_name, left - clearance, -clearance, right + clearance, top + clearance)
-    for row in range(rows_ringed):
+    for row in range(placed_rows):
         y = row * pitch_y - uy0
         array.rect("met1", left - clearance, y + body_bottom, left, y + body_top)
         array.rect("met1", right, y + body_bottom, right + clearance, y + body_top)

@@ -14,9 +14,10 @@ PIN_LENGTH = grid(0.8, "pin length")
 TRUNK_MARGIN = grid(0.5, "trunk margin")
 
 
-def unit_array_name(kind, w, l, groups, rows):
+def unit_array_name(kind, w, l, groups, rows, dummies=True):
     parts = "_".join(f"{name}x{group['units']}" for name, group in groups.items())
-    return f"{kind}_units_w{name_part(w)}_l{name_part(l)}_{parts}_rows{rows}"
+    suffix = "" if dummies else "_nodummy"
+    return f"{kind}_units_w{name_part(w)}_l{name_part(l)}_{parts}_rows{rows}{suffix}"
 
 
 def _check(kind, groups):
@@ -136,12 +137,13 @@ def _clear_stubs(groups, rail, offsets, geometry):
                              f"source stub to {group['s']}; give fewer nets or a wider unit")
 
 
-def unit_array(kind="nfet", w=3.0, l=8.0, groups=None, rows=2, name=None):
+def unit_array(kind="nfet", w=3.0, l=8.0, groups=None, rows=2, name=None, dummies=True):
     """Parallel identical single units in one common-centroid array, each group with its own drain,
     gate and source nets. Ports: every net the groups name, then the rail, vss for nfet units in a
     p-tap ring and vdd for pfet units in one n-well inside an n-well ring. A source on the rail is
     strapped to the body rails; every other net runs on met3 tracks, one a row, joined by met4 trunks
-    whose tops reach met3 pins on the top edge."""
+    whose tops reach met3 pins on the top edge. With dummies=False the array has no ring of dummy
+    units, and the trunks and the guard ring follow its outer units."""
     groups = {"a": {"units": 2, "d": "da", "g": "g", "s": "s"},
               "b": {"units": 2, "d": "db", "g": "g", "s": "s"}} if groups is None else groups
     counts = _check(kind, groups)
@@ -149,21 +151,22 @@ def unit_array(kind="nfet", w=3.0, l=8.0, groups=None, rows=2, name=None):
     unit = mos(kind=kind, w=w, l=l)
     order = common_centroid(counts, rows)
     nets = _track_order(groups, rail)
-    array = Component(name or unit_array_name(kind, w, l, groups, rows), _nets(groups, rail) + [rail])
+    array = Component(name or unit_array_name(kind, w, l, groups, rows, dummies), _nets(groups, rail) + [rail])
     geometry = _unit_geometry(unit)
 
     # site pitch: units abut at their hvi edge, and rows grow where the tracks need room
     ux0, uy0, ux1, uy1 = unit.bbox()
     pitch_x = ux1 - ux0
     pitch_y = max(uy1 - uy0, len(nets) * TRACK_PITCH)
-    columns = len(order[0]) + 2
-    rows_ringed = len(order) + 2
+    border = 1 if dummies else 0
+    columns = len(order[0]) + 2 * border
+    placed_rows = len(order) + 2 * border
     left, right = 0, columns * pitch_x
     trunk_first = TRUNK_MARGIN + TRACK // 2
     if 2 * trunk_first + (2 * len(nets) + 1) * TRACK_PITCH > right:
         raise ValueError(f"{len(nets)} nets and the rail need {len(nets) + 1} trunks and pins a side at "
                          f"{rules.MET3_SPACE.name} pitch, more than fit across {columns} columns of {unit.name}")
-    sites = place_units(array, unit, order, (pitch_x, pitch_y), (-ux0, -uy0))
+    sites = place_units(array, unit, order, (pitch_x, pitch_y), (-ux0, -uy0), dummies)
 
     # one met3 track a net in every active row, centred between the source bus and the gate pad
     _, source_y = geometry["s"]
@@ -177,7 +180,7 @@ def unit_array(kind="nfet", w=3.0, l=8.0, groups=None, rows=2, name=None):
     # implants and body rails a row, over units and dummies alike
     implants = {layer_name: list(unit.boxes(layer_name)) for layer_name in ("nsdm", "hvntm", "psdm")}
     _, body_bottom, _, body_top = geometry["body"]
-    for row in range(rows_ringed):
+    for row in range(placed_rows):
         y = row * pitch_y - uy0
         for layer_name, boxes in implants.items():
             for x0, y0, x1, y1 in boxes:
@@ -189,6 +192,7 @@ def unit_array(kind="nfet", w=3.0, l=8.0, groups=None, rows=2, name=None):
     gate_x, _ = geometry["g"]
     drain_x, drain_y = geometry["d"]
     source_x, _ = geometry["s"]
+    stubs = []
     for (row, column), (x, y, group) in sites.items():
         if group == DUMMY:
             _dummy_ties(array, x, y, geometry)
@@ -200,26 +204,35 @@ def unit_array(kind="nfet", w=3.0, l=8.0, groups=None, rows=2, name=None):
         _stack(array, x + gate_x, y + gate_y, with_mcon=False)
         _stub(array, x + gate_x, y + gate_y, y + offsets[connections["g"]])
         _stub(array, x + drain_x, y + drain_y, y + offsets[connections["d"]])
+        stubs += [x + gate_x, x + drain_x]
         if connections["s"] == rail:
             array.rect("met1", x + column_left, y + body_top, x + column_right, y + column_bottom)
         else:
             _stub(array, x + source_x, y + source_y, y + offsets[connections["s"]])
+            stubs.append(x + source_x)
 
-    # tracks across the array and trunks on met4 over both dummy columns, the rail's place outermost
-    top = rows_ringed * pitch_y
+    # without dummies the top row is active, so the top edge rises until the pins keep m3.2 to its tracks
+    active_rows = range(border, placed_rows - border)
+    highest = active_rows[-1] * pitch_y - uy0 + max(offsets.values()) + TRACK // 2
+    top = max(placed_rows * pitch_y, highest + TRACK_SPACE + TRACK)
+
+    # tracks across the array and trunks on met4 over both outer columns, the rail's place outermost
     trunks = {rail: (left + trunk_first, right - trunk_first)}
     for index, net in enumerate(nets):
         offset = trunk_first + (index + 1) * TRACK_PITCH
         trunks[net] = (left + offset, right - offset)
+
+    # without dummies the outer units' stubs stand beyond the outer trunks, and the tracks reach them
+    track_left = min(left + trunk_first, min(stubs)) - TRACK // 2
+    track_right = max(right - trunk_first, max(stubs)) + TRACK // 2
     for net in nets:
-        for row in range(1, rows_ringed - 1):
+        for row in active_rows:
             y = row * pitch_y - uy0 + offsets[net]
-            array.rect("met3", left + trunk_first - TRACK // 2, y - TRACK // 2, right - trunk_first + TRACK // 2,
-                       y - TRACK // 2 + TRACK)
+            array.rect("met3", track_left, y - TRACK // 2, track_right, y - TRACK // 2 + TRACK)
         for trunk_x in trunks[net]:
-            bottom = pitch_y - uy0 + offsets[net] - TRACK // 2
+            bottom = border * pitch_y - uy0 + offsets[net] - TRACK // 2
             array.rect("met4", trunk_x - TRACK // 2, bottom, trunk_x - TRACK // 2 + TRACK, top)
-            for row in range(1, rows_ringed - 1):
+            for row in active_rows:
                 array.rect("via3", *centred(trunk_x, row * pitch_y - uy0 + offsets[net], VIA3))
             array.rect("via3", *centred(trunk_x, top - TRACK // 2, VIA3))
 
@@ -234,7 +247,7 @@ def unit_array(kind="nfet", w=3.0, l=8.0, groups=None, rows=2, name=None):
     if kind == "pfet":
         for layer_name in ("nwell", "hvi"):
             array.rect(layer_name, left - clearance, -clearance, right + clearance, top + clearance)
-    for row in range(rows_ringed):
+    for row in range(placed_rows):
         y = row * pitch_y - uy0
         array.rect("met1", left - clearance, y + body_bottom, left, y + body_top)
         array.rect("met1", right, y + body_bottom, right + clearance, y + body_top)
