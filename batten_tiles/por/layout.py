@@ -1,6 +1,6 @@
-"""Layout of the power-on reset, drawn from the same sizes as its schematic: the matched arrays, the
-resistor strings and the fall detector below one channel of tracks, and the bias and logic columns
-above it."""
+"""Layout of the power-on reset, drawn from the same sizes as its schematic: the resistor bank, the
+matched arrays and the fall detector below one channel of tracks, and the bias and logic columns above
+it."""
 
 from batten_tiles.component import Component, centred, grid
 from batten_tiles.primitives import current_mirror, mos, resistor, unit_array
@@ -171,7 +171,10 @@ def tile_por_cell(sizes):
     cell = Component(NAME, list(PORTS))
     channel = Channel(cell)
 
-    # lower row: the matched arrays and the fall detector; the mirror's cascode gate is its own gate
+    # lower row: the resistors, the matched arrays and the fall detector; the mirror's cascode gate is its
+    # own gate
+    bank = resistor_bank(sizes)
+    channel.add("lower", bank, {net: net for net in bank.ports}, "XRESISTORS")
     *units, mirror = reset_arrays(sizes)
     for index, array in enumerate(units):
         channel.add("lower", array, {net: net for net in array.ports}, f"XARRAY{index + 1}")
@@ -180,9 +183,8 @@ def tile_por_cell(sizes):
     fall = fall_block(sizes["fall_sense"])
     channel.add("lower", fall, {net: net for net in fall.ports}, "XFALL")
 
-    # upper row: the resistors, then the bias and logic columns
-    for block, name in ((resistor_bank(sizes), "XRESISTORS"), (bias_cell(sizes), "XBIAS"),
-                        (logic_block_cell(sizes), "XLOGIC")):
+    # upper row: the bias and logic columns
+    for block, name in ((bias_cell(sizes), "XBIAS"), (logic_block_cell(sizes), "XLOGIC")):
         channel.add("upper", block, {net: net for net in block.ports}, name)
 
     channel.route(ports=PORTS)
