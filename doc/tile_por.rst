@@ -164,7 +164,7 @@ Device sizes
      - 0.42 x 0.5; nfet 2 x 0.5, pfet 4 x 0.5
    * - hold and follow capacitors
      - rst, rst_n, start, top, and 2 x 2 on each other node of the reset path
-     - 10 x 20, 10 x 20, 6 x 6, 10 x 10
+     - 14 x 20, 10 x 20, 6 x 6, 10 x 10
 
 The mirror is drawn as two stacks a side, 2 um wide, where the sizing's figure is one stack 4 um wide, so
 that both sides share one centroid in the array. The capacitors on rst and rst_n keep both within 10% of
@@ -290,44 +290,49 @@ packs the nets onto tracks by their spans. vdd, vss, rst and rst_n are labelled 
    * - Block
      - Holds
      - Size (um)
-   * - ``pfet_units_w12_l12_ax1_bx8_rows3``
-     - the reference pair, its single device at the centre of a 3 by 3 array, in an n-well ring
-     - 70.9 x 71.4
-   * - ``nfet_units_w4_l8_px2_mx2_rows2``
-     - the comparator's input pair, each side two 4 um units, in a p-tap ring
-     - 39.8 x 24.7
-   * - ``pfet_units_w1_l20_px2_mx2_rows2``
-     - the comparator's load, each side two 1 um units, in an n-well ring
-     - 89.3 x 13.6
-   * - ``mirror_w2_l20_lc20_ref2_bx2_rows2``
-     - the reference mirror, each side two stacks, in a p-tap ring, its pins carried over the ring
-     - 168.9 x 19.6
-   * - ``tile_por_fall``
-     - XFALL in an n-well of its own on the reservoir
-     - 2.8 x 4.0
    * - ``tile_por_resistors``
      - every resistor, each as a string of bars turned on its side with a dummy bar at each end
      - 188.3 x 26.5
+   * - ``pfet_units_w12_l12_ax1_bx8_rows3``
+     - the reference pair, its single device at the centre of a 3 by 3 array inside one ring of
+       dummies, in an n-well ring
+     - 70.9 x 71.4
+   * - ``nfet_units_w4_l8_px2_mx2_rows2_nodummy``
+     - the comparator's input pair, each side two 4 um units, in a p-tap ring
+     - 21.1 x 13.6
+   * - ``pfet_units_w1_l20_px2_mx2_rows2_nodummy``
+     - the comparator's load, each side two 1 um units, in an n-well ring
+     - 46.0 x 8.4
+   * - ``mirror_w2_l20_lc20_ref2_bx2_rows2_nodummy``
+     - the reference mirror, each side two stacks, in a p-tap ring, its pins carried over the ring
+     - 85.7 x 11.6
+   * - ``tile_por_fall``
+     - XFALL in an n-well of its own on the reservoir
+     - 2.8 x 4.0
    * - ``tile_por_bias``
      - the devices of the bias, start-up, timer, supply and fall detectors, and the large capacitors
-     - 304.9 x 24.5
+     - 308.8 x 24.5
    * - ``tile_por_logic``
      - the select switches, the comparator's inverters, the Schmitt inverter, the clear NOR, the latch,
        the release NAND and the output inverters with their hold capacitors
      - 52.0 x 10.3
 
-The four arrays are placed by the unit-array placer with one ring of dummies, so the reference pair,
-the comparator's pair and load and the two sides of the mirror each share one centroid, and the
-layout check finds all four centroids within one grid step and all four guard rings closed. The
-resistor bank stacks the divider's top and bottom, the PTAT and pair resistors and the reservoir's
-resistor, each string set 4 um further right than the one below, so that the ends of all strings lie
-apart and each terminal runs up to its own pin. The parallel branches of one resistor are the bars of
-one string, turned alternately, so that their joints fall on the resistor's two nets. The bias and logic
-cells are drawn by the logic column generator from the schematic's names, nets and sizes
-(``batten_tiles.por.blocks``), so a new ``sizes.toml`` redraws them.
+The four arrays are placed by the unit-array placer, so the reference pair, the comparator's pair and
+load and the two sides of the mirror each share one centroid, and the layout check finds all four
+centroids within one grid step and all four guard rings closed. Only the reference pair's array has a
+ring of dummies, because its single centre unit must see the same surroundings as the eight units
+around it. In the 2 by 2 arrays every unit stands on the edge in the same way, and dropping their
+rings took 48 transistors, each with every terminal on one rail, out of every simulation of the
+extracted block. The resistor bank stacks the divider's top and bottom, the PTAT and pair resistors
+and the reservoir's resistor, each string set 4 um further right than the one below, so that the ends
+of all strings lie apart and each terminal runs up to its own pin. The parallel branches of one
+resistor are the bars of one string, turned alternately, so that their joints fall on the resistor's
+two nets. The bias and logic cells are drawn by the logic column generator from the schematic's names,
+nets and sizes (``batten_tiles.por.blocks``), so a new ``sizes.toml`` redraws them.
 
-The block is 551.1 um by 108.8 um, 59,937 um2. The specification sets no area for it. The lower row
-is narrower than the upper, and most of its height is that of the reference pair's array.
+The block is 429.7 um by 110.9 um, 47,637 um2. The specification sets no area for it. Most of the
+lower row's height is that of the reference pair's array, and most of the upper row's width that of
+the bias cell, whose 20 um long devices stand in one row.
 
 Benches
 -------

@@ -81,7 +81,7 @@ FIXED = {
     "start_hold": {"w": 6.0, "l": 6.0},
     # rst and rst_n follow the supply by division against their wiring until the devices conduct, about
     # 1.2 V at ss, -40 C; these keep both within about 6% of the supply there on the 1 us rise
-    "rst_hold": {"w": 10.0, "l": 20.0},
+    "rst_hold": {"w": 14.0, "l": 20.0},
     "rst_n_hold": {"w": 10.0, "l": 20.0},
 }
 
