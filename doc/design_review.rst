@@ -7,7 +7,8 @@ reading alone, added cases C1 to C4, and a reading of the power-on reset section
 changes added D1 to D4. The multiplier, once drawn and signed off, was read again as a block with
 short transients and operating points on its extracted netlist, which added E1 to E9. The repair of
 E1 and E2 changed the sign logic and its sizing, and one reviewer who saw only the requirements, the
-plan and a summary of the change ran transients of its schematic, which added F1 and F2. Each finding
+plan and a summary of the change ran transients of its schematic, which added F1 and F2. Drawing the
+power-on reset and running its clears row on the extracted block added I1 to I4. Each finding
 below holds a failing case of the plan or the block as it stood, the change made, and the test or run
 that covers it. A cover that belongs to a block not built yet is marked
 open, and the item stands in ``signoff/pending``.
@@ -28,20 +29,20 @@ open, and the item stands in ``signoff/pending``.
      - high
      - The ramp ends at 3.0 V and ramp.clears requires release before 3.0 V at every corner. The
        reference cancels VTH to first order within a spread of +-3%.
-     - The ramp bench at every corner and temperature on the 1 ms rise (rise_threshold row,
-       ``signoff run`` of 2026-12-21 on the schematic): rst is released at 2.708 V (fs, 27 C) to
-       2.802 V (sf, -40 C). The reference's pfet and nfet terms leave 37 mV at sf and 40 mV at fs
-       against tt at 27 C, and ``batten_tiles.por.sizing`` keeps the highest point of its budget plus
-       3 sigma at 2.850 V. Open: the clears row on the layout and the planted threshold at 3.05 V
-       (pending ``tile_por:spec:clears``, ``fault:por_high_threshold``).
+     - The clears row at every corner and temperature at both rise times, and the
+       rise_threshold row on the 1 ms rise (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): rst is released at 2.737 V (fs, 27 C) to
+       2.824 V (ff, 125 C), and ``batten_tiles.por.sizing`` keeps the highest point of its budget plus
+       3 sigma at 2.858 V. The planted divider with its threshold near 3.05 V fails the clears row
+       (fault por_high_threshold, same run).
    * - R2
      - A latch whose reset was held off still powered up cleared at seven corners, because its drain
        capacitance makes Q lag, so the clears row could not fail at power-up.
      - high
      - Power-up is judged on rst itself, asserted within 10% of VDD from 1.0 V until release. Latches
        are judged after dips from a set state, and the register bit is clocked.
-     - Open: planted faults rst tied to vss and early release (pending ``fault:por_rst_tied``,
-       ``fault:por_early_release``).
+     - The clears row judges rst and rst_n from 1.0 V, a latch biased to power up at 1, and the latch
+       and the clocked register bit after each dip; the planted faults rst tied to vss and early
+       release fail it (faults por_rst_tied and por_early_release, ``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block).
    * - R3
      - With a locked row ``tap_mdac:*``, a row met at one step and missed later could be listed again
        as pending while CI stayed green.
@@ -106,23 +107,23 @@ open, and the item stands in ``signoff/pending``.
      - The ramp bench takes the rise time, and clears runs at 1 us and at 1 ms. On the fast rise rst
        must be released within 20 us after VDD reaches 3.0 V, and a latch biased to power up at 1
        must be found cleared.
-     - Open, not built yet: the clears row at trise = 1 us at every corner and temperature (pending
-       ``tile_por:spec:clears``).
+     - The clears row at trise = 1 us at every corner and temperature (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): rst is
+       released 7.1 us to 12.8 us after VDD reaches 3.0 V, and the biased latch is found cleared.
    * - C2
      - Each millivolt of reference-pair offset moves the threshold by about 9.5 mV, so 18 mV of
        offset on top of the corner budget puts it at 3.0 V. The power-on reset had no Monte Carlo run.
      - high
      - A binding clears_mismatch row over 40 fixed-seed samples at tt, and the reference and
        comparator pairs sized as code to a 3-sigma threshold shift of 50 mV.
-     - Open, not built yet: the clears_mismatch row (pending ``tile_por:spec:clears_mismatch``). The
-       sizing of the reference pair is in ``tests/test_por_sizing.py`` (see D2).
+     - The clears_mismatch row: clears is 1 in all 40 samples (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block). The sizing of the
+       reference pair is in ``tests/test_por_sizing.py`` (see D2).
    * - C3
      - The latch and the register bit are set once, so the dip to 1.0 V is judged on bits that the dip
        to 2.0 V already cleared. A reset released too early at 1.2 V passes.
      - medium
      - The latch and the bit are set to 1 again, and seen at 1, just before each dip.
-     - Open, not built yet: the clears row and the planted early-release fault (pending
-       ``tile_por:spec:clears``, ``fault:por_early_release``).
+     - The clears row: the latch and the bit are written and seen at 1 before each dip and found at 0
+       after it, at every point and in every sample; the planted early release fails it (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block).
    * - C4
      - A Verilog-A model that ignores s and holds I at 8 uA matches at all 128 codes with s = 0, and
        both planted model faults are still caught.
@@ -141,19 +142,20 @@ open, and the item stands in ``signoff/pending``.
      - From its assertion in a dip until release, rst is held as at power-up. On the slow rise the
        release on recovery is no lower than 50 mV below the power-up release of the same run, and
        the fast run dips and recovers at the fast slope.
-     - Open, not built yet: the clears row at both rise times and the planted early-release fault
-       (pending ``tile_por:spec:clears``, ``fault:por_early_release``).
+     - The clears row at both rise times (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): on the slow rise every release on
+       recovery lies within 0.6 mV of the power-up release, and on the fast rise rst is asserted in
+       each dip before the supply recovers and released at most 12.2 us after VDD is back at 3.0 V.
+       The planted early release fails it.
    * - D2
      - A sample fails clears only when its threshold moves by about 250 mV. A sizing that leaves out
        the reference gain of about 4 gives a true sigma near 67 mV while all 40 samples still pass.
      - high
      - A binding threshold_spread row of the project's own: the standard deviation of ramp.vrise_v
        over 40 samples at most 20 mV, and the sizing's predicted sigma within 30% of it.
-     - The threshold_spread row: 9.13 mV over the 40 samples of the ``signoff run`` of 2026-12-21 on
-       the schematic, against 11.23 mV predicted with the reference's gain of 8.1 and its loop.
-       Every CI run holds the two within 30% (``batten_tiles.por.montecarlo`` after ``signoff run``),
-       and ``tests/test_por_sizing.py`` holds the prediction to a hand calculation. Open: the row on
-       the layout (pending ``tile_por:spec:threshold_spread``).
+     - The threshold_spread row: 9.01 mV over the 40 samples (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block), against 11.27 mV
+       predicted with the reference's gain of 8.2 and its loop. Every CI run holds the two within 30%
+       (``batten_tiles.por.montecarlo`` after ``signoff run``), and ``tests/test_por_sizing.py`` holds
+       the prediction to a hand calculation.
    * - D3
      - A PTAT-plus-VGS reference cancels the temperature slope but not the process skew, so a 2.75 V
        threshold spans 2.58 V to 2.91 V before mismatch, and the divider adds about 11 mV of sigma.
@@ -161,16 +163,16 @@ open, and the item stands in ``signoff/pending``.
      - The threshold budget comes from a simulation of the chosen reference at all 15 corner and
        temperature points, the divider joins the sizing code, and the highest corner plus 3 sigma
        stays below 2.95 V.
-     - ``python -m batten_tiles.por.sizing`` (run of 2026-12-21) takes the budget from a run of the
-       reference and divider at all 15 points, 2.722 V to 2.816 V, and sets the divider so that the
-       highest point plus 3 sigma, 2.850 V, stays below 2.95 V. Its sigma holds the pair, the
-       mirror, both resistor strings, the divider and the comparator. The rise_threshold stretch row
-       is met at every point on the schematic, 2.708 V to 2.802 V (``signoff run`` of 2026-12-21).
+     - ``python -m batten_tiles.por.sizing`` (run of 2026-12-21, with the mirror split and the
+       resistors in bars) takes the budget from a run of the reference and divider at all 15 points,
+       2.736 V to 2.825 V, and the highest point plus 3 sigma, 2.858 V, stays below 2.95 V. The
+       rise_threshold stretch row is met at every point, 2.737 V to 2.824 V (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block).
    * - D4
      - Every item read rst and the latches that rst clears, so rst_n tied to vdd passed everywhere.
      - medium
      - rst_n is judged with rst in every item, and the bench's register bit is cleared by rst_n.
-     - Open, not built yet: the clears row (pending ``tile_por:spec:clears``).
+     - The clears row judges rst_n with rst in every item and its register bit is cleared by rst_n
+       (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block).
    * - E1
      - Each bit's second gate waited for sn from one small inverter shared by all bits. On a falling s
        the XOR and XNOR were both 1 until sn rose, so both switches of every pair turned off. At ss,
@@ -303,7 +305,51 @@ open, and the item stands in ``signoff/pending``.
        detector never clears the timer, start is coupled below vss, and the comparator cannot switch
        at 1.0 V. At ss, -40 C the assertion comes 19.96 us into the hold.
      - high
-     - Open. The low-supply clear must follow VDD itself, for example a detector referenced to VDD or
-       capacitance from the divider's nodes to vdd. The fix comes with the clears rows of step 12.
-     - A fresh review of the change on the schematic with the kit's corners, no latch load (2026-12-21).
-       The clears row on the extracted block runs this dip at every corner and temperature.
+     - A fall detector on a reservoir that keeps the supply's level for about 2 us raises ``fall``
+       once VDD has dropped a pfet threshold below it, powered from the reservoir's charge, and clears
+       the ready latch while the logic still works. A 10 um by 10 um gate capacitor from the
+       divider's top to vdd makes the top follow a fast fall. ready is a latch whose clear dominates.
+     - The clears row at trise = 1 us at every corner and temperature (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): in the dip to
+       1.0 V rst is asserted on the fall at every point and held until release.
+   * - I1
+     - On the extracted block a fast dip to 2.0 V at ss, 125 C raised ``fall`` only part of the way. The
+       latch's clear took it and the timer's own clear did not, so the timer stayed charged, ready was
+       set again 130 ns later while the comparator still reported VDD above, and rst was released and
+       asserted again within the dip.
+     - high
+     - The timer is discharged by the clear that the latch sees, inverted, so a clear that the latch
+       takes is never one that the timer misses.
+     - The clears row at ss, 125 C on the 1 us rise (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): one assertion and one release in
+       each dip.
+   * - I2
+     - On the extracted block at ss, -40 C on the 1 us rise, rst stood 13% of VDD below VDD at 1.14 V
+       and rst_n 12% above vss at 0.98 V. Below the devices' thresholds each output follows the
+       supply by division between its hold capacitor and its wiring and gate loads.
+     - medium
+     - The hold capacitors on rst and rst_n grew from 10 x 10 um and 8 x 8 um to 14 x 20 um and
+       10 x 20 um.
+     - The clears row at every point (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): the largest hold error is 6.2% of VDD, rst at
+       1.02 V on the 1 us rise at ss, -40 C.
+   * - I3
+     - The ramp bench's transient misjudged the extracted block at some points. With plain
+       trapezoids rst rang from step to step near 1.1 V; damped with xmu, one long step across the
+       load pulse's fall flipped the sign latch (tt, -40 C); with the gear method, or at a 2 us step, one
+       step across a release left the register bit set or balanced between its states (4 of 40
+       samples). A run at a shorter step reproduced none of these.
+     - medium
+     - The deck steps at most trise/1000 on the slow rise and 100 ns on the fast one, with xmu 0.4
+       and a truncation error of 2, and starts from 0 V everywhere, since an operating point at 0 V
+       had converged on a divider tap below vss (fs, 125 C).
+     - The clears row at all 30 points and in all 40 samples (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block); the deck's comment names each
+       case.
+   * - I4
+     - The clears judge of the first rewrite passed a reset asserted only on the recovery from the dip
+       to 1.0 V (review H1's failing case), and let a release drift down for as long as it liked once
+       rst had left the top 10% of VDD.
+     - medium
+     - rst must be asserted in each dip before the supply starts to recover, and each output's edge
+       between its 10% band and rst's crossing is held to 1/200 of the rise, or 0.25 us on the fast
+       one. Each output is held to its own edges, since rst_n switches an inverter's delay before rst.
+     - ``tests/test_ramp.py``: an assertion 0.1 us before and after the recovery begins, a release
+       edge just inside and just past each limit, and rst_n ahead of rst by a short and a long delay,
+       at both rise times.

@@ -265,5 +265,5 @@ that the bench reads lay within 0.1 mV of its rail.
      - 1.11
      - 0.017
 
-``tests/test_latches.py`` holds each subcircuit to a netlist written out by hand, the ports to their
+``tests/test_latches.py`` holds each subcircuit to an expected netlist written in the test, the ports to their
 pins on metal, and the sizes file to its limits.

@@ -183,7 +183,7 @@ where the block trips, less the comparator's offset and delay. The PTAT resistor
 smallest spread over the 15 points is kept. An operating point at tt, 27 C and 2.75 V gives the
 currents and gm/I that the mismatch model needs, and the unit is accepted if the predicted sigma of
 the rising threshold is at most 14 mV. That leaves the 20 mV of the threshold_spread row room for the
-sampling error of a sigma from 40 samples, about 11%. Last, the number of bottom segments is chosen to
+sampling error of a sigma from 40 samples, about 11%. Last, the number of bottom units is chosen to
 centre the budget in the 2.6 V to 2.9 V window, among those whose highest point plus 3 sigma stays below
 2.95 V and whose K leaves 60 mV of hysteresis from the divider.
 
@@ -234,8 +234,8 @@ effect on the threshold.
 ``tests/test_por_sizing.py`` holds these terms to a hand calculation at one point. The threshold_spread
 row measures the standard deviation of the rising threshold over 40 fixed-seed samples at tt, 27 C on
 the 1 ms ramp, and ``python -m batten_tiles.por.montecarlo``, run by ``make test`` after ``signoff run``,
-holds it within 30% of the prediction. In the ``signoff run`` of 2026-12-21 on the schematic the 40
-samples gave 9.13 mV, a ratio of 0.81. The prediction was high by about as much in a 40-sample run of
+holds it within 30% of the prediction. In the ``signoff run`` of 2026-12-21 on the extracted block the
+40 samples gave 9.01 mV, a ratio of 0.80 (9.13 mV, 0.81, on the schematic before the layout). The prediction was high by about as much in a 40-sample run of
 the reference alone (``benches/sizing/por_budget.sp`` at tt and 27 C with mismatch, pair units of
 16 um by 16 um, 2026-12-21), 8.16 mV against 9.65 mV. The likely cause is the loop term, whose
 first-order form overstates the current's effect on the pair's gate difference.
@@ -311,7 +311,7 @@ packs the nets onto tracks by their spans. vdd, vss, rst and rst_n are labelled 
      - 2.8 x 4.0
    * - ``tile_por_bias``
      - the devices of the bias, start-up, timer, supply and fall detectors, and the large capacitors
-     - 308.8 x 24.5
+     - 308.8 x 28.1
    * - ``tile_por_logic``
      - the select switches, the comparator's inverters, the Schmitt inverter, the clear NOR, the latch,
        the release NAND and the output inverters with their hold capacitors
@@ -330,7 +330,7 @@ resistor are the bars of one string, turned alternately, so that their joints fa
 two nets. The bias and logic cells are drawn by the logic column generator from the schematic's names,
 nets and sizes (``batten_tiles.por.blocks``), so a new ``sizes.toml`` redraws them.
 
-The block is 429.7 um by 110.9 um, 47,637 um2. The specification sets no area for it. Most of the
+The block is 429.7 um by 114.5 um, 49,184 um2. The specification sets no area for it. Most of the
 lower row's height is that of the reference pair's array, and most of the upper row's width that of
 the bias cell, whose 20 um long devices stand in one row.
 
@@ -381,142 +381,198 @@ ringing that a run at a shorter step did not reproduce.
 Results
 -------
 
-Every figure below is from the ``signoff run signoff/tile_por.toml`` of 2026-12-21 on the schematic,
-which ended SIGNOFF OPEN with the clears rows and the threshold_spread row on the layout pending.
+Every figure below is from the ``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted
+block (commit of the block document's last change), which met every row. clears is 1 at all 30 points
+of the clears row and in all 40 samples of clears_mismatch.
 
-.. list-table:: Thresholds on the 1 ms ramp, start-up on the 1 us ramp, quiescent current at 3.0, 3.3 and 3.6 V
+.. list-table:: The ramp bench at every point on the 1 ms rise and on the 1 us rise, and the quiescent current at 3.0, 3.3 and 3.6 V
    :header-rows: 1
 
    * - Point
+     - clears, 1 ms and 1 us
      - vrise_v (V)
      - vfall_v (V)
      - hyst_mv
-     - release after 3.0 V, 1 us (us)
-     - hold_error_pct, 1 us
+     - vrelease1_v, vrelease2_v (V)
+     - release_us, release1_us, release2_us on 1 us
+     - hold_error_pct, 1 ms and 1 us
      - iq_ua
    * - tt, -40 C
-     - 2.761
-     - 2.682
-     - 78.9
-     - 6.5
-     - 5.2
-     - 1.56, 1.62, 1.68
-   * - tt, 27 C
-     - 2.746
-     - 2.664
-     - 82.4
-     - 6.3
-     - 0.1
-     - 1.86, 1.91, 1.97
-   * - tt, 125 C
-     - 2.747
-     - 2.661
-     - 85.9
-     - 6.1
-     - 0.1
-     - 2.31, 2.37, 2.42
-   * - ss, -40 C
-     - 2.778
-     - 2.697
-     - 81.4
-     - 7.9
-     - 6.7
-     - 1.31, 1.36, 1.41
-   * - ss, 27 C
-     - 2.745
-     - 2.664
-     - 81.4
-     - 7.8
-     - 1.3
-     - 1.55, 1.60, 1.65
-   * - ss, 125 C
-     - 2.729
-     - 2.640
-     - 88.8
-     - 7.5
-     - 0.1
-     - 1.93, 1.98, 2.02
-   * - ff, -40 C
-     - 2.762
-     - 2.683
-     - 79.0
-     - 5.1
-     - 1.5
-     - 1.94, 2.01, 2.07
-   * - ff, 27 C
-     - 2.767
-     - 2.682
-     - 84.8
-     - 5.0
-     - 0.1
-     - 2.30, 2.37, 2.44
-   * - ff, 125 C
-     - 2.801
-     - 2.712
-     - 88.9
-     - 4.9
-     - 0.0
-     - 2.87, 2.94, 3.01
-   * - sf, -40 C
-     - 2.802
-     - 2.724
-     - 77.7
-     - 5.5
-     - 6.4
-     - 1.57, 1.63, 1.69
-   * - sf, 27 C
+     - 1, 1
      - 2.786
-     - 2.703
-     - 82.9
-     - 5.5
-     - 2.8
-     - 1.87, 1.92, 1.98
-   * - sf, 125 C
-     - 2.788
-     - 2.703
-     - 84.7
-     - 5.5
-     - 0.1
-     - 2.33, 2.39, 2.45
-   * - fs, -40 C
-     - 2.723
+     - 2.674
+     - 112.3
+     - 2.786, 2.786
+     - 10.8, 10.3, 10.3
+     - 0.9, 5.8
+     - 1.58, 1.64, 1.70
+   * - tt, 27 C
+     - 1, 1
+     - 2.772
+     - 2.658
+     - 113.8
+     - 2.772, 2.772
+     - 9.9, 9.4, 9.4
+     - 0.9, 5.1
+     - 1.87, 1.93, 1.99
+   * - tt, 125 C
+     - 1, 1
+     - 2.778
+     - 2.661
+     - 117.1
+     - 2.778, 2.778
+     - 8.8, 2.1, 8.0
+     - 0.8, 1.0
+     - 2.33, 2.39, 2.44
+   * - ss, -40 C
+     - 1, 1
+     - 2.806
+     - 2.690
+     - 116.3
+     - 2.806, 2.806
+     - 12.8, 12.2, 12.2
+     - 1.1, 6.2
+     - 1.32, 1.38, 1.43
+   * - ss, 27 C
+     - 1, 1
+     - 2.778
+     - 2.661
+     - 117.3
+     - 2.778, 2.778
+     - 11.8, 11.2, 11.0
+     - 0.4, 5.2
+     - 1.57, 1.62, 1.67
+   * - ss, 125 C
+     - 1, 1
+     - 2.763
      - 2.643
-     - 79.9
-     - 7.5
-     - 1.0
-     - 1.56, 1.62, 1.68
-   * - fs, 27 C
-     - 2.708
-     - 2.622
-     - 85.7
-     - 7.2
-     - 0.1
-     - 1.85, 1.91, 1.96
-   * - fs, 125 C
+     - 119.6
+     - 2.763, 2.763
+     - 10.6, 9.4, 9.5
+     - 1.0, 0.7
+     - 1.95, 2.00, 2.05
+   * - ff, -40 C
+     - 1, 1
+     - 2.782
+     - 2.674
+     - 108.3
+     - 2.782, 2.782
+     - 8.8, 8.5, 8.6
+     - 0.5, 5.3
+     - 1.95, 2.02, 2.09
+   * - ff, 27 C
+     - 1, 1
+     - 2.788
+     - 2.676
+     - 111.3
+     - 2.788, 2.788
+     - 8.0, 7.6, 7.7
+     - 0.5, 1.4
+     - 2.32, 2.39, 2.45
+   * - ff, 125 C
+     - 1, 1
+     - 2.824
      - 2.709
-     - 2.619
-     - 89.9
-     - 6.8
-     - 0.2
-     - 2.30, 2.35, 2.41
+     - 115.4
+     - 2.824, 2.824
+     - 7.1, 2.3, 6.7
+     - 0.7, 0.8
+     - 2.89, 2.96, 3.03
+   * - sf, -40 C
+     - 1, 1
+     - 2.821
+     - 2.710
+     - 110.6
+     - 2.821, 2.821
+     - 10.3, 9.7, 10.1
+     - 1.0, 5.9
+     - 1.58, 1.64, 1.70
+   * - sf, 27 C
+     - 1, 1
+     - 2.808
+     - 2.695
+     - 113.0
+     - 2.808, 2.808
+     - 9.6, 8.8, 9.2
+     - 0.8, 5.4
+     - 1.88, 1.94, 1.99
+   * - sf, 125 C
+     - 1, 1
+     - 2.814
+     - 2.701
+     - 113.5
+     - 2.814, 2.814
+     - 8.6, 2.4, 8.0
+     - 0.8, 0.8
+     - 2.35, 2.41, 2.47
+   * - fs, -40 C
+     - 1, 1
+     - 2.751
+     - 2.638
+     - 113.4
+     - 2.751, 2.751
+     - 11.1, 11.1, 10.2
+     - 1.2, 5.2
+     - 1.58, 1.64, 1.70
+   * - fs, 27 C
+     - 1, 1
+     - 2.737
+     - 2.623
+     - 113.7
+     - 2.737, 2.737
+     - 10.3, 10.1, 9.3
+     - 0.6, 1.7
+     - 1.87, 1.93, 1.98
+   * - fs, 125 C
+     - 1, 1
+     - 2.742
+     - 2.626
+     - 116.1
+     - 2.742, 2.742
+     - 9.1, 1.8, 8.2
+     - 0.7, 0.6
+     - 2.32, 2.38, 2.43
 
-The rising threshold spans 2.708 V to 2.802 V, within the specification's 2.6 V to 2.9 V at every
-point, and the hysteresis is 77.7 mV to 89.9 mV. The ramp's readings lie 13 mV to 19 mV below the
-sizing's budget, which leaves out the comparator's offset and delay. The quiescent current is highest at ff, 125 C and
-3.6 V, 3.01 uA against 5 uA, and the block was released in all 45 runs. On the 1 us rise rst is
-released 4.9 us to 7.9 us after VDD reaches 3.0 V, and it stays within 6.7% of VDD from 1.0 V until the
-release. On that rise the fall at 3 V/us ends before the comparator responds, so rst is asserted again
-on the 2.0 V floor of the bench and vfall_v reads 2.0 V at every point. The 40 samples give 9.13 mV of
-threshold sigma against the row's 20 mV.
+The rising threshold spans 2.737 V (fs, 27 C) to 2.824 V (ff, 125 C), within the specification's 2.6 V
+to 2.9 V at every point, and the hysteresis is 108.3 mV to 119.6 mV. On the slow rise each release on
+recovery, from 2.0 V and from 1.0 V, lies within 0.6 mV of the power-up release of the same run. On the
+fast rise rst is released 7.1 us to 12.8 us after VDD reaches 3.0 V at power-up, 1.8 us to 12.2 us
+after it is back at 3.0 V from 2.0 V, and 6.7 us to 12.2 us after it is back from 1.0 V, the latest at
+ss, -40 C in each case, against 20 us. In the fast dip to 2.0 V rst is asserted on the fall at 2 of the
+15 points and within the first 3.3 us of the hold at the others, where the comparator decides at 2.0 V.
+In the fast dip to 1.0 V the fall detector asserts it on the fall at every point. In both it is held
+until release.
+The largest hold error is 6.2% of VDD, rst at 1.02 V on the 1 us rise at ss, -40 C, where both outputs
+follow the supply by division against their wiring until the devices conduct. The quiescent current is
+highest at ff, 125 C and 3.6 V, 3.03 uA against 5 uA.
 
-The run took 975 CPU s (956.7 s user) and 8 min 11 s with ``-j 2`` on a machine whose other cores were
-busy. One ngspice run took 9.7 s on the 1 ms ramp, 11.6 s on the 1 us ramp and 2.2 s for the quiescent
-bench at tt and 27 C and 3.3 V on one core.
+The 40 samples give a threshold sigma of 9.01 mV against the row's 20 mV and a prediction of 11.27 mV,
+a ratio of 0.80, mean 2.774 V, from 2.750 V to 2.793 V. Their hysteresis is at least 111.5 mV, and
+their recovery releases lie within 0.6 mV of their power-up releases.
+
+.. list-table:: Planted faults, each a patch in ``tests/faults/`` with ``fails = "spec:clears"``
+   :header-rows: 1
+
+   * - Fault
+     - Planted as
+     - Caught
+   * - por_rst_tied
+     - the output inverter that drives rst takes vdd at its input, so its nfet holds rst at vss
+     - yes
+   * - por_early_release
+     - the inverter after the comparator takes vss, so the comparator reports VDD above the threshold
+       at every supply and rst is released as soon as ready is set
+     - yes
+   * - por_high_threshold
+     - 11 units above the tap in place of 2, K = 60/49, about 0.3 V more on the rising threshold
+     - yes
 
 Open items
 ----------
 
-The clears rows need the latches, the clocked register bit and the dips of the clears bench, and the
-three planted faults of the power-on reset come with them. The threshold_spread row is met on the
-schematic and stands pending until the layout is drawn. The stretch rows are met on the schematic at
-every point and are measured again on the extracted layout.
+Every row of the block is met, so none stands in ``signoff/pending``. The crossing runs of the
+specification (slow and cold, fast and hot at low supply, passives against transistors) have not run on
+this block yet, and stand under ``study:crossings``. The sizing's 4.64% um resistor term is the kit's,
+not the project's fit of 4.62% um, and its prediction of the threshold sigma runs about 20% above the
+Monte Carlo. The bench writes the register bit with one clock pulse and idles its clock low, so the bit
+is judged only while its keeper holds it, not with the clock running through a dip.
