@@ -8,7 +8,9 @@ changes added D1 to D4. The multiplier, once drawn and signed off, was read agai
 short transients and operating points on its extracted netlist, which added E1 to E9. The repair of
 E1 and E2 changed the sign logic and its sizing, and one reviewer who saw only the requirements, the
 plan and a summary of the change ran transients of its schematic, which added F1 and F2. Drawing the
-power-on reset and running its clears row on the extracted block added I1 to I4. Each finding
+power-on reset and running its clears row on the extracted block added I1 to I4, and one reviewer who
+saw only the requirements, the plan and a summary of the reset's change ran its own decks of the
+schematic and added I5 to I7. Each finding
 below holds a failing case of the plan or the block as it stood, the change made, and the test or run
 that covers it. A cover that belongs to a block not built yet is marked
 open, and the item stands in ``signoff/pending``.
@@ -306,21 +308,21 @@ open, and the item stands in ``signoff/pending``.
        at 1.0 V. At ss, -40 C the assertion comes 19.96 us into the hold.
      - high
      - A fall detector on a reservoir that keeps the supply's level for about 2 us raises ``fall``
-       once VDD has dropped a pfet threshold below it, powered from the reservoir's charge, and clears
-       the ready latch while the logic still works. A 10 um by 10 um gate capacitor from the
-       divider's top to vdd makes the top follow a fast fall. ready is a latch whose clear dominates.
+       once VDD has dropped a pfet threshold below it, powered from the reservoir's charge, and
+       discharges the timer, whose charge is ready's only state, while the logic still works. A 10 um by
+       10 um gate capacitor from the divider's top to vdd makes the top follow a fast fall.
      - The clears row at trise = 1 us at every corner and temperature (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): in the dip to
        1.0 V rst is asserted on the fall at every point and held until release.
    * - I1
      - On the extracted block a fast dip to 2.0 V at ss, 125 C raised ``fall`` only part of the way. The
-       latch's clear took it and the timer's own clear did not, so the timer stayed charged, ready was
-       set again 130 ns later while the comparator still reported VDD above, and rst was released and
-       asserted again within the dip.
+       ready latch of the time took it as a clear and the timer's own clear did not, so the timer
+       stayed charged, ready was set again 130 ns later while the comparator still reported VDD
+       above, and rst was released and asserted again within the dip.
      - high
-     - The timer is discharged by the clear that the latch sees, inverted, so a clear that the latch
-       takes is never one that the timer misses.
-     - The clears row at ss, 125 C on the 1 us rise (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): one assertion and one release in
-       each dip.
+     - First the timer was discharged by the latch's own clear; I5 showed that a window remained. The
+       latch was then removed: ready is the timer through a Schmitt inverter, and start, supply_low and
+       fall only discharge the timer.
+     - The clears row at ss, 125 C on the 1 us rise (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block): one assertion and one release in each dip.
    * - I2
      - On the extracted block at ss, -40 C on the 1 us rise, rst stood 13% of VDD below VDD at 1.14 V
        and rst_n 12% above vss at 0.98 V. Below the devices' thresholds each output follows the
@@ -353,3 +355,32 @@ open, and the item stands in ``signoff/pending``.
      - ``tests/test_ramp.py``: an assertion 0.1 us before and after the recovery begins, a release
        edge just inside and just past each limit, and rst_n ahead of rst by a short and a long delay,
        at both rise times.
+   * - I5
+     - A fast fall of about 0.7 V at fs, 125 C (3.0 V to 2.30 V in 20 ns) raised ``fall`` part of the
+       way. The latch's clear took it and the timer fell only to 1.27 V, so ready was set again once
+       ``fall`` decayed, and rst was released for 214 ns at 2.30 V, below the 2.73 V rising threshold.
+       The window is about 1 mV of dip depth, wider before I1's first fix, and the bench's dips to
+       2.20 V and 2.25 V at ff and fs, 125 C landed in it.
+     - medium
+     - ready is the timer through a Schmitt inverter, with no latch beside it, so a clear that moves
+       the timer part of the way either leaves ready set or clears it until the timer has charged
+       again.
+     - On the schematic, the bench with its first dip at 2.20 V, 2.25 V and 2.30 V at ff and fs, 125 C on
+       the 1 us rise: one assertion and one release in each dip (2026-12-21). The clears row at every
+       point (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block).
+   * - I6
+     - With ready as a latch beside the timer, a fast droop from 3.6 V to 2.85 V at fs, 125 C fired
+       the fall detector and asserted rst for about 8 us, though VDD stayed above both thresholds.
+     - low
+     - The change of I5: a droop that moves the timer only part of the way leaves ready set. VDD below
+       3.0 V has left the specification's range, where a reset is no fault.
+     - Droops in 20 ns from 3.6 V to 3.0 V and to 2.85 V on the schematic gave no reset at fs and ff,
+       125 C, tt, 27 C and ss, sf and fs, -40 C (2026-12-21).
+   * - I7
+     - The bench's verdict on the latches depended on its time step. With a write pulse whose edges
+       take 100 ns, one long step while both transmission gates of the sign latch conducted in part
+       left it at the wrong state at fs, 125 C on the 1 ms rise, where a run at a 0.5 us step passed.
+     - low
+     - The bench's write pulses switch in 1 ns, so the gates hand over within one step.
+     - The clears row at every point and in every sample (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block).
+

@@ -88,15 +88,15 @@ about 1/10 of the branch current. While the mirror carries less than a few perce
 ``start`` is high and ``XKICK`` pulls the pair's gates down, which starts both branches. A gate
 capacitor from ``start`` to vdd holds it high while the supply rises faster than the leak can follow.
 
-``ready`` is a latch set by a timer. A copy of the pair's current, 1/8 of it, charges the gate
-capacitor ``XTIMER``, and a Schmitt inverter on the timer gives ``set``, so a timer node that moves
-slowly crosses its threshold once. The latch, ``ready_n`` = NOT(``clear_n`` AND (``set`` OR ``ready``)),
-is cleared while ``start``, ``supply_low`` or ``fall`` is high, and its clear dominates. The same clear,
-inverted, discharges the timer (``XCLEAR_TIMER``), so a clear that the latch takes is never one that
-the timer misses. ``supply_low`` comes from a detector on the divider's top that reports a supply below
-roughly 2 V to 2.5 V, where the reference loses its headroom. Because the timer runs on the
-reference's own current, its length follows the reference's settling time at every corner. Once set,
-``ready`` stays set through any motion of the timer, so rst changes state once at each release.
+``ready`` is the state of a timer. A copy of the pair's current, 1/8 of it, charges the gate capacitor
+``XTIMER``, and a Schmitt inverter and an inverter give ``ready``, so a timer node that moves slowly
+changes ``ready`` once. The timer is discharged while ``start`` is high, while a detector on the
+divider's top reports a supply below roughly 2 V to 2.5 V (``supply_low``), where the reference loses its
+headroom, and while the fall detector below reports a fast fall (``fall``). Nothing else discharges it,
+so once charged it holds ``ready`` set through any motion of the reference, and its charge is the
+decision's only state. A clear that moves the timer only part of the way either leaves ``ready`` set or
+clears it until the timer has charged again, which takes microseconds. Because the timer runs on the
+reference's own current, its length follows the reference's settling time at every corner.
 
 Fall detector
 ~~~~~~~~~~~~~
@@ -107,9 +107,12 @@ vdd through 250 um of res_xhigh_po (two bars, about 1.4 Mohm) onto two 10 um by 
 capacitors, so it keeps the level of the supply before a fall for about 2 us. ``XFALL``, a 1 um by
 0.5 um pfet with its source and well on the reservoir and its gate on vdd, raises ``fall`` once the
 supply has dropped a pfet threshold below the reservoir, and it is powered from the reservoir's charge,
-so it drives the latch's clear at full strength while the supply is still falling. A long nfet stack
+so it discharges the timer at full strength while the supply is still falling. A long nfet stack
 with its gate on vdd holds ``fall`` low otherwise. A slow fall keeps the reservoir with the supply, so
-``fall`` stays low and the comparator and ``supply_low`` assert rst as before.
+``fall`` stays low and the comparator and ``supply_low`` assert rst as before. The detector fires on how far and how
+fast VDD falls, not on its level. A clear that moves the timer only part of the way leaves ``ready``
+set, so a droop in 20 ns from 3.6 V to 3.0 V, or to 2.85 V, gave no reset on the schematic at fs and ff,
+125 C, tt, 27 C and ss, sf and fs, -40 C.
 
 Output
 ~~~~~~
@@ -154,13 +157,13 @@ Device sizes
      - pfet leak and nfet sense of 2 devices in series, nfet kick
      - 0.42 x 20, 1 x 10
    * - ready
-     - pfet charge, nfet capacitor, nfet clear; supply detector pfet and 2 nfets in series
+     - pfet charge, nfet capacitor, 3 nfet clears; supply detector pfet and 2 nfets in series
      - 2 x 16, 10 x 20, 1 x 0.5; 2 x 8, 0.42 x 20
    * - fall detector
      - reservoir resistor (10 units, two bars), 2 nfet capacitors, pfet sense, nfet sink of 2 in series
      - 0.35 x 125, 10 x 20, 1 x 0.5, 0.42 x 20
    * - logic and output
-     - Schmitt inverter, NOR, latch, NAND and inverters; output inverters
+     - Schmitt inverter, NAND and inverters; output inverters
      - 0.42 x 0.5; nfet 2 x 0.5, pfet 4 x 0.5
    * - hold and follow capacitors
      - rst, rst_n, start, top, and 2 x 2 on each other node of the reset path
@@ -313,8 +316,8 @@ packs the nets onto tracks by their spans. vdd, vss, rst and rst_n are labelled 
      - the devices of the bias, start-up, timer, supply and fall detectors, and the large capacitors
      - 308.8 x 28.1
    * - ``tile_por_logic``
-     - the select switches, the comparator's inverters, the Schmitt inverter, the clear NOR, the latch,
-       the release NAND and the output inverters with their hold capacitors
+     - the select switches, the comparator's inverters, the timer's Schmitt inverter, the release NAND
+       and the output inverters with their hold capacitors
      - 52.0 x 10.3
 
 The four arrays are placed by the unit-array placer, so the reference pair, the comparator's pair and

@@ -5,8 +5,8 @@ from batten_tiles.por.schematic import MODELS, schematic
 from batten_tiles.primitives.logic import RAILS, logic_cell
 
 BIAS_NAME = "tile_por_bias"
-BIAS_PORTS = ["top", "start", "mirror", "tail", "below", "stage", "pair_gate", "timer", "clear", "supply_low",
-              "fall", "reservoir", "rst", "rst_n", "vdd", "vss"]
+BIAS_PORTS = ["top", "mirror", "tail", "below", "stage", "pair_gate", "timer", "fall", "reservoir", "rst", "rst_n",
+              "vdd", "vss"]
 
 # columns left to right, each an nfet above a pfet. Each series stack runs left to right from its rail
 # to its output, and the long nfets share their columns with the long pfets. The capacitors on rst and
@@ -19,8 +19,10 @@ BIAS_COLUMNS = [
     ("XSENSE2", "XLEAK2"),
     ("XSENSE1", "XLEAK1"),
     ("XKICK", "XHOLD_START"),
+    ("XCLEAR_START", None),
     ("XTIMER", "XCHARGE"),
-    ("XCLEAR_TIMER", None),
+    ("XCLEAR_SUPPLY", None),
+    ("XCLEAR_FALL", None),
     ("XSUPPLY_SENSE2", "XDIODE"),
     ("XSUPPLY_SENSE1", "XSUPPLY_LOAD"),
     ("XFALL_SINK2", "XFOLLOW_TOP"),
@@ -31,28 +33,17 @@ BIAS_COLUMNS = [
 ]
 
 LOGIC_NAME = "tile_por_logic"
-LOGIC_PORTS = ["top", "tap", "input", "below", "start", "supply_low", "fall", "timer", "clear", "rst", "rst_n",
-               "vdd", "vss"]
+LOGIC_PORTS = ["top", "tap", "input", "below", "timer", "rst", "rst_n", "vdd", "vss"]
 
-# the timer's Schmitt inverter, the clear NOR and the ready latch, then the comparator's inverters and
-# the select switches, and the release NAND that drives the outputs, each hold capacitor near its node
+# the timer's Schmitt inverter and ready, then the comparator's inverters and the select switches, and the
+# release NAND that drives the outputs, each hold capacitor near its node
 LOGIC_COLUMNS = [
     ("XTIMER_NB", "XTIMER_PA"),
     ("XTIMER_NA", "XTIMER_PB"),
     ("XTIMER_NF", "XTIMER_PF"),
-    ("XSETN", "XSETP"),
-    ("XHOLD_SET", "XHOLD_TIMER_N"),
-    ("XCLEAR_NA", "XCLEAR_PA"),
-    ("XCLEAR_NB", "XCLEAR_PB"),
-    ("XCLEAR_NC", "XCLEAR_PC"),
-    ("XHOLD_CLEAR_N", "XHOLD_READY_N"),
-    ("XCLEARN", "XCLEARP"),
-    (None, "XHOLD_CLEAR"),
-    ("XLATCH_NB", "XLATCH_PA"),
-    ("XLATCH_NA", "XLATCH_PB"),
-    ("XLATCH_NC", "XLATCH_PC"),
     ("XREADYN", "XREADYP"),
-    ("XHOLD_READY", "XHOLD_BELOW"),
+    ("XHOLD_READY", "XHOLD_TIMER_N"),
+    (None, "XHOLD_BELOW"),
     ("XABOVEN", "XABOVEP"),
     ("XHOLD_ABOVE", "XHOLD_ABOVE_N"),
     ("XABOVE_NN", "XABOVE_NP"),

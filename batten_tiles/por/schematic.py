@@ -206,13 +206,20 @@ def schematic(sizes):
     net.mos("FALL", "pfet", "fall", "vdd", "reservoir", "reservoir", sizes["fall_sense"])
     net.stack("FALL_SINK", "nfet", "fall", "vdd", "vss", "vss", sizes["fall_sink"])
 
-    # ready: a timer charged by a copy of the pair current
+    # ready: a timer charged by a copy of the pair current and discharged while starting, while the
+    # supply is too low for the reference and after a fast fall. The timer's charge is the decision's
+    # only state, so a clear that moves the timer part of the way either leaves ready set or clears it
+    # until the timer has charged again
     net.mos("CHARGE", "pfet", "timer", "pair_gate", "vdd", "vdd", sizes["timer_charge"])
     net.capacitor("TIMER", "timer", "vss", "nfet", sizes["timer_capacitor"])
+    net.mos("CLEAR_START", "nfet", "timer", "start", "vss", "vss", sizes["timer_reset"])
+    net.mos("CLEAR_SUPPLY", "nfet", "timer", "supply_low", "vss", "vss", sizes["timer_reset"])
+    net.mos("CLEAR_FALL", "nfet", "timer", "fall", "vss", "vss", sizes["timer_reset"])
     net.mos("SUPPLY_LOAD", "pfet", "supply_low", "top", "vdd", "vdd", sizes["supply_load"])
     net.stack("SUPPLY_SENSE", "nfet", "supply_low", "top", "vss", "vss", sizes["supply_sense"])
 
-    # the timer's threshold is a Schmitt inverter, so that a timer node that moves slowly crosses it once
+    # ready is the timer through a Schmitt inverter, whose hysteresis makes a timer that moves slowly
+    # change ready once
     logic_p, logic_n = sizes["logic_pfet"], sizes["logic_nfet"]
     net.mos("TIMER_PA", "pfet", "timer_p", "timer", "vdd", "vdd", logic_p)
     net.mos("TIMER_PB", "pfet", "timer_n", "timer", "timer_p", "vdd", logic_p)
@@ -220,27 +227,7 @@ def schematic(sizes):
     net.mos("TIMER_NB", "nfet", "timer_x", "timer", "vss", "vss", logic_n)
     net.mos("TIMER_PF", "pfet", "timer_p", "timer_n", "vss", "vdd", logic_p)
     net.mos("TIMER_NF", "nfet", "timer_x", "timer_n", "vdd", "vss", logic_n)
-    net.inverter("SET", "timer_n", "set", sizes)
-
-    # the ready latch, set by the timer and cleared while start, supply_low or fall is high, which
-    # dominates: ready_n = not (clear_n and (set or ready))
-    net.mos("CLEAR_PA", "pfet", "clear_p", "start", "vdd", "vdd", logic_p)
-    net.mos("CLEAR_PB", "pfet", "clear_q", "supply_low", "clear_p", "vdd", logic_p)
-    net.mos("CLEAR_PC", "pfet", "clear_n", "fall", "clear_q", "vdd", logic_p)
-    for name, gate in (("CLEAR_NA", "start"), ("CLEAR_NB", "supply_low"), ("CLEAR_NC", "fall")):
-        net.mos(name, "nfet", "clear_n", gate, "vss", "vss", logic_n)
-    net.mos("LATCH_PA", "pfet", "latch_p", "set", "vdd", "vdd", logic_p)
-    net.mos("LATCH_PB", "pfet", "ready_n", "ready", "latch_p", "vdd", logic_p)
-    net.mos("LATCH_PC", "pfet", "ready_n", "clear_n", "vdd", "vdd", logic_p)
-    net.mos("LATCH_NA", "nfet", "ready_n", "clear_n", "latch_x", "vss", logic_n)
-    net.mos("LATCH_NB", "nfet", "latch_x", "set", "vss", "vss", logic_n)
-    net.mos("LATCH_NC", "nfet", "latch_x", "ready", "vss", "vss", logic_n)
-    net.inverter("READY", "ready_n", "ready", sizes)
-
-    # the timer is discharged by the clear that the latch sees, so that a clear the latch takes is never
-    # one the timer misses, as a partial rise of fall could be
-    net.inverter("CLEAR", "clear_n", "clear", sizes)
-    net.mos("CLEAR_TIMER", "nfet", "timer", "clear", "vss", "vss", sizes["timer_reset"])
+    net.inverter("READY", "timer_n", "ready", sizes)
 
     # output: rst asserted unless both above and ready
     net.mos("RELEASE_PA", "pfet", "release_n", "above", "vdd", "vdd", logic_p)
@@ -256,9 +243,9 @@ def schematic(sizes):
     net.capacitor("FOLLOW_TOP", "top", "vdd", "pfet", sizes["follow"])
     net.capacitor("HOLD_RST", "rst", "vdd", "pfet", sizes["rst_hold"])
     net.capacitor("HOLD_RST_N", "rst_n", "vss", "nfet", sizes["rst_n_hold"])
-    for node in ("release_n", "timer_n", "below", "above_n", "ready_n", "clear"):
+    for node in ("release_n", "timer_n", "below", "above_n"):
         net.capacitor(f"HOLD_{node.upper()}", node, "vdd", "pfet", sizes["hold"])
-    for node in ("ready", "above", "set", "clear_n"):
+    for node in ("ready", "above"):
         net.capacitor(f"HOLD_{node.upper()}", node, "vss", "nfet", sizes["hold"])
 
     return "\n".join([f".subckt {NAME} {' '.join(PORTS)}", *net.lines, ".ends", ""])

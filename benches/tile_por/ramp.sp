@@ -26,15 +26,16 @@ vsupply vdd 0 pwl(0 0 {top1} 3.0 {dip1} 3.0 {bottom1} 2.0 {rise1} 2.0 {top2} 3.0
 + {rise2} 1.0 {top3} 3.0 {stop} 3.0)
 
 * the latch and the bit are written with 1 late in each of the first two plateaus: d high, one load
-* pulse and one clock pulse, then d low again with load and clk idle
+* pulse and one clock pulse, then d low again with load and clk idle. Each edge takes 1 ns, since over an
+* edge of 100 ns both transmission gates of the latch conduct in part for as long as a long step
 .param set1 = {dip1 - 8u}
 .param set2 = {dip2 - 8u}
-vd d 0 pwl(0 0 {set1} 0 {set1 + 0.1u} 3.0 {set1 + 6u} 3.0 {set1 + 6.1u} 0 {set2} 0 {set2 + 0.1u} 3.0
-+ {set2 + 6u} 3.0 {set2 + 6.1u} 0)
-vload load 0 pwl(0 0 {set1 + 1u} 0 {set1 + 1.1u} 3.0 {set1 + 3u} 3.0 {set1 + 3.1u} 0 {set2 + 1u} 0
-+ {set2 + 1.1u} 3.0 {set2 + 3u} 3.0 {set2 + 3.1u} 0)
-vclk clk 0 pwl(0 0 {set1 + 2u} 0 {set1 + 2.1u} 3.0 {set1 + 4u} 3.0 {set1 + 4.1u} 0 {set2 + 2u} 0
-+ {set2 + 2.1u} 3.0 {set2 + 4u} 3.0 {set2 + 4.1u} 0)
+vd d 0 pwl(0 0 {set1} 0 {set1 + 1n} 3.0 {set1 + 6u} 3.0 {set1 + 6u + 1n} 0 {set2} 0 {set2 + 1n} 3.0
++ {set2 + 6u} 3.0 {set2 + 6u + 1n} 0)
+vload load 0 pwl(0 0 {set1 + 1u} 0 {set1 + 1u + 1n} 3.0 {set1 + 3u} 3.0 {set1 + 3u + 1n} 0 {set2 + 1u} 0
++ {set2 + 1u + 1n} 3.0 {set2 + 3u} 3.0 {set2 + 3u + 1n} 0)
+vclk clk 0 pwl(0 0 {set1 + 2u} 0 {set1 + 2u + 1n} 3.0 {set1 + 4u} 3.0 {set1 + 4u + 1n} 0 {set2 + 2u} 0
++ {set2 + 2u + 1n} 3.0 {set2 + 4u} 3.0 {set2 + 4u + 1n} 0)
 
 * at least 1000 steps over the slow rise and 100 ns on the fast one. At these steps plain trapezoidal
 * integration rang from step to step on the output stage at low supply, and damping it with xmu let one
