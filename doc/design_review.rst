@@ -10,7 +10,7 @@ E1 and E2 changed the sign logic and its sizing, and one reviewer who saw only t
 plan and a summary of the change ran transients of its schematic, which added F1 and F2. Drawing the
 power-on reset and running its clears row on the extracted block added I1 to I4, and one reviewer who
 saw only the requirements, the plan and a summary of the reset's change ran its own decks of the
-schematic and added I5 to I7. Each finding
+schematic and added I5 to I7. Signing off that change on the extracted block added I8 to I10. Each finding
 below holds a failing case of the plan or the block as it stood, the change made, and the test or run
 that covers it. A cover that belongs to a block not built yet is marked
 open, and the item stands in ``signoff/pending``.
@@ -154,10 +154,11 @@ open, and the item stands in ``signoff/pending``.
      - high
      - A binding threshold_spread row of the project's own: the standard deviation of ramp.vrise_v
        over 40 samples at most 20 mV, and the sizing's predicted sigma within 30% of it.
-     - The threshold_spread row: 9.01 mV over the 40 samples (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block), against 11.27 mV
-       predicted with the reference's gain of 8.2 and its loop. Every CI run holds the two within 30%
-       (``batten_tiles.por.montecarlo`` after ``signoff run``), and ``tests/test_por_sizing.py`` holds
-       the prediction to a hand calculation.
+     - The threshold_spread row: 10.11 mV over the 40 samples (``signoff run signoff/tile_por.toml``
+       of 2026-12-21 on the extracted block), against 10.40 mV predicted with the reference's gain of
+       5.45, whose loop now holds the units' body effect (I10). Every CI run holds the two within 30%
+       (``batten_tiles.por.montecarlo`` after ``signoff run``), ``tests/test_por_sizing.py`` holds the
+       prediction to a hand calculation and the gain to the simulated one.
    * - D3
      - A PTAT-plus-VGS reference cancels the temperature slope but not the process skew, so a 2.75 V
        threshold spans 2.58 V to 2.91 V before mismatch, and the divider adds about 11 mV of sigma.
@@ -373,9 +374,15 @@ open, and the item stands in ``signoff/pending``.
        the fall detector and asserted rst for about 8 us, though VDD stayed above both thresholds.
      - low
      - The change of I5: a droop that moves the timer only part of the way leaves ready set. VDD below
-       3.0 V has left the specification's range, where a reset is no fault.
-     - Droops in 20 ns from 3.6 V to 3.0 V and to 2.85 V on the schematic gave no reset at fs and ff,
-       125 C, tt, 27 C and ss, sf and fs, -40 C (2026-12-21).
+       3.0 V has left the specification's range, where a reset is no fault. Since the wider fall
+       sense of I8, a droop to 2.85 V empties the timer at fs and ff, 125 C, and the block asserts rst
+       once, for the timer's length, and releases it once.
+     - Droops in 20 ns from 3.6 V to 3.0 V on the schematic gave no reset at fs and ff, 125 C, tt,
+       27 C and ss, sf and fs, -40 C; droops to 2.85 V gave none at the four cooler points and one
+       reset of 8.1 us at fs, 125 C and 6.3 us at ff, 125 C (2026-12-21, after I8 and I10, at a 20 ns
+       step). At fs, -40 C the run at 20 ns held the divider's tap at -0.93 V and never released rst
+       on the rise to 3.6 V, a state that runs at 5 ns and 100 ns did not reach, so that point ran at
+       10 ns.
    * - I7
      - The bench's verdict on the latches depended on its time step. With a write pulse whose edges
        take 100 ns, one long step while both transmission gates of the sign latch conducted in part
@@ -383,4 +390,35 @@ open, and the item stands in ``signoff/pending``.
      - low
      - The bench's write pulses switch in 1 ns, so the gates hand over within one step.
      - The clears row at every point and in every sample (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the extracted block).
-
+   * - I8
+     - With ready as the timer through its Schmitt inverter, the fast dip to 1.0 V at sf, -40 C on the
+       extracted block raised ``fall`` at 1.6 V, but the timer emptied at 1.43 V and rst_n fell at
+       1.32 V. The output pfet could not then charge rst's hold capacitor, rst took 9 us to reach the
+       supply, and clears was 0.
+     - high
+     - The fall sense and the three timer clears are 4 um wide in place of 1 um, so ``fall`` rises and
+       the timer empties within about 20 ns. On the same extracted deck with only these widths changed
+       rst was within 10% of the supply from 1.36 V on.
+     - The clears row at every point (``signoff run signoff/tile_por.toml`` of 2026-12-21 on the
+       extracted block).
+   * - I9
+     - At a truncation error of 2 the ramp bench's register bit flipped from 0 to 1 at the release
+       after the first dip at ff, -40 C and fs, 125 C on the 1 ms rise, with clears 0. At 2000 and
+       5000 steps over the rise, or at a truncation error of 1, the same deck held 0, as it did at a
+       truncation error of 2 without the simulator's compatibility mode that ``signoff`` sets, which
+       took other steps.
+     - medium
+     - The bench runs at a truncation error of 1.
+     - The clears row at every point and in every sample (``signoff run signoff/tile_por.toml`` of
+       2026-12-21 on the extracted block).
+   * - I10
+     - The sizing's loop factor left out the body effect of the eight pair units, whose sources sit
+       I R_pair below their well, and gave a reference gain of 8.20 where an offset simulated on the
+       single device gave 5.31 to 5.46. The threshold sigma was predicted at 11.27 mV, and a Monte Carlo
+       of 7.42 mV, a ratio of 0.66, failed the 30% comparison.
+     - medium
+     - The loop holds gmb/gm of the units, read at the operating point, and the sizing writes the
+       simulated gain beside the first-order one. The corrected prediction accepts 8 um by 8 um units,
+       and the sizing chose them.
+     - ``tests/test_por_sizing.py``: the body term by hand and the committed gain within 5% of its
+       simulation. ``batten_tiles.por.montecarlo`` after every ``signoff run``.

@@ -644,8 +644,8 @@ its pfet load 384.08 um2 instead of 1,217.78 um2 and the reset's mirror 884.87 u
      - 82.59
    * - tile_register_bit
      - 91.43
-   * - pfet_units_w12_l12_ax1_bx8_rows3
-     - 5,063.69
+   * - pfet_units_w8_l8_ax1_bx8_rows3
+     - 2,617.29
    * - nfet_units_w4_l8_px2_mx2_rows2_nodummy
      - 285.63
    * - pfet_units_w1_l20_px2_mx2_rows2_nodummy

@@ -104,15 +104,19 @@ Fall detector
 A supply that falls at 3 V/us to 1.0 V leaves the comparator, the supply detector and the logic below
 their thresholds before they can act, most of all at ss, -40 C. The node ``reservoir`` is charged from
 vdd through 250 um of res_xhigh_po (two bars, about 1.4 Mohm) onto two 10 um by 20 um nfet gate
-capacitors, so it keeps the level of the supply before a fall for about 2 us. ``XFALL``, a 1 um by
-0.5 um pfet with its source and well on the reservoir and its gate on vdd, raises ``fall`` once the
-supply has dropped a pfet threshold below the reservoir, and it is powered from the reservoir's charge,
-so it discharges the timer at full strength while the supply is still falling. A long nfet stack
-with its gate on vdd holds ``fall`` low otherwise. A slow fall keeps the reservoir with the supply, so
-``fall`` stays low and the comparator and ``supply_low`` assert rst as before. The detector fires on how far and how
-fast VDD falls, not on its level. A clear that moves the timer only part of the way leaves ``ready``
-set, so a droop in 20 ns from 3.6 V to 3.0 V, or to 2.85 V, gave no reset on the schematic at fs and ff,
-125 C, tt, 27 C and ss, sf and fs, -40 C.
+capacitors, so it keeps the level of the supply before a fall for about 2 us. ``XFALL``, a 4 um by 0.5
+um pfet with its source and well on the reservoir and its gate on vdd, raises ``fall`` once the supply
+has dropped a pfet threshold below the reservoir, and it is powered from the reservoir's charge, so it
+discharges the timer at full strength while the supply is still falling. At sf, -40 C on the 1 us rise,
+where the extracted block asserts rst at the lowest supply, ``fall`` passes half the supply at 1.59 V,
+the timer is below 0.2 V 18 ns later at 1.53 V, and rst is within 10% of the supply from 1.36 V on. A
+long nfet stack with its gate on vdd holds ``fall`` low otherwise. A slow fall keeps the reservoir with
+the supply, so ``fall`` stays low and the comparator and ``supply_low`` assert rst as before. The
+detector fires on how far and how fast VDD falls, not on its level. A clear that moves the timer only
+part of the way leaves ``ready`` set, so a droop in 20 ns from 3.6 V to 3.0 V gave no reset on the
+schematic at fs and ff, 125 C, tt, 27 C and ss, sf and fs, -40 C. A droop to 2.85 V, below the
+specification's supply range, gave none at the four cooler points and one reset for the timer's length
+at fs and ff, 125 C (8.1 us and 6.3 us).
 
 Output
 ~~~~~~
@@ -134,7 +138,7 @@ Device sizes
      - Size (W x L, um)
    * - pair
      - pfet, 1 diode-connected and 8 units
-     - 12 x 12 each
+     - 8 x 8 each
    * - mirror
      - nfet, each side 2 stacks in parallel of 2 devices in series
      - 2 x 20 each device
@@ -158,10 +162,10 @@ Device sizes
      - 0.42 x 20, 1 x 10
    * - ready
      - pfet charge, nfet capacitor, 3 nfet clears; supply detector pfet and 2 nfets in series
-     - 2 x 16, 10 x 20, 1 x 0.5; 2 x 8, 0.42 x 20
+     - 2 x 16, 10 x 20, 4 x 0.5; 2 x 8, 0.42 x 20
    * - fall detector
      - reservoir resistor (10 units, two bars), 2 nfet capacitors, pfet sense, nfet sink of 2 in series
-     - 0.35 x 125, 10 x 20, 1 x 0.5, 0.42 x 20
+     - 0.35 x 125, 10 x 20, 4 x 0.5, 0.42 x 20
    * - logic and output
      - Schmitt inverter, NAND and inverters; output inverters
      - 0.42 x 0.5; nfet 2 x 0.5, pfet 4 x 0.5
@@ -195,12 +199,17 @@ Threshold sigma
 
 The pair's gate difference is I R_pair = n kT/q ln 8 plus the offset of the pair, so an offset moves
 the reference by the gain G = (R_ptat + 1/gm_mirror) / R_pair. Out of deep weak inversion the
-difference also grows with the current, by I/gm of the single device less that of the units, and the
-loop enlarges the gain by 1 / (1 - (I/gm_1 - I/gm_8) / (I R_pair)). The threshold sigma is the root sum
-of squares of the terms below, each a device's threshold sigma (the fitted pair coefficients of the
-mismatch model over sqrt(2) for one device) or a resistor's relative sigma (4.64% um / sqrt(W L), the
-kit's figure for res_xhigh_po, until the project's own fit of resistor pairs replaces it), times its
-effect on the threshold.
+difference also grows with the current, by I/gm of the single device less that of the units. The
+units' sources sit I R_pair below their well, so they need more gate drive as the current grows, by
+gmb/gm of the units times the pair drop. The loop scales the gain by
+1 / (1 + gmb/gm - (I/gm_1 - I/gm_8) / (I R_pair)), 1.043 at the chosen sizes. The sizing also runs
+the reference with a threshold offset of plus and minus 2 mV on the single device
+(``benches/sizing/por_gain.sp``) and writes the change of the reference per volt beside G in the sizes
+file, 5.46 against 5.45. The threshold sigma is the
+root sum of squares of the terms below, each a device's threshold sigma (the fitted pair coefficients
+of the mismatch model over sqrt(2) for one device) or a resistor's relative sigma (4.64% um /
+sqrt(W L), the kit's figure for res_xhigh_po, until the project's own fit of resistor pairs replaces
+it), times its effect on the threshold.
 
 .. list-table:: Operating point and prediction, run of 2026-12-21 (``python -m batten_tiles.por.sizing``)
    :header-rows: 1
@@ -208,40 +217,40 @@ effect on the threshold.
    * - Source
      - Effect on the threshold
      - Sigma (mV)
-   * - pair, 1 device and 8 units
-     - K G, with G = 8.20
-     - 9.13
+   * - pair, 1 device and 8 units of 8 um by 8 um
+     - K G, with G = 5.45 (5.46 with the offset simulated)
+     - 9.11
    * - mirror, both sides
-     - K (1 + G (I/gm_1) gm/I) for the diode, K G (I/gm_1) gm/I for the copy; I/gm_1 = 99.9 mV,
+     - K (1 + G (I/gm_1) gm/I) for the diode, K G (I/gm_1) gm/I for the copy; I/gm_1 = 99.6 mV,
        gm/I = 5.04 /V
-     - 4.47
+     - 3.15
    * - PTAT resistor, 350 um of body
-     - K times its drop, 404 mV
+     - K times its drop, 403 mV
      - 1.76
    * - pair resistor, 400 um of body
-     - K (404 mV + 1/gm_mirror) times the loop
-     - 3.86
+     - K (403 mV + 1/gm_mirror) times the loop
+     - 2.56
    * - divider diode
      - 1
      - 1.51
    * - divider ratio
-     - K times the reference (1.585 V) times 2/51
+     - K times the reference (1.584 V) times 2/51
      - 0.73
    * - comparator pair and load
      - K, with the load referred by its gm ratio, 0.27
      - 1.70
    * - total
      -
-     - 11.27
+     - 10.40
 
 ``tests/test_por_sizing.py`` holds these terms to a hand calculation at one point. The threshold_spread
 row measures the standard deviation of the rising threshold over 40 fixed-seed samples at tt, 27 C on
 the 1 ms ramp, and ``python -m batten_tiles.por.montecarlo``, run by ``make test`` after ``signoff run``,
 holds it within 30% of the prediction. In the ``signoff run`` of 2026-12-21 on the extracted block the
-40 samples gave 9.01 mV, a ratio of 0.80 (9.13 mV, 0.81, on the schematic before the layout). The prediction was high by about as much in a 40-sample run of
-the reference alone (``benches/sizing/por_budget.sp`` at tt and 27 C with mismatch, pair units of
-16 um by 16 um, 2026-12-21), 8.16 mV against 9.65 mV. The likely cause is the loop term, whose
-first-order form overstates the current's effect on the pair's gate difference.
+40 samples gave 10.11 mV, a ratio of 0.97. The first-order loop without the body term had given a
+gain of 8.20 and a prediction of 11.27 mV for units of 12 um by 12 um, whose samples gave 7.42 mV and
+9.01 mV on two layouts (design review, I10); with the body term the prediction accepts the
+8 um by 8 um unit.
 
 Threshold budget
 ~~~~~~~~~~~~~~~~
@@ -254,28 +263,28 @@ Threshold budget
      - 27 C (V)
      - 125 C (V)
    * - tt
-     - 2.7865
-     - 2.7717
-     - 2.7785
+     - 2.7847
+     - 2.7704
+     - 2.7768
    * - ss
-     - 2.8046
-     - 2.7770
-     - 2.7627
+     - 2.8052
+     - 2.7763
+     - 2.7609
    * - ff
-     - 2.7822
-     - 2.7874
-     - 2.8246
+     - 2.7810
+     - 2.7867
+     - 2.8223
    * - sf
-     - 2.8216
-     - 2.8084
-     - 2.8152
+     - 2.8200
+     - 2.8067
+     - 2.8136
    * - fs
-     - 2.7514
+     - 2.7493
      - 2.7357
-     - 2.7413
+     - 2.7400
 
-The budget spans 2.736 V to 2.825 V, and its highest point plus 3 sigma is 2.858 V. At 27 C the
-threshold sits 37 mV above tt at sf and 36 mV below it at fs, where a reference of nfet terms alone
+The budget spans 2.736 V to 2.822 V, and its highest point plus 3 sigma is 2.853 V. At 27 C the
+threshold sits 36 mV above tt at sf and 35 mV below it at fs, where a reference of nfet terms alone
 would move by about 6%, some 165 mV.
 
 Layout
@@ -296,10 +305,10 @@ packs the nets onto tracks by their spans. vdd, vss, rst and rst_n are labelled 
    * - ``tile_por_resistors``
      - every resistor, each as a string of bars turned on its side with a dummy bar at each end
      - 188.3 x 26.5
-   * - ``pfet_units_w12_l12_ax1_bx8_rows3``
+   * - ``pfet_units_w8_l8_ax1_bx8_rows3``
      - the reference pair, its single device at the centre of a 3 by 3 array inside one ring of
        dummies, in an n-well ring
-     - 70.9 x 71.4
+     - 50.9 x 51.4
    * - ``nfet_units_w4_l8_px2_mx2_rows2_nodummy``
      - the comparator's input pair, each side two 4 um units, in a p-tap ring
      - 21.1 x 13.6
@@ -311,14 +320,14 @@ packs the nets onto tracks by their spans. vdd, vss, rst and rst_n are labelled 
      - 85.7 x 11.6
    * - ``tile_por_fall``
      - XFALL in an n-well of its own on the reservoir
-     - 2.8 x 4.0
+     - 2.8 x 7.0
    * - ``tile_por_bias``
      - the devices of the bias, start-up, timer, supply and fall detectors, and the large capacitors
-     - 308.8 x 28.1
+     - 312.1 x 28.1
    * - ``tile_por_logic``
      - the select switches, the comparator's inverters, the timer's Schmitt inverter, the release NAND
        and the output inverters with their hold capacitors
-     - 52.0 x 10.3
+     - 32.6 x 10.2
 
 The four arrays are placed by the unit-array placer, so the reference pair, the comparator's pair and
 load and the two sides of the mirror each share one centroid, and the layout check finds all four
@@ -333,7 +342,7 @@ resistor are the bars of one string, turned alternately, so that their joints fa
 two nets. The bias and logic cells are drawn by the logic column generator from the schematic's names,
 nets and sizes (``batten_tiles.por.blocks``), so a new ``sizes.toml`` redraws them.
 
-The block is 429.7 um by 114.5 um, 49,184 um2. The specification sets no area for it. Most of the
+The block is 409.7 um by 92.4 um, 37,865 um2. The specification sets no area for it. Most of the
 lower row's height is that of the reference pair's array, and most of the upper row's width that of
 the bias cell, whose 20 um long devices stand in one row.
 
@@ -377,9 +386,9 @@ gives no figure. ``tests/test_ramp.py`` holds every item to synthetic waveforms 
 past each limit.
 
 The deck steps at most trise/1000 on the slow rise and 100 ns on the fast one, with damped trapezoidal
-integration (xmu 0.4) at a truncation error of 2. The deck's comment gives the numerical faults that
-plain trapezoids, damping alone and the gear method showed on the extracted block, each a flip or a
-ringing that a run at a shorter step did not reproduce.
+integration (xmu 0.4) at a truncation error of 1. The deck's comment gives the numerical faults that
+plain trapezoids, damping alone, the gear method and a truncation error of 2 showed on the extracted
+block, each a flip or a ringing that a run at a shorter step did not reproduce.
 
 Results
 -------
@@ -402,156 +411,156 @@ of the clears row and in all 40 samples of clears_mismatch.
      - iq_ua
    * - tt, -40 C
      - 1, 1
-     - 2.786
+     - 2.785
      - 2.674
-     - 112.3
-     - 2.786, 2.786
-     - 10.8, 10.3, 10.3
-     - 0.9, 5.8
-     - 1.58, 1.64, 1.70
+     - 111.3
+     - 2.785, 2.785
+     - 12.7, 10.8, 12.5
+     - 1.0, 5.8
+     - 1.58, 1.64, 1.69
    * - tt, 27 C
      - 1, 1
-     - 2.772
+     - 2.771
      - 2.658
-     - 113.8
-     - 2.772, 2.772
-     - 9.9, 9.4, 9.4
-     - 0.9, 5.1
+     - 113.2
+     - 2.771, 2.771
+     - 11.8, 9.8, 11.3
+     - 0.9, 5.0
      - 1.87, 1.93, 1.99
    * - tt, 125 C
      - 1, 1
-     - 2.778
-     - 2.661
-     - 117.1
-     - 2.778, 2.778
-     - 8.8, 2.1, 8.0
-     - 0.8, 1.0
+     - 2.777
+     - 2.660
+     - 116.4
+     - 2.777, 2.777
+     - 10.7, 1.8, 10.0
+     - 0.7, 0.9
      - 2.33, 2.39, 2.44
    * - ss, -40 C
      - 1, 1
-     - 2.806
+     - 2.805
      - 2.690
-     - 116.3
-     - 2.806, 2.806
-     - 12.8, 12.2, 12.2
-     - 1.1, 6.2
+     - 115.1
+     - 2.805, 2.805
+     - 15.2, 12.6, 14.8
+     - 0.8, 5.6
      - 1.32, 1.38, 1.43
    * - ss, 27 C
      - 1, 1
-     - 2.778
+     - 2.777
      - 2.661
-     - 117.3
-     - 2.778, 2.778
-     - 11.8, 11.2, 11.0
-     - 0.4, 5.2
+     - 116.7
+     - 2.777, 2.777
+     - 14.2, 11.6, 13.4
+     - 0.8, 5.2
      - 1.57, 1.62, 1.67
    * - ss, 125 C
      - 1, 1
-     - 2.763
+     - 2.762
      - 2.643
-     - 119.6
-     - 2.763, 2.763
-     - 10.6, 9.4, 9.5
-     - 1.0, 0.7
+     - 118.8
+     - 2.762, 2.762
+     - 12.8, 10.3, 11.9
+     - 0.6, 0.8
      - 1.95, 2.00, 2.05
    * - ff, -40 C
      - 1, 1
-     - 2.782
-     - 2.674
-     - 108.3
-     - 2.782, 2.782
-     - 8.8, 8.5, 8.6
-     - 0.5, 5.3
-     - 1.95, 2.02, 2.09
+     - 2.780
+     - 2.673
+     - 107.7
+     - 2.780, 2.780
+     - 10.4, 8.9, 10.2
+     - 0.9, 5.4
+     - 1.94, 2.01, 2.08
    * - ff, 27 C
      - 1, 1
-     - 2.788
-     - 2.676
-     - 111.3
-     - 2.788, 2.788
-     - 8.0, 7.6, 7.7
-     - 0.5, 1.4
-     - 2.32, 2.39, 2.45
+     - 2.785
+     - 2.675
+     - 110.7
+     - 2.785, 2.785
+     - 9.6, 8.0, 9.1
+     - 1.0, 0.9
+     - 2.31, 2.38, 2.45
    * - ff, 125 C
      - 1, 1
-     - 2.824
-     - 2.709
-     - 115.4
-     - 2.824, 2.824
-     - 7.1, 2.3, 6.7
-     - 0.7, 0.8
+     - 2.822
+     - 2.707
+     - 114.9
+     - 2.822, 2.822
+     - 8.7, 1.9, 8.1
+     - 1.0, 1.0
      - 2.89, 2.96, 3.03
    * - sf, -40 C
      - 1, 1
-     - 2.821
+     - 2.820
      - 2.710
-     - 110.6
-     - 2.821, 2.821
-     - 10.3, 9.7, 10.1
-     - 1.0, 5.9
+     - 110.0
+     - 2.820, 2.820
+     - 11.8, 9.9, 11.7
+     - 0.7, 5.3
      - 1.58, 1.64, 1.70
    * - sf, 27 C
      - 1, 1
-     - 2.808
-     - 2.695
-     - 113.0
-     - 2.808, 2.808
-     - 9.6, 8.8, 9.2
-     - 0.8, 5.4
-     - 1.88, 1.94, 1.99
+     - 2.806
+     - 2.694
+     - 112.2
+     - 2.806, 2.806
+     - 11.1, 9.1, 10.8
+     - 0.8, 5.7
+     - 1.87, 1.93, 1.99
    * - sf, 125 C
      - 1, 1
-     - 2.814
-     - 2.701
-     - 113.5
-     - 2.814, 2.814
-     - 8.6, 2.4, 8.0
-     - 0.8, 0.8
-     - 2.35, 2.41, 2.47
+     - 2.813
+     - 2.698
+     - 115.2
+     - 2.813, 2.813
+     - 10.5, 5.4, 9.9
+     - 0.9, 0.8
+     - 2.36, 2.42, 2.48
    * - fs, -40 C
      - 1, 1
-     - 2.751
-     - 2.638
-     - 113.4
-     - 2.751, 2.751
-     - 11.1, 11.1, 10.2
-     - 1.2, 5.2
-     - 1.58, 1.64, 1.70
+     - 2.750
+     - 2.637
+     - 112.6
+     - 2.750, 2.750
+     - 13.8, 11.6, 13.1
+     - 0.8, 5.0
+     - 1.57, 1.63, 1.69
    * - fs, 27 C
      - 1, 1
-     - 2.737
-     - 2.623
-     - 113.7
-     - 2.737, 2.737
-     - 10.3, 10.1, 9.3
-     - 0.6, 1.7
-     - 1.87, 1.93, 1.98
+     - 2.735
+     - 2.621
+     - 114.7
+     - 2.735, 2.735
+     - 12.6, 10.5, 11.9
+     - 0.9, 1.8
+     - 1.87, 1.92, 1.98
    * - fs, 125 C
      - 1, 1
-     - 2.742
-     - 2.626
-     - 116.1
-     - 2.742, 2.742
-     - 9.1, 1.8, 8.2
-     - 0.7, 0.6
-     - 2.32, 2.38, 2.43
+     - 2.740
+     - 2.623
+     - 117.4
+     - 2.741, 2.741
+     - 11.3, 1.6, 10.6
+     - 1.0, 0.8
+     - 2.32, 2.37, 2.43
 
-The rising threshold spans 2.737 V (fs, 27 C) to 2.824 V (ff, 125 C), within the specification's 2.6 V
-to 2.9 V at every point, and the hysteresis is 108.3 mV to 119.6 mV. On the slow rise each release on
-recovery, from 2.0 V and from 1.0 V, lies within 0.6 mV of the power-up release of the same run. On the
-fast rise rst is released 7.1 us to 12.8 us after VDD reaches 3.0 V at power-up, 1.8 us to 12.2 us
-after it is back at 3.0 V from 2.0 V, and 6.7 us to 12.2 us after it is back from 1.0 V, the latest at
-ss, -40 C in each case, against 20 us. In the fast dip to 2.0 V rst is asserted on the fall at 2 of the
-15 points and within the first 3.3 us of the hold at the others, where the comparator decides at 2.0 V.
-In the fast dip to 1.0 V the fall detector asserts it on the fall at every point. In both it is held
-until release.
-The largest hold error is 6.2% of VDD, rst at 1.02 V on the 1 us rise at ss, -40 C, where both outputs
-follow the supply by division against their wiring until the devices conduct. The quiescent current is
-highest at ff, 125 C and 3.6 V, 3.03 uA against 5 uA.
+The rising threshold spans 2.735 V (fs, 27 C) to 2.822 V (ff, 125 C), within the specification's 2.6 V
+to 2.9 V at every point, and the hysteresis is 107.7 mV to 118.8 mV. On the slow rise each release on
+recovery, from 2.0 V and from 1.0 V, lies within 0.1 mV of the power-up release of the same run. On the
+fast rise rst is released 8.7 us to 15.2 us after VDD reaches 3.0 V at power-up, 1.6 us to 12.6 us
+after it is back at 3.0 V from 2.0 V, and 8.1 us to 14.8 us after it is back from 1.0 V, the latest at
+ss, -40 C in each case, against 20 us. In the fast dip to 2.0 V rst is asserted on the fall at fs,
+125 C, as VDD reaches 2.0 V at ff, 125 C, and within the first 1.8 us of the hold at the other 13
+points, where the comparator decides at 2.0 V. In the fast dip to 1.0 V the fall detector asserts it
+on the fall at every point, 0.14 us before the hold at the latest, with VDD at 1.41 V (sf, -40 C). In
+both it is held until release. The largest hold error is 5.8% of VDD, on the 1 us rise at tt, -40 C,
+where both outputs follow the supply by division against their wiring until the devices conduct. The
+quiescent current is highest at ff, 125 C and 3.6 V, 3.03 uA against 5 uA.
 
-The 40 samples give a threshold sigma of 9.01 mV against the row's 20 mV and a prediction of 11.27 mV,
-a ratio of 0.80, mean 2.774 V, from 2.750 V to 2.793 V. Their hysteresis is at least 111.5 mV, and
-their recovery releases lie within 0.6 mV of their power-up releases.
+The 40 samples give a threshold sigma of 10.11 mV against the row's 20 mV and a prediction of 10.40 mV,
+a ratio of 0.97, mean 2.770 V, from 2.750 V to 2.793 V. Their hysteresis is at least 111.7 mV, and
+their recovery releases lie within 0.1 mV of their power-up releases.
 
 .. list-table:: Planted faults, each a patch in ``tests/faults/`` with ``fails = "spec:clears"``
    :header-rows: 1
@@ -576,6 +585,5 @@ Open items
 Every row of the block is met, so none stands in ``signoff/pending``. The crossing runs of the
 specification (slow and cold, fast and hot at low supply, passives against transistors) have not run on
 this block yet, and stand under ``study:crossings``. The sizing's 4.64% um resistor term is the kit's,
-not the project's fit of 4.62% um, and its prediction of the threshold sigma runs about 20% above the
-Monte Carlo. The bench writes the register bit with one clock pulse and idles its clock low, so the bit
+not the project's fit of 4.62% um. The bench writes the register bit with one clock pulse and idles its clock low, so the bit
 is judged only while its keeper holds it, not with the clock running through a dip.

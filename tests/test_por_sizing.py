@@ -12,7 +12,8 @@ A_PFET = 16 * math.sqrt(2)
 A_NFET = math.sqrt(2) * math.sqrt(160)
 
 POINT = sizing.OperatingPoint(divider_gain=1.05, reference_v=1.5, pair_slope_v=0.10, output_slope_v=0.06,
-                              pair_drop_v=0.12, ptat_drop_v=0.4, mirror_gm_over_i=5.0, load_to_input_gm=0.3)
+                              output_body_ratio=0.0, pair_drop_v=0.12, ptat_drop_v=0.4, mirror_gm_over_i=5.0,
+                              load_to_input_gm=0.3)
 
 
 def sizes(**changed):
@@ -27,6 +28,20 @@ def test_loop_and_gain_by_hand():
     # loop 1 / (1 - (0.10 - 0.06) / 0.12) = 1.5; gain (0.4 + 1/5) / 0.12 * 1.5 = 7.5
     assert POINT.loop == pytest.approx(1.5)
     assert POINT.gain == pytest.approx(7.5)
+
+
+def test_body_effect_of_the_eight_shortens_the_loop():
+    # loop 1 / (1 + 0.25 - (0.10 - 0.06) / 0.12) = 12 / 11; gain (0.4 + 1/5) / 0.12 * 12 / 11 = 60 / 11
+    body = sizing.OperatingPoint(**{**POINT.__dict__, "output_body_ratio": 0.25})
+    assert body.loop == pytest.approx(12 / 11)
+    assert body.gain == pytest.approx(60 / 11)
+
+
+def test_committed_gain_against_its_simulation():
+    # the first-order gain against the reference's change under an offset on the single pair device; a
+    # loop without the body term gave 8.20 against 5.46
+    point = tomllib.loads(SIZES.read_text())["operating_point"]
+    assert point["reference_gain"] == pytest.approx(point["reference_gain_simulated"], rel=0.05)
 
 
 def test_threshold_sigma_by_hand():

@@ -7,7 +7,7 @@ vsupply vdd 0 pwl(0 0 200u ${supply} 300u ${supply})
 .save v(vdd) v(xdut.reference) v(xdut.mirror) v(xdut.pair_source) v(xdut.top) v(xdut.tap)
 .save @m.xdut.xpair1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpair1.msky130_fd_pr__pfet_g5v0d10v5[gm]
 .save @m.xdut.xmirror_a1_1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[id]
-.save @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[gm]
+.save @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[gm] @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
 .save @m.xdut.xinput_p.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xdut.xload_p.msky130_fd_pr__pfet_g5v0d10v5[gm]
 * a step of 1 us let the start-up kick leave the divider tap below vss, a state that a finer step never reaches
 .tran 0.1u 300u 0 0.1u uic
@@ -24,6 +24,7 @@ meas tran pair_current find @m.xdut.xpair1.msky130_fd_pr__pfet_g5v0d10v5[id] at=
 meas tran pair_gm find @m.xdut.xpair1.msky130_fd_pr__pfet_g5v0d10v5[gm] at=290u
 meas tran output_current find @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[id] at=290u
 meas tran output_gm find @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[gm] at=290u
+meas tran output_gmb find @m.xdut.xpair2_1.msky130_fd_pr__pfet_g5v0d10v5[gmbs] at=290u
 meas tran mirror_current find @m.xdut.xmirror_a1_1.msky130_fd_pr__nfet_g5v0d10v5[id] at=290u
 meas tran input_gm find @m.xdut.xinput_p.msky130_fd_pr__nfet_g5v0d10v5[gm] at=290u
 meas tran load_gm find @m.xdut.xload_p.msky130_fd_pr__pfet_g5v0d10v5[gm] at=290u

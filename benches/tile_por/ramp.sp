@@ -39,11 +39,12 @@ vclk clk 0 pwl(0 0 {set1 + 2u} 0 {set1 + 2u + 1n} 3.0 {set1 + 4u} 3.0 {set1 + 4u
 
 * at least 1000 steps over the slow rise and 100 ns on the fast one. At these steps plain trapezoidal
 * integration rang from step to step on the output stage at low supply, and damping it with xmu let one
-* long step across a fast edge flip the sign latch as load fell, or the register bit as rst_n rose; a
-* tighter truncation error keeps such steps short, and at twice this step the register bit still flipped
-* at a release in 4 of 40 samples. Every node starts at 0 V with the supply, since an operating point at
-* 0 V converged on a divider tap below vss at fs, 125 C
-.option xmu=0.4 trtol=2
+* long step across a fast edge flip the sign latch as load fell, or the register bit as rst_n rose. A
+* tight truncation error keeps such steps short: at trtol = 2 the register bit still flipped at the
+* release after a dip at ff, -40 C and fs, 125 C on the 1 ms rise; at trtol = 1 it held 0 at both, as
+* it did at ff, -40 C at 2000 and 5000 steps over the rise. Every node starts at 0 V with the supply,
+* since an operating point at 0 V converged on a divider tap below vss at fs, 125 C
+.option xmu=0.4 trtol=1
 .tran {max(trise / 1000, 100n)} {stop} 0 {max(trise / 1000, 100n)} uic
 .control
 run

@@ -18,8 +18,8 @@ two minutes on six cores) and of res_xhigh_po pairs (`make mismatch-resistor`),
 `make switch` measures the steering switch at the compliance point at every corner, and
 `make sizing` sizes the multiplier from both. Each rewrites a committed file under
 `batten_tiles/` or `batten_tiles/mdac/` that names its generator. `make por-sizing`, also outside CI, sizes the power-on
-reset from the same fit and a run of its reference at every corner and temperature (about 15 minutes on
-two cores), and rewrites `batten_tiles/por/sizes.toml`.
+reset from the same fit and a run of its reference at every corner and temperature (4 min 42 s on two
+cores on 2026-12-21), and rewrites `batten_tiles/por/sizes.toml`.
 
 `make characterise` runs every bench of the extracted multiplier at every point and over the 40
 Monte Carlo samples of the yield row, with two studies, then writes the tables in
