@@ -422,3 +422,8 @@ open, and the item stands in ``signoff/pending``.
        and the sizing chose them.
      - ``tests/test_por_sizing.py``: the body term by hand and the committed gain within 5% of its
        simulation. ``batten_tiles.por.montecarlo`` after every ``signoff run``.
+   * - I11
+     - A slow falling edge of clk passes a change of d to q in the register bit.
+     - medium
+     - None in the circuit; the ports table asks for sharp clk edges.
+     - None: the latch bench clocks with 1 ns edges only.

@@ -49,7 +49,8 @@ Ports
      - data, taken on the rising edge of clk
    * - clk
      - input
-     - clock, idles low
+     - clock, idles low; its edges must be sharp, as the cell is judged with 1 ns edges, because a slow
+       falling edge can pass a change of d to q
    * - rst_n
      - input
      - active low, clears q at once at either level of clk

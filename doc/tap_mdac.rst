@@ -7,7 +7,9 @@ currents are mirrored from the weight currents iw1 (segment 1: I/8, I/4 and I/2)
 I, 2I, 4I and 8I) by cascoded mirrors of parallel identical units, with I = 8 uA. With
 b_i = x_i XOR s, a bit with b_i = 0 is steered to ip, so x = 0 with s = 0 gives the positive full
 scale of +127/8 I. The block is drawn whole from the sizes below, and its subcircuit is the schematic. Every row of the
-specification is met on the extracted layout at all 45 corner, temperature and supply points.
+specification is met on the extracted layout at all 45 corner, temperature and supply points, with the supply
+current taken as the static current. At the 200 MHz clock the block draws more than the specification's
+200 uA, and that figure stands unmet in ``signoff/pending`` (Supply current at the clock).
 
 Ports
 -----
@@ -344,8 +346,9 @@ The compliance bench holds the full-scale code and
 lowers both outputs together from 2.0 V in 50 mV steps, and vout_min_v is the lowest voltage down to
 which Y stays within 0.5 LSB of its value at 2.0 V. The impulse8 bench places eight multipliers of
 equal weight on shared outputs. Every tap idles at code 64, and tap k is at code 0 in clock period
-k + 1 at 200 MHz. The output at the end of each period is compared with the operating point of the
-same input, the 10 MHz reference.
+k + 1 at 200 MHz. The codes come from ideal sources whose 100 ps edges start at the beginning of each
+period. The output at the end of each period is compared with the operating point of the same input,
+the 10 MHz reference.
 
 The table gives the worst point of each figure over the 45 corner, temperature and supply points
 (tt only for the sweep and impulse8, 40 mismatch samples at tt for the yield), on the schematic with
@@ -390,7 +393,7 @@ The table gives the worst point of each figure over the 45 corner, temperature a
      - 199.3 uA
      - 308.9 uA
      - ff, 125 C, 3.6 V
-     - 200 uA, the project's own, not met
+     - 200 uA, the specification's at the 200 MHz clock, not met
    * - step.settle_ns
      - 1.55 ns
      - 5.53 ns
@@ -723,7 +726,9 @@ Every tap stays within 0.5 LSB up to 200 MHz at tt and up to 100 MHz at ss, 125 
 225 MHz measured and 500 MHz simulated after layout in the reference paper. At ss, 125 C, 3.0 V the
 major carry settles in 5.5 ns, longer than the 5 ns period at 200 MHz. The tile's 200 MHz clock is
 therefore met at tt only. From 400 MHz at ss and from 600 MHz at tt the error is tens of LSB, and
-the output no longer follows the code.
+the output no longer follows the code. The bench's codes switch at the start of each period. A register
+that drives the code delays it by its clock-to-q, so the output is to be read that much after the clock
+edge, and the 200 MHz clock at tt holds only for an output read a clock-to-q after the edge.
 
 Weight current
 ~~~~~~~~~~~~~~

@@ -546,7 +546,13 @@ of the clears row and in all 40 samples of clears_mismatch.
      - 2.32, 2.37, 2.43
 
 The rising threshold spans 2.735 V (fs, 27 C) to 2.822 V (ff, 125 C), within the specification's 2.6 V
-to 2.9 V at every point, and the hysteresis is 107.7 mV to 118.8 mV. On the slow rise each release on
+to 2.9 V at every sign-off point, and the hysteresis is 107.7 mV to 118.8 mV. The sign-off points take
+the resistors and capacitors at the kit's typical corner with each process corner. In runs of the
+extracted block on a 0.1 V/ms rise outside the project's benches, with the passives crossed against the
+transistors, the rising threshold leaves the window: it falls below 2.6 V at ff,
+125 C with high resistance and capacitance (res_high__cap_high), and rises above 2.9 V at ss, -40 C and
+125 C and at sf, 125 C with low resistance and capacitance (res_low__cap_low). The res_xhigh_po
+resistors set the reference current and the PTAT drop, so the threshold follows their corner. On the slow rise each release on
 recovery, from 2.0 V and from 1.0 V, lies within 0.1 mV of the power-up release of the same run. On the
 fast rise rst is released 8.7 us to 15.2 us after VDD reaches 3.0 V at power-up, 1.6 us to 12.6 us
 after it is back at 3.0 V from 2.0 V, and 8.1 us to 14.8 us after it is back from 1.0 V, the latest at
@@ -582,8 +588,11 @@ their recovery releases lie within 0.1 mV of their power-up releases.
 Open items
 ----------
 
-Every row of the block is met, so none stands in ``signoff/pending``. The crossing runs of the
-specification (slow and cold, fast and hot at low supply, passives against transistors) have not run on
-this block yet, and stand under ``study:crossings``. The sizing's 4.64% um resistor term is the kit's,
+Every row of the block is met at the sign-off points, so none stands in ``signoff/pending``. With the
+passives crossed against the transistors the rising threshold, a stretch row, falls below 2.6 V at ff,
+125 C with high resistance and capacitance and rises above 2.9 V at ss, -40 C and 125 C and at sf,
+125 C with low resistance and capacitance. These cases fail and stand under ``study:crossings``; the
+other crossing runs of the specification (slow and cold, fast and hot at low supply) have not run on
+this block. The sizing's 4.64% um resistor term is the kit's,
 not the project's fit of 4.62% um. The bench writes the register bit with one clock pulse and idles its clock low, so the bit
 is judged only while its keeper holds it, not with the clock running through a dip.

@@ -75,6 +75,36 @@ def test_rows_and_limits_come_from_the_signoff_configuration():
     assert datasheet.samples_of(rows) == 40
 
 
+@pytest.mark.parametrize("reason, held", [
+    ("the project's own row: the specification's supply limit at the 200 MHz clock, where the gates switch",
+     "the specification's supply limit at the 200 MHz clock"),
+    ("the project's own row: a bound on the rebuild", ""),
+    ("the specification's supply limit, at a clock", ""),
+    ("", ""),
+])
+def test_a_held_limit_is_read_from_the_reason(reason, held):
+    assert datasheet.held_limit(reason) == held
+
+
+@pytest.mark.parametrize("value, verdict", [(200.1, "is not met: 200.1 uA at"), (199.9, "is met, at 199.9 uA")])
+def test_the_supply_rows_are_named_and_the_clocked_one_judged(value, verdict):
+    rows = datasheet.load_rows()
+    assert rows["supply_clocked"].kind.startswith("the specification's supply limit at")
+    _, readings = datasheet.read_signoff(CASES, rows)
+    readings["supply_clocked"].value = value
+    text = " ".join(" ".join(datasheet.supply_rows(readings, rows)).split())
+    assert text.startswith("The supply row is the static current. supply_clocked holds the specification's")
+    assert verdict in text
+
+
+def test_the_supply_rows_need_a_clocked_reading():
+    rows = datasheet.load_rows()
+    _, readings = datasheet.read_signoff(CASES, rows)
+    del readings["supply_clocked"]
+    with pytest.raises(datasheet.DatasheetError, match="clocked.idd_ua"):
+        datasheet.supply_rows(readings, rows)
+
+
 def test_a_row_is_judged_only_at_its_own_points():
     # short_form holds sweep.rebuild_error_lsb at tt, 27 C, 3.3 V alone, and supply_clocked at all 45 points
     rows = datasheet.load_rows()
@@ -103,7 +133,8 @@ def test_page_is_byte_identical_when_regenerated_and_names_every_run(tables, tmp
         assert f".. figure:: tap_mdac/{plot}.svg" in text
         assert b"no simulation run" in (tmp_path / "first" / "tap_mdac" / f"{plot}.svg").read_bytes(), plot
     flat = " ".join(text.split())
-    assert "Not met: supply_clocked, the project's own" in flat
+    assert ("Not met: supply_clocked, the specification's supply limit at the reference paper's 200 MHz clock, "
+            "reaches") in flat
     assert "Highest clock within 0.5 LSB - 400 MHz - 200 MHz" in " ".join(flat.replace("*", "").split())
 
 

@@ -468,11 +468,14 @@ class Row:
     points: tuple
     samples: int
     statistic: str
+    holds: str = ""
 
     @property
     def kind(self):
         if self.stretch:
             return "stretch"
+        if self.holds:
+            return self.holds
         return "the project's own" if self.own else "binding"
 
     def text(self):
@@ -510,12 +513,21 @@ def load_rows(path=CONFIGURATION):
                     for vdd in at.get("vdd", [corners[name]["vdd"]]):
                         judged.add((name, float(temp), float(vdd)))
             bound = "max" if "max" in spec else "min"
+            reason = spec.get("reason", "")
             rows[spec["name"]] = Row(spec["name"], spec["figure"], bound, spec[bound], spec.get("unit", ""),
-                                     spec.get("stretch", False),
-                                     spec.get("reason", "").startswith("the project's own"),
+                                     spec.get("stretch", False), reason.startswith("the project's own"),
                                      tuple(point for point in POINTS if point in judged),
-                                     spec.get("samples", 0), spec.get("statistic", ""))
+                                     spec.get("samples", 0), spec.get("statistic", ""), held_limit(reason))
     return rows
+
+
+def held_limit(reason):
+    """The specification's limit that a row of the project's own holds at a further condition, from its reason
+    ("the project's own row: the specification's supply limit at ..., where ..."), or ""."""
+    _, _, clause = reason.partition("the project's own row: ")
+    if not clause.startswith("the specification's "):
+        return ""
+    return clause.split(",")[0]
 
 
 def rows_of(rows, figure):
@@ -838,9 +850,12 @@ def characteristics_section(benches, rows):
 
 def rows_summary(benches, rows):
     stretch = [row.name for row in rows.values() if row.stretch]
-    own = [row.name for row in rows.values() if row.own]
+    own = [row.name for row in rows.values() if row.own and not row.holds]
     text = (f"The stretch rows, {series(stretch)}, do not gate sign-off. The rows {series(own)} are the "
             f"project's own, beyond the specification.")
+    for row in rows.values():
+        if row.holds:
+            text += f" {row.name} holds {row.holds}."
     misses = []
     for row in rows.values():
         bench_name, _, figure = row.figure.partition(".")
@@ -1004,13 +1019,29 @@ def signoff_section(table, readings, rows):
     for reading in readings.values():
         row = rows[reading.row]
         met = "met" if row.meets(reading.value) else "not met"
-        body.append((f"{reading.row} ({literal(row.figure)})", f"{escape(row.text())}, {row.kind}",
+        static = ", the static current" if row.figure == "codes.idd_ua" else ""
+        body.append((f"{reading.row} ({literal(row.figure)}){static}", f"{escape(row.text())}, {row.kind}",
                      escape(quantity(number(reading.value), reading.unit)), escape(reading.where),
                      escape(reading.netlist), met))
     return section("Sign-off") + paragraph(
         "The table gives the value at which the sign-off command judged each row, with the row's limit from the "
         "sign-off configuration. The verdict compares the two.") + list_table(
-        ("Row", "Limit", "Value", "Where", "Netlist", "Verdict"), body, f"Sign-off rows ({escape(table.source)})")
+        ("Row", "Limit", "Value", "Where", "Netlist", "Verdict"), body,
+        f"Sign-off rows ({escape(table.source)})") + supply_rows(readings, rows)
+
+
+def supply_rows(readings, rows):
+    """What the two supply rows measure, and the verdict of the clocked one."""
+    static, clocked = (rows_of(rows, figure) for figure in ("codes.idd_ua", "clocked.idd_ua"))
+    if len(static) != 1 or len(clocked) != 1 or clocked[0].name not in readings:
+        raise DatasheetError("the sign-off rows need one row on codes.idd_ua and one judged on clocked.idd_ua")
+    static, clocked = static[0], clocked[0]
+    reading = readings[clocked.name]
+    verdict = (f"is met, at {escape(quantity(number(reading.value), reading.unit))}" if clocked.meets(reading.value)
+               else f"is not met: {escape(quantity(number(reading.value), reading.unit))} at {escape(reading.where)}")
+    holds = f"holds {clocked.holds}, {clocked.text()}" if clocked.holds else f"({clocked.kind}) holds {clocked.text()}"
+    return paragraph(f"The {static.name} row is the static current. {clocked.name} {holds} with every bit toggling "
+                     f"every period, and {verdict}.")
 
 
 def layout_section(table, readings, rows, pins_table, pins):

@@ -99,14 +99,14 @@ the sign-off configuration. The verdict compares the two.
      - ss temp=125 vdd=3.0
      - layout
      - met
-   * - supply (``codes.idd_ua``)
+   * - supply (``codes.idd_ua``), the static current
      - at most 200 uA, binding
      - 143.2 uA
      - fs temp=-40 vdd=3.6
      - layout
      - met
    * - supply_clocked (``clocked.idd_ua``)
-     - at most 200 uA, the project's own
+     - at most 200 uA, the specification's supply limit at the reference paper's 200 MHz clock
      - 308.9 uA
      - ff temp=125 vdd=3.6
      - layout
@@ -165,6 +165,10 @@ the sign-off configuration. The verdict compares the two.
      - sf temp=125 vdd=3.0
      - layout
      - met
+
+The supply row is the static current. supply_clocked holds the specification's supply limit at the
+reference paper's 200 MHz clock, at most 200 uA with every bit toggling every period, and is not
+met: 308.9 uA at ff temp=125 vdd=3.6.
 
 Electrical characteristics
 --------------------------
@@ -346,7 +350,7 @@ points that the row names.
      - 268.6 (ss, -40 C, 3.0 V)
      - 286.2
      - 308.9 (ff, 125 C, 3.6 V)
-     - at most 200 uA, the project's own; not met, 308.9 uA at ff, 125 C, 3.6 V
+     - at most 200 uA, the specification's supply limit at the reference paper's 200 MHz clock; not met, 308.9 uA at ff, 125 C, 3.6 V
    * - ``charge_pc``, charge of one transition of every bit above the static current
      - pC
      - 0.6279 (ss, -40 C, 3.0 V)
@@ -420,10 +424,11 @@ points that the row names.
      - 1.391 (ss, 125 C, 3.0 V)
      - at most 0.5 LSB at tt, 27 C, 3.3 V, stretch; met
 
-The stretch rows, compliance, impulse and sign_symmetry, do not gate sign-off. The rows
-supply_clocked, short_form, sign_settling, segment1_ratios, segment2_ratios and make_before_break
-are the project's own, beyond the specification. Not met: supply_clocked, the project's own, reaches
-308.9 uA at ff, 125 C, 3.6 V against at most 200 uA.
+The stretch rows, compliance, impulse and sign_symmetry, do not gate sign-off. The rows short_form,
+sign_settling, segment1_ratios, segment2_ratios and make_before_break are the project's own, beyond
+the specification. supply_clocked holds the specification's supply limit at the reference paper's
+200 MHz clock. Not met: supply_clocked, the specification's supply limit at the reference paper's
+200 MHz clock, reaches 308.9 uA at ff, 125 C, 3.6 V against at most 200 uA.
 
 The worst point of ``sweep.dnl_full_lsb`` is fs, 125 C, 3.3 V, 0.02543 LSB. The transfer at that
 point is plotted below.
