@@ -297,8 +297,7 @@ open, and the item stands in ``signoff/pending``.
        as their overdrive falls.
      - low
      - None. The rows are set at the 8 uA weight, and the lower weights are a study. The datasheet
-       states both misses. The locked pending list holds no row for them, and ``signoff lock`` refuses
-       a row that it does not hold.
+       states both misses, and they stand in ``signoff/pending`` under ``study:weight_yield``.
      - The weight study of ``make characterise`` (2026-12-21, Tap multiplier, Weight current).
    * - H1
      - The power-on reset's threshold is a pfet diode atop the divider plus 51/49 of the reference,
@@ -420,8 +419,9 @@ open, and the item stands in ``signoff/pending``.
      - The loop holds gmb/gm of the units, read at the operating point, and the sizing writes the
        simulated gain beside the first-order one. The corrected prediction accepts 8 um by 8 um units,
        and the sizing chose them.
-     - ``tests/test_por_sizing.py``: the body term by hand and the committed gain within 5% of its
-       simulation. ``batten_tiles.por.montecarlo`` after every ``signoff run``.
+     - ``tests/test_por_sizing.py``: the loop with a body term against its closed form, and the
+       committed gain within 5% of its simulation. ``batten_tiles.por.montecarlo`` after every
+       ``signoff run``.
    * - I11
      - A slow falling edge of clk passes a change of d to q in the register bit.
      - medium

@@ -769,9 +769,8 @@ and at ff, -40 C, 3.6 V, and over the 40 samples at tt. DNL and INL are in LSB o
 The points themselves stay linear at every weight, so the loss is mismatch. The units run at lower
 overdrive as the weight falls, and the relative error that a threshold mismatch makes grows with
 gm/I. The yield row's 0.9 holds at 4 uA (37 of 40) but not at 2 uA (34 of 40) or 1 uA (29 of 40).
-The datasheet gives both misses. They stand in no pending row, because the locked pending list holds
-none for them and ``signoff lock`` refuses a row that it does not hold. A tap that must hold 0.5 LSB
-at a low weight needs larger units.
+The datasheet gives both misses, and they stand in ``signoff/pending`` under ``study:weight_yield``. A
+tap that must hold 0.5 LSB at a low weight needs larger units.
 
 Cost
 ----

@@ -93,7 +93,8 @@ def test_the_supply_rows_are_named_and_the_clocked_one_judged(value, verdict):
     _, readings = datasheet.read_signoff(CASES, rows)
     readings["supply_clocked"].value = value
     text = " ".join(" ".join(datasheet.supply_rows(readings, rows)).split())
-    assert text.startswith("The supply row is the static current. supply_clocked holds the specification's")
+    assert text.startswith("supply_clocked, the specification's supply limit at the reference paper's 200 MHz clock, "
+                           "holds at most 200 uA")
     assert verdict in text
 
 

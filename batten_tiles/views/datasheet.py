@@ -853,9 +853,6 @@ def rows_summary(benches, rows):
     own = [row.name for row in rows.values() if row.own and not row.holds]
     text = (f"The stretch rows, {series(stretch)}, do not gate sign-off. The rows {series(own)} are the "
             f"project's own, beyond the specification.")
-    for row in rows.values():
-        if row.holds:
-            text += f" {row.name} holds {row.holds}."
     misses = []
     for row in rows.values():
         bench_name, _, figure = row.figure.partition(".")
@@ -1031,17 +1028,14 @@ def signoff_section(table, readings, rows):
 
 
 def supply_rows(readings, rows):
-    """What the two supply rows measure, and the verdict of the clocked one."""
-    static, clocked = (rows_of(rows, figure) for figure in ("codes.idd_ua", "clocked.idd_ua"))
-    if len(static) != 1 or len(clocked) != 1 or clocked[0].name not in readings:
-        raise DatasheetError("the sign-off rows need one row on codes.idd_ua and one judged on clocked.idd_ua")
-    static, clocked = static[0], clocked[0]
-    reading = readings[clocked.name]
-    verdict = (f"is met, at {escape(quantity(number(reading.value), reading.unit))}" if clocked.meets(reading.value)
-               else f"is not met: {escape(quantity(number(reading.value), reading.unit))} at {escape(reading.where)}")
-    holds = f"holds {clocked.holds}, {clocked.text()}" if clocked.holds else f"({clocked.kind}) holds {clocked.text()}"
-    return paragraph(f"The {static.name} row is the static current. {clocked.name} {holds} with every bit toggling "
-                     f"every period, and {verdict}.")
+    """The verdict of the clocked supply row, which holds the supply limit at the clock."""
+    clocked = rows_of(rows, "clocked.idd_ua")
+    if len(clocked) != 1 or clocked[0].name not in readings:
+        raise DatasheetError("the sign-off rows need one row judged on clocked.idd_ua")
+    row, reading = clocked[0], readings[clocked[0].name]
+    value = escape(quantity(number(reading.value), reading.unit))
+    verdict = f"is met, at {value}" if row.meets(reading.value) else f"is not met: {value} at {escape(reading.where)}"
+    return paragraph(f"{row.name}, {row.kind}, holds {row.text()} with every bit toggling every period, and {verdict}.")
 
 
 def layout_section(table, readings, rows, pins_table, pins):

@@ -166,9 +166,8 @@ the sign-off configuration. The verdict compares the two.
      - layout
      - met
 
-The supply row is the static current. supply_clocked holds the specification's supply limit at the
-reference paper's 200 MHz clock, at most 200 uA with every bit toggling every period, and is not
-met: 308.9 uA at ff temp=125 vdd=3.6.
+supply_clocked, the specification's supply limit at the reference paper's 200 MHz clock, holds at
+most 200 uA with every bit toggling every period, and is not met: 308.9 uA at ff temp=125 vdd=3.6.
 
 Electrical characteristics
 --------------------------
@@ -426,9 +425,8 @@ points that the row names.
 
 The stretch rows, compliance, impulse and sign_symmetry, do not gate sign-off. The rows short_form,
 sign_settling, segment1_ratios, segment2_ratios and make_before_break are the project's own, beyond
-the specification. supply_clocked holds the specification's supply limit at the reference paper's
-200 MHz clock. Not met: supply_clocked, the specification's supply limit at the reference paper's
-200 MHz clock, reaches 308.9 uA at ff, 125 C, 3.6 V against at most 200 uA.
+the specification. Not met: supply_clocked, the specification's supply limit at the reference
+paper's 200 MHz clock, reaches 308.9 uA at ff, 125 C, 3.6 V against at most 200 uA.
 
 The worst point of ``sweep.dnl_full_lsb`` is fs, 125 C, 3.3 V, 0.02543 LSB. The transfer at that
 point is plotted below.
